@@ -3,7 +3,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAF := $(wildcard layout/leaf/*.tcl) layout/make_cell.tcl layout/variants.tcl
 NETLISTS := $(wildcard netlist/*.spice)
 
-.PHONY: all layout netlist test signoff sweep sizing gmid clean
+.PHONY: all layout netlist test signoff sweep sizing gmid levers clean
 
 all: layout netlist
 
@@ -37,6 +37,10 @@ gmid:
 
 sizing: gmid
 	tclsh sizing/size.tcl
+
+# the sizing re-run with each rejected lever, for its report (minutes)
+levers:
+	tclsh sizing/levers.tcl
 
 clean:
 	rm -rf build

@@ -52,7 +52,7 @@ The smallest g is that of the 0.7 MHz setting, 375 uS x 0.07 x 2.5 = 65.6 uS at 
 
 The rule is stated on the admittance of the driver per side, and not on its resistance, because a driver without a DC shunt can still load node A in the band. From 0.1 to 3 times each cutoff the real part must be at most 1 uS and the capacitance at most 50 fF. For example, 20 pF in series with 10 kOhm has no DC shunt, but at 0.7 MHz the real part of its admittance is 44 uS, two thirds of g, and it adds 11 pF beside C1 (hand calculation).
 
-The margin of g Rs >= 49 assumes the 2.5x capacitor code at 0.7 MHz. A search at the fast corner that picked C = 1x for 0.7 MHz would run at g = 22 uS, where 1 MOhm costs 4.3% of Q, and with the rest of the Q budget Q would fall to 0.623 (hand calculation). The tune search therefore varies G only, at the C and R codes that the table gives for each target. The sizing code shows that each target is reached at each corner in that way (*Sizing*, Corners), and the sizing test holds min(g) x Rs >= 49 over all selected codes. The least g over the selected codes is 87.5 uS, so g Rs is 87.5 at 1 MOhm (*Sizing*, Checks).
+The margin of g Rs >= 49 assumes the 2.5x capacitor code at 0.7 MHz. A search at the fast corner that picked C = 1x for 0.7 MHz would run at g = 22 uS, where 1 MOhm costs 4.3% of Q, and with the rest of the Q budget Q would fall to 0.623 (hand calculation). The tune search therefore starts at the C and R codes that the table gives for each target and never lowers C. It raises C by one step while the G code that it finds lies below 46 (*Sizing*, Changes to the plan), which only raises g. The sizing code shows that each target is reached at each corner in that way (*Sizing*, Corners), and the sizing test holds min(g) x Rs >= 49 over all selected codes. The least g over the selected codes is 87.5 uS, so g Rs is 87.5 at 1 MOhm (*Sizing*, Checks).
 
 Tune and table run each code with the 2 MOhm shunt and with the inputs open, and each figure is the worse of the two. The open input raises the cutoff by 1.5% at tt and by 4.7% at a code with C = 1x (hand calculation).
 
@@ -113,7 +113,7 @@ The magnitude of an ideal second-order H(s), evaluated in numpy, gives the follo
    * - 0.78
      - 20.52
 
-The band of Q is 0.62 to 0.78, which is -12.3% and +10.3% from 0.707. The known errors of the plan that move Q are listed below with the estimates of the hand calculation. The sizing code derives the result from the closed form of this circuit (*KAKTIL architecture*, Circuit) with each conducting capacitor section behind the on-resistance of its switch, the output conductances at nodes A and B, and the driver shunt or the open input, and it keeps the attenuation at three times the cutoff at least 0.3 dB inside the band at every selected code and corner. It finds 18.83 to 19.68 dB, and the study bench, which adds the device capacitances, reads about 0.5 dB lower at the 10 MHz setting (*Sizing*, Corners and Second simulation).
+The band of Q is 0.62 to 0.78, which is -12.3% and +10.3% from 0.707. The known errors of the plan that move Q are listed below with the estimates of the hand calculation. The sizing code derives the result from the closed form of this circuit (*KAKTIL architecture*, Circuit) with each conducting capacitor section behind the on-resistance of its switch, the output conductances at nodes A and B, and the driver shunt or the open input, and it keeps the attenuation at three times the cutoff at least 0.3 dB inside the band at every selected code and corner. It finds 18.83 to 19.69 dB, and the study bench, which adds the device capacitances, reads about 0.5 dB lower at the 10 MHz setting (*Sizing*, Corners and Second simulation).
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The study deck low_q.cir re-tunes g at each capacitor ratio until the -3 dB freq
 Capacitor switches
 ------------------
 
-A C1 switch is an NMOS at node A with its gate at VDD, and a C2 switch is a PMOS at node B with its gate at ground. The n-well of each C2 switch is tied to its node-B terminal, so its on-resistance has no body effect and does not depend on VDD. With the n-well at VDD, Ron at fs and -40 C with node B at 0.594 V rose from 483 Ohm at 1.08 V to 908 Ohm at 1.32 V (review of the sizing). Each switch is sized so that g Ron <= 0.05 at every code where its section conducts, at every corner of the sizing including ss at -40 C and sf and fs at -40, 27 and 85 C, with g taken 15% high. The largest g Ron of a conducting switch is 0.0500 (*Sizing*, Switches).
+A C1 switch is an NMOS at node A with its gate at VDD, and a C2 switch is a PMOS at node B with its gate at ground. The n-well of each C2 switch is tied to its node-B terminal, so its on-resistance has no body effect and does not depend on VDD. With the n-well at VDD, Ron at fs and -40 C with node B at 0.594 V rose from 483 Ohm at 1.08 V to 908 Ohm at 1.32 V (review of the sizing). Each switch is sized so that g Ron <= 0.05 at every code where its section conducts, at every corner of the sizing including ss at -40 C and sf and fs at -40, 27 and 85 C, with g taken 15% high. The largest g Ron of a conducting switch is 0.0499 (*Sizing*, Switches).
 
 The statement of the plan that a C2 switch that fails to close shows as peaking (*KAKTIL architecture*, Circuit) is withdrawn. At 0.7 MHz an open 0.5x section of C2 gives 0.12 dB of peaking and 20.41 dB of attenuation at three times the cutoff, which pass the peaking row and the attenuation rows, and an open 1x section gives 0.495 dB of peaking. At slow and fast the search trims the cutoff error away (review of the sizing). An open section is found instead by a bench that steps C at fixed G and R and checks each ratio of the cutoffs, and the 0.5x section of C2 left open is a planted fault that this bench must catch (Planted faults).
 
@@ -259,7 +259,7 @@ Status
      - tune (each corner) and table (tt)
      - not built yet
      - ``biquad:spec:driver_rs``
-   * - tune search over G only at the C and R codes of the table, each target reached at each corner
+   * - tune search from the C and R codes of the table, C raised by one step while G lies below 46 and never lowered, each target reached at each corner
      - the sizing test and tune
      - met in the sizing, tune not built yet
      - ``biquad:*``
@@ -281,11 +281,11 @@ Status
      - ``biquad:*``
    * - Q budget derived from the closed form, Ron per section switch, output conductances at nodes A and B included, at least 2% inside the band
      - the sizing code and the sizing test
-     - met in the sizing (attenuation at three times the cutoff 18.83 to 19.68 dB against 17.3 to 20.2 dB)
+     - met in the sizing (attenuation at three times the cutoff 18.83 to 19.69 dB against 17.3 to 20.2 dB)
      - none
    * - n-well of each C2 switch tied to its node-B terminal, g Ron <= 0.05 with g 15% high at every corner of the sizing
      - the sizing test
-     - met (0.0500)
+     - met (0.0499)
      - none
    * - an open capacitor section found by stepping C at fixed G and R, and not by peaking
      - the bench that steps C

@@ -49,7 +49,7 @@ Findings
      - With M2 fixed and its current following G, node B sits 33 to 82 mV lower at the 0.7 to 2.5 MHz codes, where the PMOS switches of C2 must conduct. A nearly open C2 switch removes C2 but not C1 and raises Q (0.8 to 1.8 dB of peaking at 0.7 MHz), which contradicts the plan's claim that Ron cannot cause peaking. The sf and fs corners had not been run.
      - moderate
      - The switches are sized at the lowest G code where they conduct, at ss, -40 C and 1.08 V and at sf and fs. The claim is withdrawn. The sf and fs corners at the 0.7 MHz code join the crossings, and the fold source is sized at the slow corner's top code. Since finding S2 of the review of the sizing, the n-well of each C2 switch is tied to its node-B terminal, so the C2 switches have no body effect.
-     - The sizing test requires g Ron <= 0.05 for each conducting switch at ss, -40 C and at sf and fs at -40, 27 and 85 C, all at 1.08 V, with g taken 15% high, and the largest value is 0.0500 (*Sizing*, Switches). The crossing runs at sf and fs and the peaking rows are not built yet and are held by ``kaktil:crossings`` and ``biquad:*``.
+     - The sizing test requires g Ron <= 0.05 for each conducting switch at ss, -40 C and at sf and fs at -40, 27 and 85 C, all at 1.08 V, with g taken 15% high, and the largest value is 0.0499 (*Sizing*, Switches). The crossing runs at sf and fs and the peaking rows are not built yet and are held by ``kaktil:crossings`` and ``biquad:*``.
    * - R8
      - M2 needs 0.10 to 0.15 V to saturate, not 0.05 V. With VB = 0.55 V the top of the output window is then 0.40 to 0.42 V, level with the highest VOCM of 0.40 V and below it at the low codes.
      - moderate
@@ -139,7 +139,7 @@ The plan as the second review changed it, in *Biquad*, was read again against th
      - The Q band had no margin, because 0.64 is -9.5% and the budget added up to -9.3%. The budget left out the output conductance at node B (127 fold-source slices at about 4 uS, -0.5%) and the parasitic difference between nodes A and B. Its switch term came from equation 4.8 of *Design of a Baseband Section for LTE-Advanced Mobile Communication* (section 4.1.3), which describes another circuit. In this topology one switch per section at g Ron = 0.05 gives -2.5%, 80% of it from the C2 switches, and an Ron taken as the equivalent of the whole array gives -13.4%.
      - moderate
      - The sizing code derives each term from the closed form of this circuit, with Ron defined per section switch and the node-B conductance added. The band keeps at least 2% margin, and its lower edge moves to Q = 0.62.
-     - Fixed. The closed form takes the output conductances of I0 at node A and of IF and M2 at node B, each conducting section behind its switch's on-resistance, and the driver shunt or the open input, and the sizing test keeps the attenuation at three times the cutoff 0.3 dB inside the band at every selected code and corner (18.83 to 19.68 dB, *Sizing*, Corners and Checks).
+     - Fixed. The closed form takes the output conductances of I0 at node A and of IF and M2 at node B, each conducting section behind its switch's on-resistance, and the driver shunt or the open input, and the sizing test keeps the attenuation at three times the cutoff 0.3 dB inside the band at every selected code and corner (18.83 to 19.69 dB, *Sizing*, Corners and Checks).
      - none
    * - C4
      - Q read at the -90 degree phase point reads high with any extra pole, by +3.2% for a pole at 20 times the cutoff and by +5.9% at 10 times. A true Q of 0.62 can then read 0.64.
@@ -207,13 +207,13 @@ The sizing and its report *Sizing* were reviewed against the specification and t
    * - S1
      - The dynamic-range row of 55 dB must hold at all three corners, but the sizing estimated the dynamic range at tt only. At the fast corner the 10 MHz code fell from G = 44 to 29, and with it the bias current that sets the 1% THD peak, so the estimate there came to about 54.3 dB.
      - serious
-     - The sizing computes the dynamic range at tt, slow and fast, with the closed form and with the study bench. The unit current is raised from 0.57 to 0.76 uA with C_eq scaled, the fold source is held at gm/ID 14, and I0 and IS at 10. The least dynamic range of the three corners is 56.0 dB in the closed form and 56.0 dB on the bench (*Sizing*, Second simulation and Checks). Both still rest on the plan's 1% THD fraction of the bias current, which only the dr bench measures.
-     - The sizing test. Fixed in the sizing. The dr bench is not built yet.
+     - The sizing computes the dynamic range at every corner of the sizing, with the closed form and with the study bench. The unit current is raised from 0.57 to 0.76 uA with C_eq scaled, the fold source is held at gm/ID 14, and I0 and IS at 10. The 1% THD point is measured on the study bench by transient and FFT, and the tune search raises C at low G codes (review of the raised C code below). The least dynamic range is 57.9 dB on the bench against the 57 dB that the sizing test requires (*Sizing*, Dynamic range and Checks).
+     - The sizing test. Fixed in the sizing. The dr bench on the biquad is not built yet.
      - ``biquad:*``
    * - S2
      - With their n-wells at VDD the C2 switches had an on-resistance that rose with VDD. At fs and -40 C, with node B at 0.594 V, Ron went from 483 Ohm at 1.08 V to 908 Ohm at 1.32 V. Ron was also checked at the codes of the closed form, which lie 3 to 9% below the committed codes, where g is larger.
      - moderate
-     - The n-well of each C2 switch is tied to its node-B terminal, which removes the body effect and the dependence on VDD. The switch sizing takes g 15% high. The largest g Ron of a conducting switch is 0.0500 against 0.05 (*Sizing*, Switches and Checks).
+     - The n-well of each C2 switch is tied to its node-B terminal, which removes the body effect and the dependence on VDD. The switch sizing takes g 15% high. The largest g Ron of a conducting switch is 0.0499 against 0.05 (*Sizing*, Switches and Checks).
      - The sizing test. Fixed.
      - none
    * - S3
@@ -259,4 +259,46 @@ The sizing and its report *Sizing* were reviewed against the specification and t
      - The sizing test for the M2 gate, node A and the M1 fault, which are fixed. The other fault predictions are not built yet.
      - ``biquad:*``, ``biquad:faults:c1_section_open``
 
-The review found sound the supply current (about 218 to 232 uA at the sizing that was reviewed, and 268 uA at the slow 10 MHz code in *Sizing*), the capacitor arithmetic and the area estimate, the code steps, the VOCM margin, the driver product g Rs, the n-well of M2 at node B (no junction is forward biased, node B is low impedance in common mode and substrate noise is common to both halves), the mismatch of the core and the tt code table.
+The review found sound the supply current (about 218 to 232 uA at the sizing that was reviewed, and 347 uA at the worst 10 MHz setting in *Sizing*), the capacitor arithmetic and the area estimate, the code steps, the VOCM margin, the driver product g Rs, the n-well of M2 at node B (no junction is forward biased, node B is low impedance in common mode and substrate noise is common to both halves), the mismatch of the core and the tt code table.
+
+Review of the raised C code
+---------------------------
+
+The sizing measured the 1% THD point on the study bench at every corner and found the least dynamic range at 56.3 dB at the fast corner, where the 10 MHz setting ran at G = 32 (*Sizing*, Levers). The plan was changed so that the tune search raises the C code by one step, and never lowers it, while the G code that it finds lies below a threshold. Raising the unit current passed 57 dB but broke the area and the VOCM margin, and a lower gm/ID of the fold source gained 0.4 dB and broke its room at the top code (*Sizing*, Levers). The changed plan was read against the specification alone, by hand calculation, with small ngspice decks of the switches and with numpy on H(s). The review did not read the sizing code or its report. It raised four findings, V1 to V4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+     - pending row
+   * - V1
+     - The threshold was stated on the closed form's codes (42), but the tune bench searches the circuit, whose codes run about 10% higher, and extraction moves them up by about three more. A corner whose code lies near the threshold (ss at -40 C at 39 in the closed form, 43 on the bench) can then be raised in the sizing and kept at 1.0x by the bench, or the reverse, and the switch, window and noise checks would cover a setting that the bench does not select.
+     - moderate
+     - The threshold is stated on the tune search's own codes, 46. The sizing analyses every setting whose closed-form code lies from 80% of 46 up to 46 at both C codes, so the switches, the window, the rooms and the dynamic range hold for either choice. The study bench makes the decision with its own code at each corner, and the sizing stops if the bench selects a setting that it did not analyse (*Sizing*, Dynamic range).
+     - The sizing test. Fixed in the sizing. The tune bench, which applies the rule on the schematic and the extracted netlist, is not built yet.
+     - ``biquad:*``
+   * - V2
+     - The change claimed that the 0.7 to 5 MHz settings are not affected. A 5 MHz setting at the 1.0x code with a G below the threshold would be raised as well, and its settling, window and attenuation would go unchecked.
+     - moderate
+     - The rule is applied to every target in the sizing, not to 10 MHz alone, and every raised setting enters the rows of *Sizing* (Corners). In this sizing the 5 MHz setting uses R = 1/4 at a closed-form G of 44 at the fast corner and of at least 51 at the other corners, so it lies in the band at fast alone and is analysed there at both C codes.
+     - The sizing test. Fixed. The cmfb bench over the selected codes is not built yet.
+     - ``biquad:spec:cm_settling``
+   * - V3
+     - The wider 0.5x switches add off-state capacitance at every code: 19 to 128 fF per side at node A and 108 to 253 fF at node B (junctions and overlaps at tt), which moves the cutoff of the 1.0x codes by about -1.7% and can move the best table code by one.
+     - minor
+     - The study bench holds every section behind its sized switches, so the committed table codes include this capacitance (the 10 MHz code moved from 49 to 50). The closed form still leaves it out and its codes stay about 10% low, which the band of V1 absorbs. The sizing takes Ron from a 1 um finger and scales it by the width, while the switches are drawn in fingers of up to 10 um, whose Ron per width is lower (the review found 29.9 Ohm for the 112.8 um C1 switch at ss, -40 C, against about 43 Ohm at 1 um fingers). The switches are therefore wider than g Ron <= 0.05 needs, which is left as a margin, and the added capacitance is in the bench.
+     - The sizing test (table codes from the bench). Fixed for the table. The n-well capacitance of the C2 switches is not in the kit's models and waits for the table bench on the extracted biquad.
+     - ``biquad:*``
+   * - V4
+     - *Biquad* still stated that the tune search varies G only at the table's codes.
+     - minor
+     - *Biquad* (Input driver and Status) states the rule, and notes that C is only raised, so g only rises and min(g) x Rs >= 49 is kept.
+     - The sizing test of min(g) x Rs over the selected codes. Fixed.
+     - none
+
+The review found sound the on-resistance of the C1 switch at the raised codes (29.9 Ohm at ss, -40 C, 1.08 V against a limit of 55 to 73 Ohm), the C2 switch at the fast corner, Q and peaking at the raised codes, the code steps there, the termination of the search (one raise reaches a G of at least 58), the supply current, the dynamic range estimate, the area, the planted faults (the MSB-as-LSB and open-1x-section faults are still caught, an open 0.5x section of C2 is caught by the bench that steps C), the monotonicity and the mismatch benches, which run at the 1.0x table code at tt. It left open the C2 switch at fs and -40 C, which depends on node B, and the room of the fold source at the raised code at ss and -40 C. The sizing computes both at every analysed setting (*Sizing*, Switches and Checks).

@@ -2,7 +2,9 @@
 # and a signed-off block may not. The output common mode is held by a 1 MH
 # inductor to VOCM, which is open at every frequency of the AC and noise runs.
 
-namespace eval kaktil::core_bench {}
+namespace eval kaktil::core_bench {
+    variable thd_script [file join [file dirname [file dirname [file normalize [info script]]]] bench thd.py]
+}
 
 proc kaktil::core_bench::spiceinit {dir} {
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
@@ -108,11 +110,9 @@ echo "gate_2 = \$gate2"
     return [dict create vg2 $vg2 node_a $node_a node_b $node_b]
 }
 
-# p: dict of process temp vdd code_g code_r unit w1 l1 w2 l2 w0 l0 wf lf ws ls
-# c1f c2f vocm va, and w1n for an M1 of the negative half that differs and
-# capacitors for the capacitor arrays as netlist lines in place of C1 and C2;
-# returns a dict of the operating point, f3db and noise
-proc kaktil::core_bench::run {p dir} {
+# step 2: gate of each current source at its own drain voltage; returns the
+# step 1 figures with the three gate lines
+proc kaktil::core_bench::gates {p dir} {
     set head [header $p]
     set i0 [expr {[dict get $p code_g] * [dict get $p code_r] * [dict get $p unit]}]
     set i_f [expr {2 * $i0}]
@@ -120,14 +120,6 @@ proc kaktil::core_bench::run {p dir} {
     dict with operating {}
     set units [dict get $p code_g]
     set vocm [dict get $p vocm]
-
-    # the capacitor arrays with their switches where the sizing gives them
-    set capacitors "C1 ap an {c1f}\nC2 bp bn {c2f}"
-    if {[dict exists $p capacitors]} {
-        set capacitors [dict get $p capacitors]
-    }
-
-    # step 2: gate of each current source at its own drain voltage
     set log [run_deck $dir gates [subst -nocommands {gates of the current sources
 $head
 XI0 d0 g0 0 0 sg13_lv_nmos w={w0} l={l0} ng=$units
@@ -159,14 +151,21 @@ echo "gate_f = \$gatef"
 echo "gate_s = \$gates"
 .endc
 .end}]]
-    set gate_0 [value $log gate_0]
-    set gate_f [value $log gate_f]
-    set gate_s [value $log gate_s]
+    foreach name {gate_0 gate_f gate_s} {
+        dict set operating $name [value $log $name]
+    }
+    return $operating
+}
 
-    # step 3: the core with real current sources
-    set log [run_deck $dir core [subst -nocommands {folded core, real current sources on ideal gate lines
-$head
-Vg2 vg2 0 $vg2
+# the core with real current sources on ideal gate lines, and its capacitors
+proc kaktil::core_bench::core_lines {p operating} {
+    dict with operating {}
+    set units [dict get $p code_g]
+    set capacitors "C1 ap an {c1f}\nC2 bp bn {c2f}"
+    if {[dict exists $p capacitors]} {
+        set capacitors [dict get $p capacitors]
+    }
+    return [subst -nocommands {Vg2 vg2 0 $vg2
 Vb0 vb0 0 $gate_0
 Vbf vbf 0 $gate_f
 Vbs vbs 0 $gate_s
@@ -176,7 +175,30 @@ XIFp bp vbf vdd vdd sg13_lv_pmos w={wf} l={lf} ng=$units
 XIFn bn vbf vdd vdd sg13_lv_pmos w={wf} l={lf} ng=$units
 XISp op vbs 0 0 sg13_lv_nmos w={ws} l={ls} ng=$units
 XISn on vbs 0 0 sg13_lv_nmos w={ws} l={ls} ng=$units
-$capacitors
+$capacitors}]
+}
+
+# p: dict of process temp vdd code_g code_r unit w1 l1 w2 l2 w0 l0 wf lf ws ls
+# c1f c2f vocm va, and w1n for an M1 of the negative half that differs and
+# capacitors for the capacitor arrays as netlist lines in place of C1 and C2;
+# returns a dict of the operating point, f3db and, unless noise is 0, the
+# noise with each device's noise factor and flicker corner
+proc kaktil::core_bench::run {p dir {noise 1}} {
+    set head [header $p]
+    set operating [gates $p $dir]
+    dict with operating {}
+    set units [dict get $p code_g]
+    set vocm [dict get $p vocm]
+    set noise_lines ""
+    if {$noise} {
+        set noise_lines "noise v(nout) iin dec 100 10k 10meg\nsetplot noise2\nlet noise_power = onoise_total^2\necho \"noise_power = \$&noise_power\""
+    }
+
+    # step 3: the core with real current sources
+    set core [core_lines $p $operating]
+    set log [run_deck $dir core [subst -nocommands {folded core, real current sources on ideal gate lines
+$head
+$core
 Iin ap an dc 0 ac 1
 Hn nout 0 Vout 1
 .control
@@ -207,12 +229,18 @@ set f3 = \$&m_f3db
 set hp = \$&m_peak
 echo "f3db = \$f3"
 echo "h_peak = \$hp"
-noise v(nout) iin dec 100 10k 10meg
-setplot noise2
-let noise_power = onoise_total^2
-echo "noise_power = \$&noise_power"
+$noise_lines
 .endc
 .end}]]
+    set result [dict create vg2 $vg2 gate_0 $gate_0 gate_f $gate_f gate_s $gate_s]
+    foreach name {node_a node_b current_1 current_2 current_cm gain_dc f3db h_peak att3x} {
+        dict set result $name [value $log $name]
+    }
+    if {!$noise} {
+        return $result
+    }
+    dict set result noise_power [value $log noise_power]
+
     # step 4: drain-current noise of each device alone at its bias, at
     # 10 kHz and 10 MHz, for the white level and the flicker corner
     # one noise analysis per device; each leaves its spectrum in plot noiseN
@@ -270,7 +298,6 @@ echo "gm_IS = \$&gms"
 $analyses
 .endc
 .end}]]
-    set result [dict create vg2 $vg2 gate_0 $gate_0 gate_f $gate_f gate_s $gate_s]
     set kt [expr {1.380649e-23 * ([dict get $p temp] + 273.15)}]
     foreach device {M1 M2 I0 IF IS} {
         set gm [value $noise_log gm_$device]
@@ -282,8 +309,114 @@ $analyses
         dict set result gamma_$device [expr {$white / (4 * $kt * abs($gm))}]
         dict set result corner_$device [expr {$flicker / $white}]
     }
-    foreach name {node_a node_b current_1 current_2 current_cm gain_dc f3db h_peak att3x noise_power} {
-        dict set result $name [value $log $name]
-    }
     return $result
+}
+
+# step 5: a tone of a peak amplitude per half into the inputs, on a fixed
+# step; the output current after two settling periods goes to
+# bench/thd.py for eight periods; returns {thd fundamental}, the fundamental
+# as the peak output per half
+proc kaktil::core_bench::tone {p operating dir amplitude {frequency 2e6} {step 0.5n}} {
+    set head [header $p]
+    set period [expr {1.0 / $frequency}]
+    set start [expr {2 * $period}]
+    set stop [expr {10 * $period}]
+    set name tone_[format %.4e $amplitude]
+    set core [core_lines $p $operating]
+    run_deck $dir $name [subst -nocommands {folded core with a tone
+$head
+$core
+Iin ap an dc 0 sin(0 $amplitude $frequency)
+.control
+set num_threads=1
+tran $step $stop $start $step
+linearize
+let iout = i(vout)
+wrdata $name.txt iout
+fourier $frequency iout
+.endc
+.end}]
+    variable thd_script
+    set log [exec python3 $thd_script [file join $dir $name.txt] $frequency 8 2>@1]
+    return [list [value $log thd] [value $log fundamental]]
+}
+
+# the amplitude at a THD from points {amplitude thd fundamental}: the two
+# points nearest the THD in log, joined by a power law; returns
+# {amplitude fundamental}
+proc kaktil::core_bench::at_thd {points limit} {
+    if {[llength $points] < 2} {
+        error "[llength $points] points, two are needed"
+    }
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "a point is not {amplitude thd fundamental}: '$point'"
+        }
+        foreach number $point {
+            if {![string is double -strict $number] || $number <= 0} {
+                error "a point holds '$number', not a positive number"
+            }
+        }
+    }
+    set sorted [lsort -real -command [list apply {{limit a b} {
+        set da [expr {abs(log([lindex $a 1] / $limit))}]
+        set db [expr {abs(log([lindex $b 1] / $limit))}]
+        expr {$da < $db ? -1 : ($da > $db ? 1 : 0)}
+    }} $limit] $points]
+    lassign [lindex $sorted 0] a1 t1 f1
+    lassign [lindex $sorted 1] a2 t2 f2
+    if {$a1 == $a2 || $t1 == $t2} {
+        error "two points at one amplitude or one THD"
+    }
+    set exponent [expr {log($t2 / $t1) / log($a2 / $a1)}]
+    set amplitude [expr {$a1 * pow($limit / $t1, 1.0 / $exponent)}]
+    set fraction [expr {log($amplitude / $a1) / log($a2 / $a1)}]
+    set fundamental [expr {$f1 * pow($f2 / $f1, $fraction)}]
+    return [list $amplitude $fundamental]
+}
+
+# the 1% THD point from at most three transients: the guess, then the
+# square law from it, then the power law through the two
+proc kaktil::core_bench::thd_point {p operating dir guess {limit 0.01}} {
+    set points {}
+    set amplitude $guess
+    for {set run 1} {$run <= 3} {incr run} {
+        lassign [tone $p $operating $dir $amplitude] distortion fundamental
+        lappend points [list $amplitude $distortion $fundamental]
+        if {$run == 1} {
+            set amplitude [expr {$amplitude * sqrt($limit / $distortion)}]
+        } else {
+            set amplitude [lindex [at_thd $points $limit] 0]
+        }
+    }
+    lassign [at_thd $points $limit] amplitude fundamental
+    return [dict create amplitude $amplitude peak $fundamental points $points]
+}
+
+# a gate-line voltage into both halves of the core, with the line's devices
+# in the positive half wider by a fraction; each output is held at VOCM by
+# its own source, so the difference of the two is what the mismatch lets
+# through. returns the differential over the common-mode output current
+proc kaktil::core_bench::gate_leak {p operating dir line mismatch {frequency 1e6}} {
+    set head [header $p]
+    set head [regsub -line {^Vout op on 0$} $head "Vop op cm 0\nVon on cm 0"]
+    set head [regsub -line {^Lcm op cm 1e6\n} $head ""]
+    set core [core_lines $p $operating]
+    set device [dict get {vb0 XI0p vbf XIFp vbs XISp} $line]
+    set pattern [format {^(%s .* w=)\{(\w+)\}} $device]
+    set core [regsub -line $pattern $core [format {\1{\2*%s}} [expr {1 + $mismatch}]]]
+    set core [regsub -line "^(V[string range $line 1 end] $line 0) (\\S+)$" $core "\\1 dc \\2 ac 1"]
+    set log [run_deck $dir leak_$line [subst -nocommands {gate-line leak through mismatch
+$head
+$core
+.control
+set num_threads=1
+ac lin 1 $frequency $frequency
+let differential = mag(i(vop) - i(von)) / 2
+let common = mag(i(vop) + i(von)) / 2
+echo "differential = \$&differential"
+echo "common = \$&common"
+.endc
+.end}]]
+    return [expr {[value $log differential] / [value $log common]}]
 }

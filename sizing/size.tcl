@@ -59,7 +59,16 @@ namespace eval kaktil::sizing {
         attenuation_high 20.5
         attenuation_margin 0.3
         driver_product 49
-        peak_fraction 0.428
+        code_least 46
+        code_band 0.8
+        tone 2e6
+        thd_limit 0.01
+        thd_guess 0.43
+        dr_least 57
+        dr_spec 55
+        dr_stretch 60
+        leak_mismatch 0.01
+        bias_current 70e-6
     }
 
     variable tables [dict create]
@@ -456,9 +465,34 @@ proc kaktil::sizing::nodes {sizes corner code_g code_r code_c caps {shift 0.0}} 
     return [kaktil::core_bench::bias $p [file join $work bias_${corner}_${code_g}_${code_r}_$shift]]
 }
 
-# every G code that the plan's C and R select at a corner, one per target
+# the tune search starts at the plan's C and R and raises C, never lowers
+# it, while the G code that it finds on the circuit lies below code_least.
+# The closed form's codes run some 10% below the circuit's, so a setting
+# whose closed-form code lies from code_band x code_least up to code_least
+# is analysed both at its C and one step up, and one below is analysed one
+# step up alone; returns a list of {code_c code error step}
+proc kaktil::sizing::settings {sizes caps corner code_c code_r target hit} {
+    variable c_codes
+    set top [lindex [dict keys $c_codes] end]
+    set found [list [list $code_c {*}$hit]]
+    while {[lindex $hit 0] < [param code_least] && $code_c < $top} {
+        set next [search_g $sizes $corner $code_r [expr {$code_c + 1}] $caps $target]
+        if {$next eq ""} {
+            break
+        }
+        set sure [expr {[lindex $hit 0] < [param code_band] * [param code_least]}]
+        incr code_c
+        set hit $next
+        set found [expr {$sure ? {} : $found}]
+        lappend found [list $code_c {*}$hit]
+    }
+    return $found
+}
+
+# the settings that the tune search may select at a corner, one or two per
+# target, each {target code_c code_r code error step}
 proc kaktil::sizing::selected {sizes caps plan corner} {
-    set found [dict create]
+    set found {}
     dict for {target entry} $plan {
         lassign $entry code_c code_r at
         if {[dict exists $at $corner]} {
@@ -469,7 +503,10 @@ proc kaktil::sizing::selected {sizes caps plan corner} {
                 error "[expr {$target / 1e6}] MHz is out of reach at $corner with C code $code_c and R code $code_r"
             }
         }
-        dict set found $target [list $code_c $code_r {*}$hit]
+        foreach setting [settings $sizes $caps $corner $code_c $code_r $target $hit] {
+            lassign $setting code_c code error step
+            lappend found [list $target $code_c $code_r $code $error $step]
+        }
     }
     return $found
 }
@@ -485,8 +522,8 @@ proc kaktil::sizing::analyse {sizes cap plan} {
     set switch_rows {}
     foreach corner [concat [dict keys $corners] [dict keys $switch_corners]] {
         set vdd [dict get [corner $corner] vdd]
-        dict for {target entry} [selected $sizes $caps $plan $corner] {
-            lassign $entry code_c code_r code_g error step
+        foreach entry [selected $sizes $caps $plan $corner] {
+            lassign $entry target code_c code_r code_g error step
             set c [core $sizes $corner $code_g $code_r $code_c $caps]
             set n [nodes $sizes $corner $code_g $code_r $code_c $caps]
             set g [expr {sqrt([dict get $c g1] * [dict get $c g2])}]
@@ -574,14 +611,14 @@ proc kaktil::sizing::switched_core {sizes corner code_g code_r code_c caps width
 proc kaktil::sizing::attenuations {sizes caps widths rows switch_rows} {
     set ron [dict create]
     foreach row $switch_rows {
-        dict set ron "[dict get $row corner] [dict get $row target]" [list [dict get $row ron_a] [dict get $row ron_b]]
+        dict set ron "[dict get $row corner] [dict get $row target] [dict get $row code_c]" [list [dict get $row ron_a] [dict get $row ron_b]]
     }
     set result {}
     foreach row $rows {
         dict with row {}
         lassign {1 1} ron_a ron_b
-        if {[dict exists $ron "$corner $target"]} {
-            lassign [dict get $ron "$corner $target"] ron_a ron_b
+        if {[dict exists $ron "$corner $target $code_c"]} {
+            lassign [dict get $ron "$corner $target $code_c"] ron_a ron_b
         }
         set values {}
         foreach shunt [list [param driver_shunt] 0] {
@@ -648,6 +685,27 @@ proc kaktil::sizing::pct {x} {
     return [format %+.2f [expr {100 * $x}]]
 }
 
+proc kaktil::sizing::slurp {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# the fields of a CSV line, with double quotes around a field that holds commas
+proc kaktil::sizing::csv_fields {line} {
+    set fields {}
+    while {$line ne ""} {
+        if {[regexp {^"([^"]*)"(?:,|$)(.*)$} $line -> field line]
+            || [regexp {^([^,"]*)(?:,|$)(.*)$} $line -> field line]} {
+            lappend fields $field
+        } else {
+            error "a garbled CSV line: $line"
+        }
+    }
+    return $fields
+}
+
 proc kaktil::sizing::table_rst {header rows} {
     set text ".. list-table::\n   :header-rows: 1\n\n"
     foreach row [concat [list $header] $rows] {
@@ -660,31 +718,31 @@ proc kaktil::sizing::table_rst {header rows} {
     return $text
 }
 
-# the table's G codes at tt rebased on the study bench: starting from the
-# closed form's code, step until the bench's cutoffs bracket the target and
-# keep the nearer code
-proc kaktil::sizing::bench_code {sizes caps widths code_c code_r code_g target} {
+# a G code rebased on the study bench at a corner: starting from the closed
+# form's code, step until the bench's cutoffs bracket the target and keep
+# the nearer code; returns {code error}
+proc kaktil::sizing::bench_code {sizes caps widths corner code_c code_r code_g target} {
     variable work
     variable g_max
     set cache [dict create]
-    set measure [list apply {{sizes caps widths code_c code_r code dir cache_name} {
+    set measure [list apply {{sizes caps widths corner code_c code_r code dir cache_name} {
         upvar 1 $cache_name cache
         if {![dict exists $cache $code]} {
-            set p [kaktil::sizing::bench_params $sizes tt $code $code_r $code_c $caps $widths]
-            dict set cache $code [dict get [kaktil::core_bench::run $p [file join $dir g$code]] f3db]
+            set p [kaktil::sizing::bench_params $sizes $corner $code $code_r $code_c $caps $widths]
+            dict set cache $code [dict get [kaktil::core_bench::run $p [file join $dir g$code] 0] f3db]
         }
         return [dict get $cache $code]
     }}]
-    set dir [file join $work table_${code_c}_$code_r]
+    set dir [file join $work tune_${corner}_${code_c}_$code_r]
     set code $code_g
-    set f [{*}$measure $sizes $caps $widths $code_c $code_r $code $dir cache]
+    set f [{*}$measure $sizes $caps $widths $corner $code_c $code_r $code $dir cache]
     set direction [expr {$f < $target ? 1 : -1}]
     for {set i 0} {$i < 40} {incr i} {
         set next [expr {$code + $direction}]
         if {$next < 1 || $next > $g_max} {
             break
         }
-        set f_next [{*}$measure $sizes $caps $widths $code_c $code_r $next $dir cache]
+        set f_next [{*}$measure $sizes $caps $widths $corner $code_c $code_r $next $dir cache]
         if {($f_next - $target) * ($f - $target) <= 0} {
             if {abs($f_next / $target - 1) < abs($f / $target - 1)} {
                 set code $next
@@ -695,11 +753,54 @@ proc kaktil::sizing::bench_code {sizes caps widths code_c code_r code_g target} 
         set code $next
         set f $f_next
     }
-    error "the bench does not bracket [mhz $target] MHz near G = $code_g"
+    error "the bench does not bracket [mhz $target] MHz near G = $code_g at $corner"
+}
+
+# the 10 MHz setting at a corner on the study bench: G tuned at the C and R
+# that the tune search selects there, the noise, the 1% THD point from at
+# most three transients, the dynamic range and the closed form beside them
+proc kaktil::sizing::second {sizes caps widths corner code_c code_r code_g} {
+    variable work
+    variable r_codes
+    lassign [bench_code $sizes $caps $widths $corner $code_c $code_r $code_g 10e6] g error
+    set p [bench_params $sizes $corner $g $code_r $code_c $caps $widths]
+    set dir [file join $work bench_$corner]
+    set bench [kaktil::core_bench::run $p $dir]
+    set current [expr {$g * [dict get $r_codes $code_r] * [param unit]}]
+    set point [kaktil::core_bench::thd_point $p $bench $dir [expr {[param thd_guess] * $current}] [param thd_limit]]
+    set peak [dict get $point peak]
+
+    # the bench's 0 V load carries (i_outp - i_outn) / 2, a quarter of the power
+    set bench_noise [expr {4 * [dict get $bench noise_power]}]
+    set bench_dr [expr {20 * log10(2 * $peak / sqrt(2) / sqrt($bench_noise))}]
+
+    # the closed form at the same code, with each device's noise factor and
+    # flicker corner from its own noise run
+    set c [core $sizes $corner $g $code_r $code_c $caps]
+    set closed_f3db [kaktil::closed_form::cutoff $c]
+    set thermal_noise [kaktil::closed_form::integrated_noise $c]
+    set devices [dict filter $bench key gamma_* corner_*]
+    set c [dict merge $c $devices]
+    set closed_noise [kaktil::closed_form::integrated_noise $c]
+    set shares {}
+    foreach device {I0 IF IS M1 M2} {
+        lappend shares $device [expr {[kaktil::closed_form::integrated_noise $c 1e4 1e7 $device] / $closed_noise}]
+    }
+    set switched [switched_core $sizes $corner $g $code_r $code_c $caps $widths 1 1 0]
+    return [dict create code_c $code_c code_r $code_r code_g $g bench_error $error current $current \
+        closed_f3db $closed_f3db closed_noise $closed_noise \
+        closed_att [kaktil::closed_form::attenuation $switched] \
+        closed_dr [kaktil::closed_form::dynamic_range $c $peak] thermal_noise $thermal_noise \
+        bench $bench bench_noise $bench_noise bench_dr $bench_dr shares $shares peak $peak \
+        amplitude [dict get $point amplitude] points [dict get $point points] devices $devices \
+        supply [expr {2 * 2 * $current + [param bias_current]}] \
+        closed_gain [kaktil::closed_form::magnitude $c 0.0] closed_q [kaktil::closed_form::quality $c]]
 }
 
 proc kaktil::sizing::run {} {
     variable work
+    variable corners
+    variable switch_corners
     variable targets
     variable c_codes
     variable r_codes
@@ -719,48 +820,59 @@ proc kaktil::sizing::run {} {
     set result_table [dict create]
     dict for {target entry} $plan {
         lassign $entry code_c code_r at
-        dict set result_table $target [bench_code $sizes $caps $widths $code_c $code_r [lindex [dict get $at tt] 0] $target]
+        dict set result_table $target [bench_code $sizes $caps $widths tt $code_c $code_r [lindex [dict get $at tt] 0] $target]
     }
 
-    # the 10 MHz setting at each corner, tt at the committed code and the
-    # others at the closed form's: closed form against the study bench
-    lassign [dict get $plan 10e6] code_c code_r at
+    # the 10 MHz setting at every corner on the study bench: the tune
+    # search's own code at the table's C decides whether C is raised, and
+    # every setting that the sizing analysed there is simulated
+    lassign [dict get $plan 10e6] table_c table_r
     set code_g [lindex [dict get $result_table 10e6] 0]
     set second [dict create]
-    foreach corner {tt slow fast} {
-        set g [expr {$corner eq "tt" ? $code_g : [lindex [dict get $at $corner] 0]}]
-        set c [core $sizes $corner $g $code_r $code_c $caps]
-        set closed_f3db [kaktil::closed_form::cutoff $c]
-        set thermal_noise [kaktil::closed_form::integrated_noise $c]
-        set bench [kaktil::core_bench::run [bench_params $sizes $corner $g $code_r $code_c $caps $widths] [file join $work bench_$corner]]
-
-        # each device's noise factor and flicker corner from its own noise run
-        set devices [dict filter $bench key gamma_* corner_*]
-        set c [dict merge $c $devices]
-        set closed_noise [kaktil::closed_form::integrated_noise $c]
-        set peak [expr {[param peak_fraction] * [dict get $c current]}]
-        set closed_dr [kaktil::closed_form::dynamic_range $c $peak]
-        # the bench's 0 V load carries (i_outp - i_outn) / 2, a quarter of the power
-        set bench_noise [expr {4 * [dict get $bench noise_power]}]
-        set bench_dr [expr {20 * log10(2 * $peak / sqrt(2) / sqrt($bench_noise))}]
-        set shares {}
-        foreach device {I0 IF IS M1 M2} {
-            lappend shares $device [expr {[kaktil::closed_form::integrated_noise $c 1e4 1e7 $device] / $closed_noise}]
+    set decisions [dict create]
+    foreach corner [concat [dict keys $corners] [dict keys $switch_corners]] {
+        set analysed {}
+        foreach row $rows {
+            if {[dict get $row corner] eq $corner && [dict get $row target] == 10e6} {
+                lappend analysed $row
+            }
         }
-        set switched [switched_core $sizes $corner $g $code_r $code_c $caps $widths 1 1 0]
-        dict set second $corner [dict create code_g $g closed_f3db $closed_f3db closed_noise $closed_noise \
-            closed_att [kaktil::closed_form::attenuation $switched] \
-            closed_dr $closed_dr thermal_noise $thermal_noise bench $bench bench_noise $bench_noise \
-            bench_dr $bench_dr shares $shares peak $peak devices $devices \
-            closed_gain [kaktil::closed_form::magnitude $c 0.0] closed_q [kaktil::closed_form::quality $c]]
+        set start [search_g $sizes $corner $table_r $table_c $caps 10e6]
+        set first [lindex [bench_code $sizes $caps $widths $corner $table_c $table_r [lindex $start 0] 10e6] 0]
+        set chosen [expr {$first < [param code_least] ? $table_c + 1 : $table_c}]
+        if {$chosen ni [lmap row $analysed {dict get $row code_c}]} {
+            error "at $corner the tune search finds G = $first at C = $table_c and selects C = $chosen, which the sizing did not analyse"
+        }
+        dict set decisions $corner [list $first $chosen]
+        foreach row $analysed {
+            set c [dict get $row code_c]
+            set start [expr {$corner eq "tt" && $c == $table_c ? $code_g : [dict get $row code_g]}]
+            set entry [second $sizes $caps $widths $corner $c $table_r $start]
+            dict set entry selected [expr {$c == $chosen}]
+            dict set second "$corner C$c" $entry
+        }
     }
-    dict with second tt {}
+    dict with second "tt C$table_c" {}
 
-    # supply at the slow corner's 10 MHz code: both fold sources, the plan's
-    # bias and feedback currents and the reference
-    set slow_g [lindex [dict get $at slow] 0]
-    set core_current [expr {2 * 2 * $slow_g * [dict get $r_codes $code_r] * [param unit]}]
-    set supply [expr {$core_current + 40e-6 + 20e-6 + 10e-6}]
+    # supply at each corner's 10 MHz code: both fold sources, the plan's
+    # bias and feedback currents and the reference; the worst corner counts
+    set supply 0.0
+    dict for {corner entry} $second {
+        if {[dict get $entry supply] > $supply} {
+            set supply [dict get $entry supply]
+            set supply_corner $corner
+        }
+    }
+    set slow_g [dict get $second "slow C[lindex [dict get $decisions slow] 1]" code_g]
+
+    # gate-line noise is common mode at the output and reaches the
+    # differential output only through the mismatch of the two halves
+    set leak [dict create]
+    set p [bench_params $sizes tt $code_g $code_r $code_c $caps $widths]
+    set operating [kaktil::core_bench::gates $p [file join $work leak]]
+    foreach line {vb0 vbf vbs} {
+        dict set leak $line [kaktil::core_bench::gate_leak $p $operating [file join $work leak] $line [param leak_mismatch]]
+    }
 
     # the least g of every selected code against the driver rule
     set least_g 1.0
@@ -795,7 +907,8 @@ proc kaktil::sizing::run {} {
         area $area code_g $code_g closed_f3db $closed_f3db closed_noise $closed_noise closed_dr $closed_dr \
         thermal_noise $thermal_noise devices $devices \
         bench $bench bench_noise $bench_noise bench_dr $bench_dr shares $shares peak $peak \
-        supply $supply slow_g $slow_g least_g $least_g]
+        supply $supply supply_corner $supply_corner slow_g $slow_g least_g $least_g leak $leak decisions $decisions \
+        closed_gain $closed_gain]
 }
 
 proc kaktil::sizing::write_file {path text} {
@@ -886,7 +999,10 @@ proc kaktil::sizing::checks {result} {
         }
         set noise_ok [expr {$noise_ok && [kaktil::closed_form::noise_agrees [dict get $entry bench_noise] [dict get $entry closed_noise]]}]
         set least_dr [expr {min($least_dr, [dict get $entry closed_dr])}]
-        set least_bench_dr [expr {min($least_bench_dr, [dict get $entry bench_dr])}]
+        if {[dict get $entry bench_dr] < $least_bench_dr} {
+            set least_bench_dr [dict get $entry bench_dr]
+            set least_corner $corner
+        }
     }
     lappend checks [list "slow corner code for 10 MHz" $slow_code "<= [param slow_top_code]" [expr {$slow_code <= [param slow_top_code]}]]
     lappend checks [list "largest code step near a target" [pct $worst_step]% "<= 5%" [step_ok $worst_step]]
@@ -899,14 +1015,14 @@ proc kaktil::sizing::checks {result} {
     lappend checks [list "I0 room at node A, node A 50 mV low" "[format %.3f $least_sink] V" ">= 0" [expr {$least_sink >= 0}]]
     lappend checks [list "VOCM margin inside the output window" "[format %.3f $window_margin] V" ">= 0.03 V" [expr {$window_margin >= 0.03}]]
     lappend checks [list "least g times the driver shunt" [format %.1f [expr {[dict get $result least_g] * [param driver_shunt]}]] ">= [param driver_product]" [expr {[dict get $result least_g] * [param driver_shunt] >= [param driver_product]}]]
-    lappend checks [list "supply current at the slow 10 MHz code" "[format %.0f [expr {[dict get $result supply] * 1e6}]] uA" "<= 400 uA" [expr {[dict get $result supply] <= 400e-6}]]
+    lappend checks [list "supply current at the 10 MHz code, worst corner" "[format %.0f [expr {[dict get $result supply] * 1e6}]] uA" "<= 400 uA" [expr {[dict get $result supply] <= 400e-6}]]
     lappend checks [list "floorplan area estimate" "[format %.0f [dict get $result area total]] um2" "<= 60000 um2" [expr {[dict get $result area total] <= 60000}]]
     lappend checks [list "bench cutoff over closed form, worst corner" [format %.3f $worst_f] "1/1.4 to 1.4" [expr {$worst_f <= 1.4 && $worst_f >= 1 / 1.4}]]
     lappend checks [list "bench noise power over closed form, worst corner" [format %.3f $worst_n] "1/1.4 to 1.4" $noise_ok]
     lappend checks [list "cutoff shift of one M1 at a quarter of its width" [pct [dict get $result fault_shift]]% "at least 12% in size" [expr {abs([dict get $result fault_shift]) >= 0.12}]]
-    lappend checks [list "least dynamic range of the three corners, closed form" "[format %.1f $least_dr] dB" ">= 55 dB" [expr {$least_dr >= 55}]]
-    lappend checks [list "least dynamic range of the three corners, bench" "[format %.1f $least_bench_dr] dB" ">= 55 dB" [expr {$least_bench_dr >= 55}]]
-    lappend checks [list "dynamic range, stretch goal" "[format %.1f $least_dr] dB" ">= 60 dB (not gated)" [expr {$least_dr >= 60}]]
+    lappend checks [list "least dynamic range over the corners, closed form" "[format %.1f $least_dr] dB" ">= [param dr_spec] dB" [expr {$least_dr >= [param dr_spec]}]]
+    lappend checks [list "least dynamic range over the corners, bench" "[format %.1f $least_bench_dr] dB at $least_corner" ">= [param dr_least] dB" [expr {$least_bench_dr >= [param dr_least]}]]
+    lappend checks [list "dynamic range, stretch goal" "[format %.1f $least_bench_dr] dB" ">= [param dr_stretch] dB (not gated)" [expr {$least_bench_dr >= [param dr_stretch]}]]
     lappend checks [list "least M2 gate voltage, room for the replica's sink" "[format %.3f $least_vg2] V" ">= [param gate2_least] V" [expr {$least_vg2 >= [param gate2_least]}]]
     return $checks
 }
@@ -931,7 +1047,8 @@ proc kaktil::sizing::report {result} {
     append text "* A C2 switch has its n-well tied to its node-B terminal. With the n-well at VDD its on-resistance rose with VDD and needed widths of several hundred micrometres at fs and ss at -40 C.\n"
     append text "* Every finger is at most 10 um, the largest that the kit's models hold.\n"
     append text "* The G codes of the code table come from the study bench of the folded core at tt, because the closed form leaves out the device and switch capacitances and puts the 10 MHz code about 10% low.\n"
-    append text "* The closed form includes the output conductances of I0 at node A and of IF and M2 at node B, which lower Q by about 2%, and C1/C2 is sized with them.\n\n"
+    append text "* The closed form includes the output conductances of I0 at node A and of IF and M2 at node B, which lower Q by about 2%, and C1/C2 is sized with them.\n"
+    append text "* The tune search starts at the C and R codes of the table and raises C by one step, never lowers it, while the G code that it finds on the circuit lies below [param code_least]. Where the G code for 10 MHz falls below it (*Dynamic range*), the setting runs at 1.5x with a correspondingly larger current, which lifts its dynamic range. The closed form's codes run some 10% below the circuit's, so the sizing analyses a setting whose closed-form code lies from [expr {round(100 * [param code_band])}]% of [param code_least] up to [param code_least] at both C codes, and sizes the switches and checks every figure for either choice.\n\n"
     append text "Design inputs\n-------------\n\n"
     append text "The transconductance g of M1 and M2 is the source transconductance (gm plus gmb for M1). M2 sits in an n-well of its own tied to its source at node B, so it has no body term and its gate can stay above ground. The unit current of a G slice is [format %.2f [expr {[param unit] * 1e6}]] uA per half for I0 and IS at R = 1, and IF carries twice that, so M1 and M2 each carry G x R x [format %.2f [expr {[param unit] * 1e6}]] uA. Node A is held at VA by the replica.\n\n"
     set rows {}
@@ -940,12 +1057,14 @@ proc kaktil::sizing::report {result} {
         gmid2 "gm/ID of M2 at the budget code" 1/V gmid0 "gm/ID of an I0 unit at R = 1" 1/V
         gmidf "gm/ID of an IF unit at R = 1" 1/V gmids "gm/ID of an IS unit at R = 1" 1/V
         gamma "noise factor of the thermal-only closed form" {} extraction "capacitance added for extraction" x
-        peak_fraction "1% THD output peak as a fraction of the bias current" {}
+        code_least "least G code of the tune search before it raises C" {}
+        code_band "fraction of that code from which the sizing analyses both C codes" {}
+        thd_guess "amplitude of the first tone as a fraction of the bias current" {}
     } {
         lappend rows [list $what [param $name] $unit]
     }
     append text [table_rst {input value unit} $rows] \n
-    append text "The 1% THD fraction is the plan's probe figure (10.7 uA at 25 uA) and stands until the dr bench measures it.\n\n"
+    append text "The output at 1% THD is measured at every corner on the study bench (*Dynamic range*), so the plan's fraction of the bias current serves only as the amplitude of the first tone.\n\n"
 
     append text "Devices\n-------\n\n"
     set rows {}
@@ -983,7 +1102,7 @@ proc kaktil::sizing::report {result} {
     append text [table_rst {{cutoff (MHz)} C R {G, bench} {bench error (%)} {G, closed form} {closed-form error (%)} {step (%)}} $rows] \n
 
     append text "Corners\n-------\n\n"
-    append text "At each corner the search finds the G code nearest each target. The step is the larger relative change of the cutoff to a neighbouring code, and node B, the M2 gate, the output window and the room of the fold source come from the node voltages of the core at that code. The window runs from the saturation of IS to node B less the saturation of M2, where a saturation voltage is 2 ID/gm and at least 4 kT/q. The crossing corners (ss at -40 C, sf and fs at -40, 27 and 85 C, all at 1.08 V) are included because the capacitor switches are sized there.\n\n"
+    append text "At each corner the search finds the G code nearest each target. The step is the larger relative change of the cutoff to a neighbouring code, and node B, the M2 gate, the output window and the room of the fold source come from the node voltages of the core at that code. The window runs from the saturation of IS to node B less the saturation of M2, where a saturation voltage is 2 ID/gm and at least 4 kT/q. The crossing corners (ss at -40 C, sf and fs at -40, 27 and 85 C, all at 1.08 V) are included because the capacitor switches are sized there. A target whose code lies where the tune search may raise C has a row for each C code (C column).\n\n"
     set rows {}
     foreach row [dict get $result rows] {
         dict with row {}
@@ -1029,27 +1148,62 @@ proc kaktil::sizing::report {result} {
         lappend rows [list $device [format %.1f [expr {100 * $share}]]]
     }
     append text [table_rst {device {share (%)}} $rows] \n
-    append text "The fold source carries most of the noise, because its gm/ID is held at [param gmidf] for its room at the slow corner's top code and its gamma is the highest of the five. The dynamic range meets the specification's 55 dB with little margin and misses the 60 dB stretch goal. It would rise with the current at a fixed capacitance, which costs area, or with a lower gm/ID of the fold source, which costs its room.\n\n"
+    append text "The fold source carries most of the noise, because its gm/ID is held at [param gmidf] for its room at the slow corner's top code and its gamma is the highest of the five.\n\n"
 
     append text "Second simulation\n-----------------\n\n"
-    append text "The study bench (sizing/core_bench.tcl) simulates the folded core with the sized transistors at tt and the 10 MHz table code, with ideal gate lines for the current sources, an ideal loop that puts node A at VA, an ideal common-mode hold at the output and ideal capacitors, with each capacitor section behind its sized switches, on or off as the C code sets them. The n-wells of M2 and of the C2 switches carry no well capacitance in the kit's models, so the bench leaves it out. Its load is a 0 V source between the outputs, which carries (i_outp - i_outn)/2, so its noise power is multiplied by four to compare with the closed form. Noise is compared as power.\n\n"
+    append text "The study bench (sizing/core_bench.tcl) simulates the folded core with the sized transistors at the 10 MHz setting of each corner, with ideal gate lines for the current sources, an ideal loop that puts node A at VA, an ideal common-mode hold at the output and ideal capacitors, with each capacitor section behind its sized switches, on or off as the C code sets them. At tt it runs at the committed table code, and at the other corners at the G code that it tunes to itself, at the C code of the tune search. The n-wells of M2 and of the C2 switches carry no well capacitance in the kit's models, so the bench leaves it out. Its load is a 0 V source between the outputs, which carries (i_outp - i_outn)/2, so its noise power is multiplied by four to compare with the closed form. Noise is compared as power, and the device noise is fitted at each corner.\n\n"
     set rows {}
     dict for {corner entry} [dict get $result second] {
         dict with entry {}
         lappend rows [list $corner $code_g \
             [format %.3f [expr {$closed_f3db / 1e6}]] [format %.3f [expr {[dict get $bench f3db] / 1e6}]] \
             [format %.3g $closed_noise] [format %.3g $bench_noise] \
-            [format %.3f [expr {$bench_noise / $closed_noise}]] [format %.1f $closed_dr] [format %.1f $bench_dr]]
+            [format %.3f [expr {$bench_noise / $closed_noise}]] [format %.2f [dict get $bench att3x]] [format %.2f $closed_att]]
     }
-    append text [table_rst {corner G {cutoff, closed form (MHz)} {cutoff, bench (MHz)} {noise, closed form (A2)} {noise, bench (A2)} {noise ratio} {DR, closed form (dB)} {DR, bench (dB)}} $rows] \n
+    append text [table_rst {{corner, C} G {cutoff, closed form (MHz)} {cutoff, bench (MHz)} {noise, closed form (A2)} {noise, bench (A2)} {noise ratio} {att3x, bench (dB)} {att3x, closed form (dB)}} $rows] \n
+    append text "The attenuation at three times the cutoff is taken with the input open, and the bench holds the device capacitances that the closed form leaves out.\n\n"
+    append text [format "At tt the bench's DC gain is %.4f against %.4f from the closed form with the output conductances of I0 at node A and of IF and M2 at node B, and its largest gain is %.4f. With one M1 at a quarter of its width the bench's cutoff moves by %s%%, which is the prediction for the planted fault of that kind.\n\n" [dict get $bench gain_dc] [dict get $result closed_gain] [dict get $bench h_peak] [pct [dict get $result fault_shift]]]
+
+    append text "Dynamic range\n-------------\n\n"
+    append text [format "The output at 1%% THD is found on the study bench with a tone of %s MHz into the inputs. Each transient runs on a fixed step of 0.5 ns, and bench/thd.py takes the FFT of the output current over the last eight of ten periods with the harmonics up to the ninth. The first tone has [param thd_guess] of the bias current per half, the second follows from the square law of the third harmonic, and the third from the power law through the first two. The 1%% point is interpolated on the power law through the two tones nearest it. The dynamic range is the output at 1%% THD over the integrated output noise from 10 kHz to 10 MHz, both differential and in rms. The supply current counts both fold sources, 40 uA of bias and replica, 20 uA of common-mode feedback and the 10 uA reference.\n\n" [mhz [param tone]]]
     set rows {}
     dict for {corner entry} [dict get $result second] {
-        lappend rows [list $corner [format %.2f [dict get $entry closed_att]] [format %.2f [dict get $entry bench att3x]]]
+        dict with entry {}
+        set thds [join [lmap point $points {format %.3f [expr {100 * [lindex $point 1]}]}] ", "]
+        lappend rows [list $corner [expr {$selected ? "yes" : "no"}] $code_g [format %.2f [expr {$current * 1e6}]] $thds \
+            [format %.2f [expr {$peak * 1e6}]] [format %.3f [expr {$peak / $current}]] \
+            [format %.3g $bench_noise] [format %.1f $bench_dr] [format %.1f $closed_dr] [format %.0f [expr {$supply * 1e6}]]]
     }
-    append text "The attenuation at three times the cutoff of the 10 MHz setting, with the input open, holds the device capacitances in the bench and not in the closed form:\n\n"
-    append text [table_rst {corner {att3x, closed form (dB)} {att3x, bench (dB)}} $rows] \n
-    append text "At tt the bench runs at the committed table code, and at slow and fast at the closed form's code, with the device noise fitted at each corner. The dynamic range takes the 1% THD peak as the plan's fraction of the bias current at each corner's code.\n\n"
-    append text [format "At tt the bench's DC gain is %.4f against %.4f from the closed form with the output conductances of I0 at node A and of IF and M2 at node B, and its largest gain is %.4f. With one M1 at a quarter of its width the bench's cutoff moves by %s%%, which is the prediction for the planted fault of that kind.\n\n" [dict get $bench gain_dc] [dict get $result second tt closed_gain] [dict get $bench h_peak] [pct [dict get $result fault_shift]]]
+    append text [table_rst {{corner, C} selected G {bias current per half (uA)} {THD of the three tones (%)} {1% THD peak per half (uA)} {fraction of the bias current} {noise (A2)} {DR, bench (dB)} {DR, closed form (dB)} {supply (uA)}} $rows] \n
+    append text "A setting is selected where the study bench's own search at the table's C code finds G below [param code_least] and the search raises C, or finds it at or above [param code_least] and keeps C. A setting that is not selected lies in the band of the closed form and is simulated for the case in which extraction or modelling error moves the circuit's code across [param code_least]. The closed form's dynamic range takes the measured 1% THD peak over its own noise.\n\n"
+
+    append text "Levers\n~~~~~~\n\n"
+    set rows {}
+    foreach line [lrange [split [string trim [slurp sizing/levers.csv]] \n] 2 end] {
+        set fields [kaktil::sizing::csv_fields $line]
+        if {[llength $fields] != 8} {
+            error "sizing/levers.csv: a row of [llength $fields] fields: $line"
+        }
+        lassign $fields lever what lever_dr lever_corner lever_supply lever_area lever_room missed
+        lappend rows [list $what "$lever_dr at $lever_corner" $lever_supply $lever_area $lever_room $missed]
+        if {$lever eq "none"} {
+            append text "Without the raise of C the least dynamic range of the corners is $lever_dr dB at $lever_corner. Raising C there costs no area in the capacitor array, which holds 2.5x for the low cutoffs, and only wider switches of the 0.5x sections. Two other levers were run as the sizing with one design input changed (sizing/levers.csv, written by sizing/levers.tcl with the sizing of this page):\n\n"
+        }
+    }
+    lappend rows [list "C raised below G = [param code_least] (chosen)" [lindex [lsearch -inline -index 0 [checks $result] "least dynamic range over the corners, bench"] 1] \
+        [format %.0f [expr {[dict get $result supply] * 1e6}]] [format %.0f [dict get $result area total]] [format %.3f [dict get $result top_room]] none]
+    append text [table_rst {lever {least DR, bench (dB)} {supply (uA)} {area (um2)} {fold room at the top code (V)} {checks not met}} $rows] \n
+
+    append text "Bias and common-mode noise\n~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
+    append text [format "The sizing keeps [expr {[param dr_least] - [param dr_spec]}] dB of dynamic range above the specification's [param dr_spec] dB. The bias block and the common-mode loop may take at most half of it, 1 dB, which is 26%% of the core's output noise power, and the layout and extraction the other half. Their noise arrives on the gate lines of I0, IF and IS, which both halves share, so it is common mode at the output and reaches the differential output only through the mismatch of the two halves. An AC run at tt and the 10 MHz table code drives each gate line with the line's devices in one half %.0f%% wider and each output held at VOCM by its own source:\n\n" [expr {100 * [param leak_mismatch]}]]
+    set rows {}
+    foreach {line what} {vb0 I0 vbf IF vbs IS} {
+        set ratio [dict get $result leak $line]
+        lappend rows [list $what [format %.5f $ratio] [format %.1f [expr {20 * log10($ratio)}]]]
+    }
+    append text [table_rst {{gate line} {differential over common-mode output} {(dB)}} $rows] \n
+    set worst [tcl::mathfunc::max {*}[dict values [dict get $result leak]]]
+    append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
     append text [format "The capacitor array holds %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the 1.8 um gap. The current-source slices are fingers in rows with shared end dummies, with half their area again for routing and the G switches. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows]]
@@ -1060,7 +1214,7 @@ proc kaktil::sizing::report {result} {
     append text [table_rst {part {area (um2)}} $rows] \n
 
     append text "Checks\n------\n\n"
-    append text [format "The supply current at the slow corner's 10 MHz code counts both fold sources, the plan's 40 uA of bias and replica, its 20 uA of common-mode feedback and the 10 uA reference, %.0f uA in all.\n\n" [expr {[dict get $result supply] * 1e6}]]
+    append text [format "The supply current is the largest of the corners (*Dynamic range*), %.0f uA at %s.\n\n" [expr {[dict get $result supply] * 1e6}] [dict get $result supply_corner]]
     set rows {}
     foreach check [checks $result] {
         lassign $check name value limit ok

@@ -91,9 +91,32 @@ check "sizing checks: dynamic range, worst corner in both orders" {
     set low [with_corner closed_dr 54.9]
     set fine [with_corner closed_dr 55.0]
     set good [with_corner closed_dr 57.0]
-    expect {[verdict [sizing_result second [dict create tt $good slow $fine fast $good]] "least dynamic range of the three corners, closed"]} "55.0 failed"
-    expect {![verdict [sizing_result second [dict create tt $good slow $good fast $low]] "least dynamic range of the three corners, closed"]} "54.9 last passed"
-    expect {![verdict [sizing_result second [dict create tt $low slow $good fast $good]] "least dynamic range of the three corners, closed"]} "54.9 first passed"
+    expect {[verdict [sizing_result second [dict create tt $good slow $fine fast $good]] "least dynamic range over the corners, closed"]} "55.0 failed"
+    expect {![verdict [sizing_result second [dict create tt $good slow $good fast $low]] "least dynamic range over the corners, closed"]} "54.9 last passed"
+    expect {![verdict [sizing_result second [dict create tt $low slow $good fast $good]] "least dynamic range over the corners, closed"]} "54.9 first passed"
+}
+check "sizing checks: bench dynamic range just past 57 dB, worst corner in both orders" {
+    set low [with_corner bench_dr 56.99]
+    set fine [with_corner bench_dr 57.0]
+    set good [with_corner bench_dr 59.0]
+    set prefix "least dynamic range over the corners, bench"
+    expect {[verdict [sizing_result second [dict create tt $good slow $fine fast $good]] $prefix]} "57.0 failed"
+    expect {![verdict [sizing_result second [dict create tt $good slow $good fast $low]] $prefix]} "56.99 last passed"
+    expect {![verdict [sizing_result second [dict create tt $low slow $good fast $good]] $prefix]} "56.99 first passed"
+}
+check "sizing checks: the bench dynamic range names its worst corner, in both orders" {
+    set prefix "least dynamic range over the corners, bench"
+    foreach order {{tt fs_cold} {fs_cold tt}} {
+        set second [dict create]
+        foreach corner $order {
+            dict set second $corner [with_corner bench_dr [expr {$corner eq "fs_cold" ? 57.5 : 58.5}]]
+        }
+        set found [lsearch -inline -index 0 [kaktil::sizing::checks [sizing_result second $second]] "$prefix*"]
+        expect {[lindex $found 1] eq "57.5 dB at fs_cold"} "worst corner reported as '[lindex $found 1]'"
+    }
+}
+check "sizing checks: a result without corners fails" {
+    expect {[catch {kaktil::sizing::checks [sizing_result second {}]}]} "no corners passed"
 }
 check "sizing checks: bench noise just past 1.4 at one corner, in both orders" {
     set high [with_corner bench_noise 1.41e-16]

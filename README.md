@@ -28,7 +28,7 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 
 ## Sizing
 
-The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
+The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
 
 ## Documents
 
@@ -43,7 +43,7 @@ doc/biquad.rst describes the biquad's ports and the rules that its drivers, load
 | KLayout | 0.30.8 | the kit's DRC deck, run by signoff |
 | ngspice | 45 | benches |
 | Tcl with tcllib | 8.6.16, tcllib 2.0 | the leaf cells, the tiler and the tests |
-| Python with numpy and scipy | Python 3.11.7, numpy 2.4.6 | the FFT of the benches, which is not written yet. scipy is not installed here and will be installed by .ci/run once the FFT script imports it |
+| Python with numpy | Python 3.11.7, numpy 2.4.6 | the FFT of bench/thd.py, which .ci/run installs with pip |
 | IHP SG13G2 open PDK | 0.3.0, under $PDK_ROOT/ihp-sg13g2 | models, Magic technology, DRC and LVS decks |
 | signoff | 1.6c | the project's sign-off (required) |
 
