@@ -1,6 +1,6 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-LEAF := $(wildcard layout/leaf/*.tcl) layout/make_cell.tcl layout/variants.tcl
+LEAF := $(wildcard layout/leaf/*.tcl layout/tiler/*.tcl) layout/rules.tcl layout/make_cell.tcl layout/variants.tcl
 NETLISTS := $(wildcard netlist/*.spice)
 
 .PHONY: all layout netlist test signoff sweep sizing gmid levers clean

@@ -7,9 +7,17 @@ foreach part {common mos_finger mim_unit guard_ring via} {
     source [file join $here leaf $part.tcl]
 }
 source [file join $here variants.tcl]
+source [file join $here tiler guard_ring.tcl]
+source [file join $here tiler row.tcl]
 
 proc build_one {words dir} {
     set procedure [lindex $words 0]
+    if {$procedure in {guard_ring row}} {
+        set name [kaktil::tiler::$procedure {*}[lrange $words 1 end] $dir]
+        kaktil::finish $name $dir
+        puts "built $name"
+        return
+    }
     if {$procedure ni {mos_finger mim_unit ring_segment via strap}} {
         error "unknown leaf cell '$procedure'"
     }

@@ -60,6 +60,22 @@ set variants(ci) {
     {strap metal5 topmetal1 2 4}
     {strap metal5 topmetal1 100 1}
     {strap metal5 topmetal1 100 4}
+    {mos_finger sg13_lv_nmos 1 1 0}
+    {mos_finger sg13_lv_pmos 1 1 0}
+    {guard_ring substrate kaktil_nmos_w1_l1_notap 0.24 1}
+    {guard_ring nwell kaktil_pmos_w1_l1_notap 0.22 1}
+    {row sg13_lv_nmos 0.55 4 1}
+    {row sg13_lv_nmos 0.55 4 16}
+    {row sg13_lv_pmos 5.45 2 1}
+    {row sg13_lv_pmos 5.45 2 16}
+    {guard_ring substrate kaktil_row_nmos_w0p55_l4_n1 0.24 1}
+    {guard_ring substrate kaktil_row_nmos_w0p55_l4_n1 0.24 2}
+    {guard_ring substrate kaktil_row_nmos_w0p55_l4_n16 0.24 1}
+    {guard_ring substrate kaktil_row_nmos_w0p55_l4_n16 0.24 2}
+    {guard_ring nwell kaktil_row_pmos_w5p45_l2_n1 0.22 1}
+    {guard_ring nwell kaktil_row_pmos_w5p45_l2_n1 0.22 2}
+    {guard_ring nwell kaktil_row_pmos_w5p45_l2_n16 0.22 1}
+    {guard_ring nwell kaktil_row_pmos_w5p45_l2_n16 0.22 2}
 }
 
 # middle values of the grid, signed off by make sweep
@@ -91,4 +107,8 @@ set variants(sweep) {
     {strap metal3 metal4 10 2}
     {strap metal4 metal5 10 2}
     {strap metal5 topmetal1 10 2}
+    {row sg13_lv_nmos 0.55 4 4}
+    {row sg13_lv_pmos 5.45 2 4}
+    {guard_ring substrate kaktil_row_nmos_w0p55_l4_n4 0.24 1}
+    {guard_ring nwell kaktil_row_pmos_w5p45_l2_n4 0.22 1}
 }

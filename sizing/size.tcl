@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here gmid_table.tcl]
 source [file join $here closed_form.tcl]
 source [file join $here core_bench.tcl]
+source [file join $here .. layout rules.tcl]
 
 namespace eval kaktil::sizing {
     variable charge 1.602176634e-19
@@ -46,7 +47,6 @@ namespace eval kaktil::sizing {
         unit_cap_max 0.35e-12
         mim_area 1.5e-3
         mim_perimeter 0.04e-3
-        mim_gap 1.8
         step_max 0.05
         slow_top_code 110
         slow_code_most 120
@@ -635,8 +635,17 @@ proc kaktil::sizing::attenuations {sizes caps widths rows switch_rows} {
 # floorplan area estimate in um2
 proc kaktil::sizing::floorplan {sizes cap widths} {
     dict with sizes {}
+
+    # figures of the leaf cells in um, from the rule table
+    set mim_gap [expr {[::kaktil::rule kaktil.mim_gap] / 1000.0}]
+    set finger_pitch [expr {[::kaktil::rule kaktil.finger_pitch] / 1000.0}]
+    set finger_length [expr {(3 * [::kaktil::rule kaktil.finger_pitch] + [::kaktil::rule kaktil.finger_ends]) / 1000.0}]
+    set finger_height [expr {([::kaktil::rule kaktil.finger_below] + [::kaktil::rule kaktil.finger_above]) / 1000.0}]
+    set well [expr {2 * [::kaktil::rule NW.c] / 1000.0}]
+    set ring [expr {[::kaktil::rule kaktil.ring_width] / 1000.0}]
+
     set units [expr {int(round(2.5 * ([dict get $cap n1] + [dict get $cap n2])))}]
-    set pitch [expr {[dict get $cap side] + [param mim_gap]}]
+    set pitch [expr {[dict get $cap side] + $mim_gap}]
 
     # a near-square array of units inside a ring of dummy units
     set columns [expr {int(ceil(sqrt($units)))}]
@@ -647,19 +656,19 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     # a finger pitch of L + 0.44 um and a height of W + 1.35 um for its straps
     set slices 0.0
     foreach {w l} [list $w0 $l0 $wf $lf $ws $ls] {
-        set slices [expr {$slices + 2 * 127 * ($l + 0.44) * ($w + 1.35)}]
+        set slices [expr {$slices + 2 * 127 * ($l + $finger_pitch) * ($w + $finger_height)}]
     }
     # routing and the G switches beside each source
     set slices [expr {$slices * 1.5}]
 
     # the core devices and the capacitor switches, with their straps
-    set core [expr {2 * ((3 * $l1 + 1.62) * ($w1 + 1.35) + (3 * $l2 + 1.62) * ($w2 + 1.35 + 0.62))}]
+    set core [expr {2 * ((3 * $l1 + $finger_length) * ($w1 + $finger_height) + (3 * $l2 + $finger_length) * ($w2 + $finger_height + $well))}]
     # each section has two branches, each with its switch, on each capacitor
     set switches 0.0
     foreach key {nmos0 nmos1 pmos0 pmos1} {
         set width [dict get $widths $key]
         set fingers [expr {ceil($width / 10.0)}]
-        set switches [expr {$switches + 2 * $fingers * (3 * [param switch_l] + 1.62) * ($width / $fingers + 1.35)}]
+        set switches [expr {$switches + 2 * $fingers * (3 * [param switch_l] + $finger_length) * ($width / $fingers + $finger_height)}]
     }
 
     # gate-line compensation: five times the gate capacitance of 2 x 127 IS units
@@ -668,7 +677,7 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
 
     # a substrate ring around the slices and an n-well ring around the fold sources
     set side [expr {sqrt($array + $slices)}]
-    set rings [expr {2 * 4 * $side * (0.5 + 2.0)}]
+    set rings [expr {2 * 4 * $side * ($ring + 2.0)}]
 
     # bias, replica and the common-mode amplifier, as the plan budgets them
     set rest 8000.0
@@ -1206,7 +1215,7 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The capacitor array holds %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the 1.8 um gap. The current-source slices are fingers in rows with shared end dummies, with half their area again for routing and the G switches. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows]]
+    append text [format "The capacitor array holds %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap. The current-source slices are fingers in rows with shared end dummies, with half their area again for routing and the G switches. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}]]
     set rows {}
     foreach {key what} {array "capacitor array with dummy ring" slices "current-source slices" core "M1, M2 and capacitor switches" compensation "gate-line compensation" rings "guard rings" rest "bias, replica, common-mode amplifier" total total} {
         lappend rows [list $what [format %.0f [dict get $area $key]]]

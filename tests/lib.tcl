@@ -156,9 +156,20 @@ foreach part {common mos_finger mim_unit guard_ring via} {
     namespace eval :: [list source [file join $kaktil::test::root layout leaf $part.tcl]]
 }
 
+foreach part {row guard_ring} {
+    namespace eval :: [list source [file join $kaktil::test::root layout tiler $part.tcl]]
+}
+
 proc kaktil::test::variant_name {words} {
     set arguments [lrange $words 1 end]
     switch [lindex $words 0] {
+        row {
+            return [::kaktil::tiler::row_name {*}$arguments]
+        }
+        guard_ring {
+            lassign $arguments kind cell spacing loops
+            return [::kaktil::tiler::ring_name $cell $kind $loops]
+        }
         mos_finger {
             lassign $arguments type w l tap
             return [::kaktil::mos_name $type $w $l [expr {$tap eq "" ? 1 : $tap}]]
@@ -180,6 +191,13 @@ proc kaktil::test::variant_name {words} {
         }
     }
     error "unknown leaf cell in $words"
+}
+
+# a row and a finger without a body tie leave their body to a ring, so
+# they are signed off only inside one
+proc kaktil::test::signed_off {words} {
+    lassign $words procedure type w l tap
+    return [expr {$procedure ne "row" && !($procedure eq "mos_finger" && $tap ne "" && !$tap)}]
 }
 
 proc kaktil::test::listed_cells {config} {

@@ -1,6 +1,7 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] rules.tcl]
+
 namespace eval kaktil {
-    # layout grid of the kit in nanometres
-    variable grid 5
+    variable grid [rule grid]
 }
 
 # parameter checks
@@ -42,6 +43,22 @@ proc kaktil::flag {cell name value} {
         error "$cell: $name = '$value' must be 0 or 1"
     }
     return $value
+}
+
+# a kit rule in micrometres, for a parameter limit
+proc kaktil::rule_um {name} {
+    return [expr {[rule $name] / 1000.0}]
+}
+
+# half a length in nanometres, down or up to the grid
+proc kaktil::half_down {nm} {
+    variable grid
+    return [expr {($nm / (2 * $grid)) * $grid}]
+}
+
+proc kaktil::half_up {nm} {
+    variable grid
+    return [expr {(($nm + 2 * $grid - 1) / (2 * $grid)) * $grid}]
 }
 
 # painting, coordinates in nanometres

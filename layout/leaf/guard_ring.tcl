@@ -1,5 +1,5 @@
-# The tap is 0.50 um wide, the least square whose pSD meets the 0.25 um2 of
-# pSD area alone. Contacts keep 0.17 um from every end, so segments and
+# The tap is 0.50 um wide, the least square whose pSD meets pSD.k
+# (0.25 um2) alone. Contacts keep 0.17 um from every end, so segments and
 # corners abut in any order with the contact space held across the joint.
 
 namespace eval kaktil {
@@ -7,7 +7,7 @@ namespace eval kaktil {
         substrate {tap psd cont psc well {} tag sub}
         nwell {tap nsd cont nsc well nwell tag nwell}
     }
-    variable ring_width 500
+    variable ring_width [rule kaktil.ring_width]
 }
 
 proc kaktil::ring_name {kind shape length} {
@@ -26,16 +26,17 @@ proc kaktil::ring_segment {kind shape {length 0}} {
     choice $cell kind $kind [dict keys $ring]
     choice $cell shape $shape {straight corner}
     if {$shape eq "straight"} {
-        set ln [length $cell length $length 0.5 100]
+        set ln [length $cell length $length [expr {$ring_width / 1000.0}] 100]
     } else {
         set ln $ring_width
     }
     set layers [dict get $ring $kind]
     set name [ring_name $kind $shape $length]
 
-    set cut 160
-    set space 180
-    set margin 170
+    set cut [rule Cnt.a]
+    set space [rule Cnt.b]
+    # contacts centred across the tap keep the same margin from every end
+    set margin [half_down [expr {$ring_width - $cut}]]
 
     start $name
 
@@ -46,7 +47,7 @@ proc kaktil::ring_segment {kind shape {length 0}} {
     set pitch [expr {$cut + $space}]
     set count [expr {($ln - 2 * $margin + $space) / $pitch}]
     set span [expr {$count * $pitch - $space}]
-    set x [expr {(($ln - $span) / 10) * 5}]
+    set x [half_down [expr {$ln - $span}]]
     for {set i 0} {$i < $count} {incr i} {
         rect [dict get $layers cont] $x $margin [expr {$x + $cut}] [expr {$margin + $cut}]
         incr x $pitch
@@ -54,7 +55,8 @@ proc kaktil::ring_segment {kind shape {length 0}} {
 
     set well [dict get $layers well]
     if {$well ne ""} {
-        rect $well -240 -240 [expr {$ln + 240}] [expr {$ring_width + 240}]
+        set well_margin [rule NW.e]
+        rect $well -$well_margin -$well_margin [expr {$ln + $well_margin}] [expr {$ring_width + $well_margin}]
     }
 
     pin B metal1 0 0 $ln $ring_width 1

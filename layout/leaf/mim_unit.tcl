@@ -1,6 +1,6 @@
 # The optional dummy edge is a frame of four MIM strips on the same bottom
 # plate, with their own top plate (DUM) so that the tiler can tie it off.
-# TopMetal1 needs 1.64 um of width and space, which sets the frame's gap.
+# TopMetal1 width and space (TM1.a, TM1.b) set the frame's gap.
 
 proc kaktil::mim_name {w l edge} {
     set name "kaktil_mim_w[size_tag $w]_l[size_tag $l]"
@@ -12,25 +12,27 @@ proc kaktil::mim_name {w l edge} {
 
 proc kaktil::mim_unit {w l {edge 1}} {
     set cell mim_unit
-    set wn [length $cell W $w 1.14 30]
-    set ln [length $cell L $l 1.14 30]
+    set wn [length $cell W $w [rule_um MIM.a] 30]
+    set ln [length $cell L $l [rule_um MIM.a] 30]
     flag $cell edge $edge
-    if {$wn * $ln < 1300000} {
-        error "$cell: W x L = [format %.4f [expr {$wn * $ln / 1e6}]] um2 is below the minimum MIM area of 1.3 um2"
+    if {$wn * $ln < [rule MIM.f]} {
+        error "$cell: W x L = [format %.4f [expr {$wn * $ln / 1e6}]] um2 is below the minimum MIM area of [expr {[rule MIM.f] / 1e6}] um2"
     }
     set name [mim_name $w $l $edge]
 
-    # rules used, in nanometres
-    set m5_enc 600
-    set tm1_min 1640
-    set tm1_enc 60
-    set strip 1700
+    set m5_enc [rule MIM.c]
+    set tm1_min [rule TM1.a]
+    set tm1_space [rule TM1.b]
+    set strip [rule kaktil.mim_strip]
+    # Magic places the TopVia1 cuts MIM.d inside the MIM, so TopMetal1 must
+    # overhang the MIM by the rest of TV1.d
+    set tm1_enc [expr {[rule TV1.d] - [rule MIM.d]}]
 
     start $name
 
     # top plate grows to the TopMetal1 minimum width where the MIM is narrower
-    set ext_x [expr {max($tm1_enc, (($tm1_min - $wn + 9) / 10) * 5)}]
-    set ext_y [expr {max($tm1_enc, (($tm1_min - $ln + 9) / 10) * 5)}]
+    set ext_x [expr {max($tm1_enc, [half_up [expr {$tm1_min - $wn}]])}]
+    set ext_y [expr {max($tm1_enc, [half_up [expr {$tm1_min - $ln}]])}]
     rect mimcap 0 0 $wn $ln
     rect mimcc 0 0 $wn $ln
     set top [list [expr {-$ext_x}] [expr {-$ext_y}] [expr {$wn + $ext_x}] [expr {$ln + $ext_y}]]
@@ -38,8 +40,8 @@ proc kaktil::mim_unit {w l {edge 1}} {
 
     set outer [list 0 0 $wn $ln]
     if {$edge} {
-        set gap_x [expr {$tm1_min + $ext_x + $tm1_enc}]
-        set gap_y [expr {$tm1_min + $ext_y + $tm1_enc}]
+        set gap_x [expr {$tm1_space + $ext_x + $tm1_enc}]
+        set gap_y [expr {$tm1_space + $ext_y + $tm1_enc}]
         set x0 [expr {-$gap_x - $strip}]
         set x1 [expr {-$gap_x}]
         set x2 [expr {$wn + $gap_x}]
@@ -67,6 +69,14 @@ proc kaktil::mim_unit {w l {edge 1}} {
         set outer [list $x0 $y0 $x3 $y3]
     }
 
+    # the box is the outer MIM with half the unit-to-unit gap on each side,
+    # widened where a narrow unit's top plate needs more for TM1.b
+    set over_x [expr {$edge ? $tm1_enc : $ext_x}]
+    set over_y [expr {$edge ? $tm1_enc : $ext_y}]
+    set half_gap [half_up [rule kaktil.mim_gap]]
+    set margin_x [expr {max($half_gap, $over_x + [half_up $tm1_space])}]
+    set margin_y [expr {max($half_gap, $over_y + [half_up $tm1_space])}]
+
     lassign $outer a b c d
     set plate [list [expr {$a - $m5_enc}] [expr {$b - $m5_enc}] [expr {$c + $m5_enc}] [expr {$d + $m5_enc}]]
     rect metal5 {*}$plate
@@ -76,6 +86,8 @@ proc kaktil::mim_unit {w l {edge 1}} {
     if {$edge} {
         pin DUM metal6 [expr {$x0 - $tm1_enc}] [expr {$y0 - $tm1_enc}] [expr {$x3 + $tm1_enc}] [expr {$y1 + $tm1_enc}] 3
     }
+
+    abutment [expr {$a - $margin_x}] [expr {$b - $margin_y}] [expr {$c + $margin_x}] [expr {$d + $margin_y}]
 
     return $name
 }

@@ -1,27 +1,33 @@
 # Every cut is painted as its own Magic via region, one cut plus the border
 # that Magic's GDS output keeps, so the cuts sit exactly where they are
-# drawn. Arrays use the large-array space of 0.29 um at every size, which
-# also meets the 0.22 um of small arrays.
+# drawn. Arrays use the large-array space (V1.b1, 0.29 um) at every size,
+# which also meets the space of small arrays (V1.b, 0.22 um).
 
 namespace eval kaktil {
-    # metal order, Magic layer and the least width and square pad of each metal
-    variable metals {
-        metal1 {magic metal1 tag m1 pad 400}
-        metal2 {magic metal2 tag m2 pad 400}
-        metal3 {magic metal3 tag m3 pad 400}
-        metal4 {magic metal4 tag m4 pad 400}
-        metal5 {magic metal5 tag m5 pad 400}
-        topmetal1 {magic metal6 tag tm1 pad 1640}
+    # metal order, Magic layer, least width rule and square pad of each metal
+    variable metals [subst {
+        metal1 {magic metal1 tag m1 width M1.a pad [rule kaktil.via_pad]}
+        metal2 {magic metal2 tag m2 width M2.a pad [rule kaktil.via_pad]}
+        metal3 {magic metal3 tag m3 width M3.a pad [rule kaktil.via_pad]}
+        metal4 {magic metal4 tag m4 width M4.a pad [rule kaktil.via_pad]}
+        metal5 {magic metal5 tag m5 width M5.a pad [rule kaktil.via_pad]}
+        topmetal1 {magic metal6 tag tm1 width TM1.a pad [rule TM1.a]}
+    }]
+    # the via above each metal: Magic type, cut, space, enclosure by the
+    # metal below and by the metal above, and the border around each cut
+    # that Magic's GDS output keeps (from the kit's Magic technology)
+    variable vias {}
+    foreach {metal via cut space below above border} {
+        metal1 via1 V1.a V1.b1 V1.c1 M2.c1 5
+        metal2 via2 V2.a V2.b1 V2.c1 M3.c1 5
+        metal3 via3 V3.a V3.b1 V3.c1 M4.c1 5
+        metal4 via4 V4.a V4.b1 V4.c1 M5.c1 5
+        metal5 via5 TV1.a TV1.b TV1.c TV1.d 100
+    } {
+        dict set vias $metal [dict create magic $via cut [rule $cut] space [rule $space] \
+            border $border below [rule $below] above [rule $above]]
     }
-    # the via above each metal: Magic type, cut, space, Magic border,
-    # enclosure by the metal below and by the metal above
-    variable vias {
-        metal1 {magic via1 cut 190 space 290 border 5 below 50 above 50}
-        metal2 {magic via2 cut 190 space 290 border 5 below 50 above 50}
-        metal3 {magic via3 cut 190 space 290 border 5 below 50 above 50}
-        metal4 {magic via4 cut 190 space 290 border 5 below 50 above 50}
-        metal5 {magic via5 cut 420 space 420 border 100 below 100 above 420}
-    }
+    unset metal via cut space below above border
     variable via_max 16
 }
 
@@ -115,6 +121,16 @@ proc kaktil::via {from to rows cols} {
     }
     lassign $half($to) hx hy
     pin A [dict get $metals $to magic] -$hx -$hy $hx $hy 1
+
+    # the box is the outline of the pads
+    set bx 0
+    set by 0
+    foreach metal $span {
+        lassign $half($metal) hx hy
+        set bx [expr {max($bx, $hx)}]
+        set by [expr {max($by, $hy)}]
+    }
+    abutment -$bx -$by $bx $by
     return $name
 }
 
@@ -127,6 +143,7 @@ proc kaktil::strap_name {from to length rows} {
 proc kaktil::strap {from to length {rows 1}} {
     variable metals
     variable vias
+    variable grid
     set cell strap
     set span [metal_span $cell $from $to]
     if {[llength $span] != 2} {
@@ -140,10 +157,10 @@ proc kaktil::strap {from to length {rows 1}} {
     set end [expr {max([dict get $via below], [dict get $via above])}]
     set pitch [expr {[dict get $via cut] + [dict get $via space]}]
     # a bar of an odd number of grid steps sits half a step off centre,
-    # which the 10 nm taken from the room for vias absorbs
-    set cols [expr {($ln - 2 * $end - 10 + [dict get $via space]) / $pitch}]
+    # which the two grid steps taken from the room for vias absorb
+    set cols [expr {($ln - 2 * $end - 2 * $grid + [dict get $via space]) / $pitch}]
     set hy [expr {[cut_span $via $rows] / 2}]
-    set x1 [expr {-($ln / 10) * 5}]
+    set x1 [expr {-[half_down $ln]}]
     set x2 [expr {$x1 + $ln}]
 
     start $name
@@ -151,12 +168,16 @@ proc kaktil::strap {from to length {rows 1}} {
         set width [expr {max([dict get $metals $metal pad] / 2, $hy + [dict get $via $side])}]
         if {$metal ne "topmetal1"} {
             # a bar needs only the least width of the metal, not the square pad
-            set width [expr {max(145, $hy + [dict get $via $side])}]
+            set width [expr {max([half_up [rule [dict get $metals $metal width]]], $hy + [dict get $via $side])}]
         }
         set bar($metal) $width
         rect [dict get $metals $metal magic] $x1 -$width $x2 $width
     }
     cut_array $via $rows $cols
     pin A [dict get $metals $to magic] $x1 -$bar($to) $x2 $bar($to) 1
+
+    # the box is the outline of the bars
+    set by [expr {max($bar($from), $bar($to))}]
+    abutment $x1 -$by $x2 $by
     return $name
 }

@@ -9,6 +9,14 @@ set bad_parameters {
     {{mos_finger sg13_lv_nmos 1.2x 1} {W = '1.2x' is not a number}}
     {{mos_finger sg13_lv_nmos 1 {}} {L = '' is not a number}}
     {{mos_finger sg13_lv_pmos 1 1 2} {tap = '2' must be 0 or 1}}
+    {{mos_finger sg13_lv_nmos 1 1 0 2 1} {left = '2' must be 0 or 1}}
+    {{mos_finger sg13_lv_nmos 1 1 0 1 x} {right = 'x' must be 0 or 1}}
+    {{row sg13_lv_nmos 1 1 0} {count = 0 is below its minimum of 1}}
+    {{row sg13_lv_nmos 1 1 17} {count = 17 is above its maximum of 16}}
+    {{row sg13_lv_pmos 1 1 2.5} {count = '2.5' is not a whole number}}
+    {{row nokit_nmos 1 1 2} {type = 'nokit_nmos' is not one of sg13_lv_nmos, sg13_lv_pmos}}
+    {{row sg13_lv_nmos 0.145 1 2} {W = 0.145 um is below its minimum of 0.15 um}}
+    {{row sg13_lv_pmos 1 10.005 2} {L = 10.005 um is above its maximum of 10 um}}
     {{mim_unit 1.135 10} {W = 1.135 um is below its minimum of 1.14 um}}
     {{mim_unit 30.005 10} {W = 30.005 um is above its maximum of 30 um}}
     {{mim_unit 10 1.135} {L = 1.135 um is below its minimum of 1.14 um}}
@@ -46,6 +54,8 @@ set good_parameters {
     {mos_finger sg13_lv_pmos 0.15 10}
     {mos_finger sg13_lv_pmos 10 0.13}
     {mos_finger sg13_lv_nmos 0.15 0.13 0}
+    {mos_finger sg13_lv_nmos 1 1 0 0 0}
+    {mos_finger sg13_lv_pmos 1 1 0 1 0}
     {mim_unit 1.14 1.145}
     {mim_unit 1.145 1.14 0}
     {mim_unit 30 30}

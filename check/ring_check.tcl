@@ -1,0 +1,58 @@
+source [file join [file dirname [file normalize [info script]]] ring_loops.tcl]
+
+# each cell is flattened into a copy, saved and read back, so the judgement
+# sees the drawn taps whatever the hierarchy
+set failed 0
+set code [catch {
+    set dir $env(KAKTIL_MAG)
+    set flat [file normalize $env(KAKTIL_FLAT)]
+    file mkdir $flat
+    set rings $env(KAKTIL_RINGS)
+    if {[llength $rings] == 0} {
+        error "no cell named"
+    }
+    if {[llength $rings] % 2} {
+        error "KAKTIL_RINGS = '$rings' is not pairs of cell and loop count"
+    }
+    foreach {cell expected} $rings {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp {^[1-9][0-9]*$} $expected]} {
+            error "KAKTIL_RINGS pair '$cell $expected' is not a cell name and a loop count"
+        }
+    }
+    addpath $dir
+    set index 0
+    foreach {cell expected} $rings {
+        set mag [file join $dir $cell.mag]
+        if {![file exists $mag]} {
+            puts "fail $cell: no layout $mag"
+            incr failed
+            continue
+        }
+        set copy ${cell}_ringflat[incr index]
+        set saved [file join $flat $copy.mag]
+        file delete -force $saved
+        if {[catch {
+            kaktil::rings::read_hierarchy $cell $dir
+            load [file join $dir $cell] -silent
+            flatten $copy
+            load $copy -silent
+            save $saved
+            set content [kaktil::rings::read_mag $saved]
+            if {[llength [dict get $content uses]]} {
+                error "the flat copy still holds subcells"
+            }
+            lassign [kaktil::rings::split_shapes [dict get $content shapes]] taps devices
+            kaktil::rings::judge $taps $devices $expected
+        } verdict]} {
+            puts "fail $cell: $verdict"
+            incr failed
+        } else {
+            puts "pass $cell: $verdict"
+        }
+    }
+} message]
+if {$code} {
+    puts "fail: $message"
+    exit 1
+}
+exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,124 @@
+namespace eval kaktil {
+    # the kit's rules in nanometres, the areas (pSD.k, Mn.d, MIM.f) in nm2
+    variable rules {
+        grid 5
+        Act.a 150
+        Act.b 210
+        Gat.a 130
+        Gat.c 180
+        Gat.d 70
+        NW.c 310
+        NW.e 240
+        NW.f 240
+        pSD.c 180
+        pSD.d 180
+        pSD.d1 30
+        pSD.k 250000
+        Cnt.a 160
+        Cnt.b 180
+        Cnt.c 70
+        Cnt.d 70
+        Cnt.e 140
+        Cnt.f 110
+        M1.a 160
+        M1.b 180
+        M1.c1 50
+        M1.d 90000
+        M1.e 220
+        M1.f 600
+        M2.a 200
+        M2.c1 50
+        M2.d 144000
+        M3.a 200
+        M3.c1 50
+        M3.d 144000
+        M4.a 200
+        M4.c1 50
+        M4.d 144000
+        M5.a 200
+        M5.c1 50
+        M5.d 144000
+        M5.f 600
+        V1.a 190
+        V1.b1 290
+        V1.c 10
+        V1.c1 50
+        V2.a 190
+        V2.b1 290
+        V2.c1 50
+        V3.a 190
+        V3.b1 290
+        V3.c1 50
+        V4.a 190
+        V4.b1 290
+        V4.c1 50
+        TV1.a 420
+        TV1.b 420
+        TV1.c 100
+        TV1.d 420
+        TM1.a 1640
+        TM1.b 1640
+        MIM.a 1140
+        MIM.c 600
+        MIM.d 360
+        MIM.f 1300000
+        LU.a 20000
+        LU.b 20000
+    }
+    variable areas {pSD.k M1.d M2.d M3.d M4.d M5.d MIM.f}
+
+    # project choices, each drawn at or above the kit rules beside it
+    variable choices {
+        kaktil.gate_space {140 Cnt.f}
+        kaktil.tap_space {250 M1.b}
+        kaktil.pad_space {170 Cnt.e}
+        kaktil.via_pad {400 {M1.d M2.d M3.d M4.d M5.d}}
+        kaktil.mim_strip {1700 MIM.a}
+    }
+    variable derived {}
+}
+
+proc kaktil::rule {name} {
+    variable rules
+    variable choices
+    variable derived
+    if {[dict exists $rules $name]} {
+        return [dict get $rules $name]
+    }
+    if {[dict exists $choices $name]} {
+        return [lindex [dict get $choices $name] 0]
+    }
+    if {[dict exists $derived $name]} {
+        return [dict get $derived $name]
+    }
+    error "unknown design rule '$name'"
+}
+
+proc kaktil::rule_names {} {
+    variable rules
+    variable choices
+    variable derived
+    return [concat [dict keys $rules] [dict keys $choices] [dict keys $derived]]
+}
+
+# derived project values
+
+namespace eval kaktil {
+    # a finger row: gates at L plus this pitch, with one contact column and
+    # its diffusion enclosure beyond the outer gates' columns
+    dict set derived kaktil.finger_pitch [expr {[rule Cnt.a] + 2 * [rule kaktil.gate_space]}]
+    dict set derived kaktil.finger_ends [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
+
+    # a finger beyond its contact diffusion: the gate strap sits M1.b below
+    # the column metal, the body tie below it, and the dummy gates' poly pads
+    # above it
+    dict set derived kaktil.finger_below [expr {[rule M1.b] + 2 * [rule Cnt.a] + 4 * [rule M1.c1] + [rule kaktil.tap_space]}]
+    dict set derived kaktil.finger_above [expr {[rule kaktil.pad_space] + [rule Cnt.a] + [rule Cnt.d]}]
+
+    # units with bottom plates of their own: two Metal5 enclosures of the
+    # MIM and the wide-plate Metal5 space
+    dict set derived kaktil.mim_gap [expr {2 * [rule MIM.c] + [rule M5.f]}]
+
+    # the least square tap whose pSD meets pSD.k alone
+    dict set derived kaktil.ring_width [expr {int(ceil(sqrt([rule pSD.k]) / [rule grid])) * [rule grid]}]
+}

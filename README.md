@@ -8,23 +8,40 @@ No kit device generator, PCell or kit cell draws any part of a layout. Every cel
 
 | cell | procedure | parameters | ports |
 |---|---|---|---|
-| MOS finger | `kaktil::mos_finger` in layout/leaf/mos_finger.tcl | type (sg13_lv_nmos or sg13_lv_pmos), W from 0.15 to 10 um, L from 0.13 to 10 um, tap (1 draws the body tie, 0 leaves it to a guard ring) | D, G, S, B |
+| MOS finger | `kaktil::mos_finger` in layout/leaf/mos_finger.tcl | type (sg13_lv_nmos or sg13_lv_pmos), W from 0.15 to 10 um, L from 0.13 to 10 um, tap (1 draws the body tie, 0 leaves it to a guard ring), left and right (1 draws the end dummy on that side, 0 ends the finger in its source or drain column) | D, G, S, and B with tap 1 |
 | MIM unit | `kaktil::mim_unit` in layout/leaf/mim_unit.tcl | W and L from 1.14 to 30 um with at least 1.3 um2 of area, edge (1 draws the dummy edge, 0 leaves it to the array) | TOP (TopMetal1), BOT (Metal5), DUM (TopMetal1, with the edge) |
 | guard-ring segment | `kaktil::ring_segment` in layout/leaf/guard_ring.tcl | kind (substrate or nwell), shape (straight or corner), length of a straight from 0.5 to 100 um | B (Metal1) |
 | via array | `kaktil::via` in layout/leaf/via.tcl | from and to (metal1 to metal5, topmetal1), rows and cols from 1 to 16 (metals that are not adjacent give a stacked via) | A (the upper metal) |
 | strap | `kaktil::strap` in layout/leaf/via.tcl | from and to (adjacent metals), length from 2 to 100 um, rows of vias from 1 to 4 | A (the upper metal) |
 
-A MOS finger has one gate between two dummy gates on a shared diffusion. Each dummy has its gate and both diffusions on the source or drain strap beside it, so it is off and carries no current. A device narrower than 0.30 um gets a dog-bone diffusion at its contacts. The body tie is a substrate tap for NMOS and an n-well tap for PMOS.
+A MOS finger has one gate between two dummy gates on a shared diffusion. Each dummy has its gate and both diffusions on the source or drain strap beside it, so it is off and carries no current. A device narrower than 0.30 um gets a dog-bone diffusion at its contacts. The body tie is a substrate tap for NMOS and an n-well tap for PMOS. A finger without its body tie (tap 0) has the ports D, G and S only: its body is the substrate or its n-well, which a guard ring ties, so it is signed off inside a ring and its netlist is that of the ring cell. A finger without an end dummy ends in its source (left) or drain (right) contact column, and the port of that terminal is the column's Metal1.
 
 A MIM unit is a cap_cmim with its bottom plate on Metal5 and its top plate on TopMetal1. The dummy edge is a frame of four MIM strips on the same bottom plate, with its own top plate DUM for the tiler to tie off.
 
 A guard-ring segment is a tap diffusion 0.50 um wide (p+ on the substrate, or n+ in an n-well that encloses it by 0.24 um) with a row of contacts and Metal1 over its whole width. Its abutment box is the diffusion, and straight segments and 0.50 um corners abut on it into a closed ring with the contact space held across every joint. A via array paints every cut at the large-array space and sizes each metal pad for the cuts above and below it, the least width and the least area of the metal. A strap is a bar on two adjacent metals with rows of vias along it.
+
+Every leaf cell carries an abutment box (the FIXED_BBOX property), and the tiler places cells so that the boxes of neighbours touch: the box of a MOS finger runs along the row between the centres of its two outer contact columns and across the row over the drawn cell, the box of a MIM unit is its outer MIM edge with half the gap between units on each side (0.90 um from the Metal5 rules, more where the top plate of a unit narrower than 1.48 um needs the TopMetal1 space), the box of a via array or a strap is its pad, and the box of a guard-ring segment is its diffusion.
+
+The leaf cells read every design rule from the table of layout/rules.tcl, in nanometres, where the kit's rules stand under the kit's names (Cnt.a, M1.c1, TV1.d) and the project's choices and derived values under names that begin with kaktil. A choice, such as the 0.14 um from a contact column to a gate, is at or above the kit rule that it meets.
 
 Vias, straps and guard-ring segments are wires, and `signoff`'s LVS refuses a schematic without a device. For these cells the LVS items are open on signoff/pending with a reason that starts with 'tool:', and check/wire_cells.tcl stands in: it extracts each cell in Magic and requires one net that carries the cell's one port.
 
 Every length lies on the kit's 5 nm grid. A parameter out of range, off the grid, garbled or of an unknown type stops the build with a message that names the parameter and its limit, and no cell file is written.
 
 The variants that are built are listed in layout/variants.tcl: the ends of every range go into CI (signoff/primitives.toml), and the middle values of the grid into `make sweep` (signoff/primitives_sweep.toml). Each variant has a netlist under netlist/ with its dummies as the layout draws them.
+
+## Tiler
+
+| primitive | procedure | parameters | ports |
+|---|---|---|---|
+| row | `kaktil::tiler::row` in layout/tiler/row.tcl | type, W and L of a finger, count of fingers from 1 to 16 | D (Metal2), G and S (Metal1) |
+| guard ring | `kaktil::tiler::guard_ring` in layout/tiler/guard_ring.tcl | kind (substrate or nwell), the enclosed cell, spacing from the cell's box to the ring, loops (1 or 2) | the enclosed cell's ports, and B (Metal1) |
+
+A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
+
+A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed.
+
+The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed.
 
 ## Sizing
 
