@@ -2,67 +2,24 @@
 # stands in for it on wire cells: all the cell's conductors must form one
 # net, and that net must carry the cell's one port.
 
+source [file join [file dirname [file normalize [info script]]] ext_file.tcl]
+
 namespace eval kaktil::wires {}
 
 # returns {ports nets} of an .ext file, or raises an error on anything unread
 proc kaktil::wires::read_ext {path} {
-    if {![file exists $path]} {
-        error "no extraction file $path"
+    set content [::kaktil::ext::read_file $path]
+    set devices [dict get $content devices]
+    if {[llength $devices]} {
+        error "$path holds a device, so it is no wire cell: [dict get [lindex $devices 0] line]"
     }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set ports {}
-    set nets {}
-    set header 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
+    set ports [lmap port [dict get $content ports] {dict get $port name}]
+    set nets [dict get $content nodes]
+    # the substrate is a net of the cell only where a tap joins it to a port
+    foreach name [dict get $content substrates] {
+        if {$name ni {sub! sub}} {
+            lappend nets $name
         }
-        if {[catch {lindex $line 0} word]} {
-            error "unparsed line in $path: $line"
-        }
-        switch -- $word {
-            timestamp - tech - style - scale - resistclasses - parameters {
-                incr header
-            }
-            version {
-                incr header
-            }
-            port {
-                if {![regexp {^port "([^"]+)" \d+ -?\d+ -?\d+ -?\d+ -?\d+ \S+$} $line -> name]} {
-                    error "unparsed port line in $path: $line"
-                }
-                lappend ports $name
-            }
-            node {
-                if {![regexp {^node "([^"]+)" } $line -> name]} {
-                    error "unparsed node line in $path: $line"
-                }
-                lappend nets $name
-            }
-            substrate {
-                if {![regexp {^substrate "([^"]+)" } $line -> name]} {
-                    error "unparsed substrate line in $path: $line"
-                }
-                # the substrate is a net of the cell only where a tap joins it to a port
-                if {$name ni {sub! sub}} {
-                    lappend nets $name
-                }
-            }
-            equiv - cap {
-            }
-            fet - device {
-                error "$path holds a device, so it is no wire cell: $line"
-            }
-            default {
-                error "unparsed line in $path: $line"
-            }
-        }
-    }
-    if {$header < 3} {
-        error "$path has no extraction header"
     }
     return [list $ports $nets]
 }

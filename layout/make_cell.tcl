@@ -9,10 +9,11 @@ foreach part {common mos_finger mim_unit guard_ring via} {
 source [file join $here variants.tcl]
 source [file join $here tiler guard_ring.tcl]
 source [file join $here tiler row.tcl]
+source [file join $here tiler pair.tcl]
 
 proc build_one {words dir} {
     set procedure [lindex $words 0]
-    if {$procedure in {guard_ring row}} {
+    if {$procedure in {guard_ring row pair}} {
         set name [kaktil::tiler::$procedure {*}[lrange $words 1 end] $dir]
         kaktil::finish $name $dir
         puts "built $name"

@@ -27,9 +27,11 @@ namespace eval kaktil {
         M1.e 220
         M1.f 600
         M2.a 200
+        M2.b 210
         M2.c1 50
         M2.d 144000
         M3.a 200
+        M3.b 210
         M3.c1 50
         M3.d 144000
         M4.a 200
@@ -41,9 +43,11 @@ namespace eval kaktil {
         M5.f 600
         V1.a 190
         V1.b1 290
+        V1.b 220
         V1.c 10
         V1.c1 50
         V2.a 190
+        V2.c 5
         V2.b1 290
         V2.c1 50
         V3.a 190

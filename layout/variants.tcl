@@ -76,6 +76,20 @@ set variants(ci) {
     {guard_ring nwell kaktil_row_pmos_w5p45_l2_n1 0.22 2}
     {guard_ring nwell kaktil_row_pmos_w5p45_l2_n16 0.22 1}
     {guard_ring nwell kaktil_row_pmos_w5p45_l2_n16 0.22 2}
+    {pair sg13_lv_nmos 6.65 0.5 1 1 id none}
+    {pair sg13_lv_pmos 9.75 0.5 10 1 cc none}
+    {pair sg13_lv_nmos 1 0.13 2 1 cc source}
+    {pair sg13_lv_pmos 2 0.5 3 1 cc gate}
+    {pair sg13_lv_nmos 1 1 4 2 id gate}
+    {pair sg13_lv_pmos 9.8 0.13 16 2 cc none}
+    {pair sg13_lv_nmos 0.15 0.13 1 2 id source}
+    {guard_ring substrate kaktil_pair_nmos_w6p65_l0p5_f1_m1_id_sn 0.24 1}
+    {guard_ring nwell kaktil_pair_pmos_w9p75_l0p5_f10_m1_cc_sn 0.22 1}
+    {guard_ring substrate kaktil_pair_nmos_w1_l0p13_f2_m1_cc_ss 0.24 1}
+    {guard_ring nwell kaktil_pair_pmos_w2_l0p5_f3_m1_cc_sg 0.22 1}
+    {guard_ring substrate kaktil_pair_nmos_w1_l1_f4_m2_id_sg 0.24 1}
+    {guard_ring nwell kaktil_pair_pmos_w9p8_l0p13_f16_m2_cc_sn 0.22 1}
+    {guard_ring substrate kaktil_pair_nmos_w0p15_l0p13_f1_m2_id_ss 0.24 1}
 }
 
 # middle values of the grid, signed off by make sweep
@@ -111,4 +125,8 @@ set variants(sweep) {
     {row sg13_lv_pmos 5.45 2 4}
     {guard_ring substrate kaktil_row_nmos_w0p55_l4_n4 0.24 1}
     {guard_ring nwell kaktil_row_pmos_w5p45_l2_n4 0.22 1}
+    {pair sg13_lv_nmos 1 0.5 4 1 cc none}
+    {pair sg13_lv_pmos 1 0.5 8 1 id source}
+    {guard_ring substrate kaktil_pair_nmos_w1_l0p5_f4_m1_cc_sn 0.24 1}
+    {guard_ring nwell kaktil_pair_pmos_w1_l0p5_f8_m1_id_ss 0.22 1}
 }

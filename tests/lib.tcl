@@ -156,7 +156,7 @@ foreach part {common mos_finger mim_unit guard_ring via} {
     namespace eval :: [list source [file join $kaktil::test::root layout leaf $part.tcl]]
 }
 
-foreach part {row guard_ring} {
+foreach part {row guard_ring pair} {
     namespace eval :: [list source [file join $kaktil::test::root layout tiler $part.tcl]]
 }
 
@@ -165,6 +165,9 @@ proc kaktil::test::variant_name {words} {
     switch [lindex $words 0] {
         row {
             return [::kaktil::tiler::row_name {*}$arguments]
+        }
+        pair {
+            return [::kaktil::tiler::pair_name {*}$arguments]
         }
         guard_ring {
             lassign $arguments kind cell spacing loops
@@ -193,11 +196,11 @@ proc kaktil::test::variant_name {words} {
     error "unknown leaf cell in $words"
 }
 
-# a row and a finger without a body tie leave their body to a ring, so
-# they are signed off only inside one
+# a row, a pair and a finger without a body tie leave their body to a
+# ring, so they are signed off only inside one
 proc kaktil::test::signed_off {words} {
     lassign $words procedure type w l tap
-    return [expr {$procedure ne "row" && !($procedure eq "mos_finger" && $tap ne "" && !$tap)}]
+    return [expr {$procedure ni {row pair} && !($procedure eq "mos_finger" && $tap ne "" && !$tap)}]
 }
 
 proc kaktil::test::listed_cells {config} {

@@ -111,7 +111,13 @@ proc kaktil::mos_finger {type w l {tap 1} {left 1} {right_dummy 1}} {
             poly_pad $x $ln $pad0
         }
     }
-    rect metal1 0 $gate_bar0 $right $gate_bar1
+    # on a side without a dummy the gate bar stops half of M1.b short of the
+    # outer column's centre, so that the gate of a finger abutted there
+    # can be another net
+    set half [expr {$cut / 2}]
+    set bar0 [expr {$left ? 0 : [lindex $columns 0] + $half + [rule M1.b] / 2}]
+    set bar1 [expr {$right_dummy ? $right : [lindex $columns end] + $half - [rule M1.b] / 2}]
+    rect metal1 $bar0 $gate_bar0 $bar1 $gate_bar1
 
     # source and drain columns with their straps
     set cont [dict get $layers cont]
@@ -152,7 +158,7 @@ proc kaktil::mos_finger {type w l {tap 1} {left 1} {right_dummy 1}} {
     }
 
     pin D metal1 {*}$drain 1
-    pin G metal1 0 $gate_bar0 $right $gate_bar1 2
+    pin G metal1 $bar0 $gate_bar0 $bar1 $gate_bar1 2
     pin S metal1 {*}$source 3
     if {$tap} {
         pin B metal1 0 $tap_metal0 $right $tap_metal1 4
@@ -160,7 +166,6 @@ proc kaktil::mos_finger {type w l {tap 1} {left 1} {right_dummy 1}} {
 
     # the box runs through the centres of the outer columns, so that
     # abutted fingers can share a column, and over the drawn cell across the row
-    set half [expr {$cut / 2}]
     abutment [expr {$first + $half}] $bottom [expr {[lindex $columns end] + $half}] $pad1
     return $name
 }

@@ -17,6 +17,15 @@ set bad_parameters {
     {{row nokit_nmos 1 1 2} {type = 'nokit_nmos' is not one of sg13_lv_nmos, sg13_lv_pmos}}
     {{row sg13_lv_nmos 0.145 1 2} {W = 0.145 um is below its minimum of 0.15 um}}
     {{row sg13_lv_pmos 1 10.005 2} {L = 10.005 um is above its maximum of 10 um}}
+    {{pair sg13_lv_nmos 1 1 0 1 cc none} {fingers = 0 is below its minimum of 1}}
+    {{pair sg13_lv_nmos 1 1 17 1 cc none} {fingers = 17 is above its maximum of 16}}
+    {{pair sg13_lv_nmos 1 1 2 0 cc none} {multiplier = 0 is below its minimum of 1}}
+    {{pair sg13_lv_nmos 1 1 2 3 cc none} {multiplier = 3 is above its maximum of 2}}
+    {{pair sg13_lv_nmos 1 1 2 1 ab none} {arrangement = 'ab' is not one of id, cc}}
+    {{pair sg13_lv_nmos 1 1 2 1 cc drain} {share = 'drain' is not one of none, source, gate}}
+    {{pair nokit_pmos 1 1 2 1 cc none} {type = 'nokit_pmos' is not one of sg13_lv_nmos, sg13_lv_pmos}}
+    {{pair sg13_lv_pmos 1 0.125 2 1 cc none} {L = 0.125 um is below its minimum of 0.13 um}}
+    {{pair sg13_lv_pmos 1.0001 1 2 1 cc none} {W = 1.0001 um is off the 0.005 um grid}}
     {{mim_unit 1.135 10} {W = 1.135 um is below its minimum of 1.14 um}}
     {{mim_unit 30.005 10} {W = 30.005 um is above its maximum of 30 um}}
     {{mim_unit 10 1.135} {L = 1.135 um is below its minimum of 1.14 um}}

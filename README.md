@@ -35,11 +35,14 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 | primitive | procedure | parameters | ports |
 |---|---|---|---|
 | row | `kaktil::tiler::row` in layout/tiler/row.tcl | type, W and L of a finger, count of fingers from 1 to 16 | D (Metal2), G and S (Metal1) |
+| pair | `kaktil::tiler::pair` in layout/tiler/pair.tcl | type, W and L of a finger, fingers per half from 1 to 16, multiplier (rows of the arrangement) 1 or 2, arrangement (id: interdigitated ABAB, cc: common-centroid ABBA), share (none, source, or gate for source and gate) | DA, GA, SA, DB, GB, SB (Metal2), a shared terminal once as S or G |
 | guard ring | `kaktil::tiler::guard_ring` in layout/tiler/guard_ring.tcl | kind (substrate or nwell), the enclosed cell, spacing from the cell's box to the ring, loops (1 or 2) | the enclosed cell's ports, and B (Metal1) |
 
 A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
 
-A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed.
+A pair tiles its two halves in rows of tap-0 fingers with the gates contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so each half has one cut a finger on every terminal. The tracks of the two halves take turns in order from row to row, and Metal3 verticals at the ends join the rows, those of half A on the left and those of half B on the right. In a single row the stubs of half B reach one track farther than those of half A.
+
+A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated).
 
 The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed.
 
