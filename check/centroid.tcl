@@ -1,16 +1,42 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here ring_loops.tcl]
 source [file join $here pair_halves.tcl]
+source [file join $here mirror_groups.tcl]
 
-# each pair cell is flattened into a copy, saved, extracted and read back,
-# so that the devices of its finger subcells sit in one .ext
+# each cell is flattened into a copy, saved, extracted and read back, so
+# that the devices of its finger subcells sit in one .ext; returns the
+# devices and the port nets
+proc flat_devices {cell dir scratch copy} {
+    set saved [file join $scratch $copy.mag]
+    set ext [file join $scratch $copy.ext]
+    file delete -force $saved $ext
+    kaktil::rings::read_hierarchy $cell $dir
+    load [file join $dir $cell] -silent
+    flatten $copy
+    load $copy -silent
+    # Magic writes the .ext of a saved cell beside the working folder, not
+    # on the extract path, so it extracts first
+    extract all
+    save $saved
+    set shapes [kaktil::rings::read_mag $saved]
+    if {[llength [dict get $shapes uses]]} {
+        error "the flat copy still holds subcells"
+    }
+    set content [kaktil::ext::read_file $ext]
+    set devices [kaktil::pairs::devices $content [dict get $shapes shapes]]
+    return [list $devices [kaktil::pairs::port_nets $content]]
+}
+
+# KAKTIL_PAIRS holds triples of cell, arrangement and pitch, KAKTIL_MIRRORS
+# pairs of cell and bits
 set failed 0
 set code [catch {
     set dir $env(KAKTIL_MAG)
     set scratch [file normalize $env(KAKTIL_EXT)]
     file mkdir $scratch
-    set pairs $env(KAKTIL_PAIRS)
-    if {[llength $pairs] == 0} {
+    set pairs [expr {[info exists env(KAKTIL_PAIRS)] ? $env(KAKTIL_PAIRS) : ""}]
+    set mirrors [expr {[info exists env(KAKTIL_MIRRORS)] ? $env(KAKTIL_MIRRORS) : ""}]
+    if {[llength $pairs] + [llength $mirrors] == 0} {
         error "no cell named"
     }
     if {[llength $pairs] % 3} {
@@ -23,37 +49,41 @@ set code [catch {
             error "KAKTIL_PAIRS triple '$cell $arrangement $pitch' is not a cell name with cc 0 or id and a pitch in nm"
         }
     }
+    if {[llength $mirrors] % 2} {
+        error "KAKTIL_MIRRORS = '$mirrors' is not pairs of cell and bits"
+    }
+    foreach {cell bits} $mirrors {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp {^[1-9][0-9]*$} $bits]} {
+            error "KAKTIL_MIRRORS pair '$cell $bits' is not a cell name with a count of bits"
+        }
+    }
     addpath $dir
     extract path $scratch
     extract no all
-    set index 0
+
+    # each cell with the judgement that its kind takes
+    set jobs {}
     foreach {cell arrangement pitch} $pairs {
+        lappend jobs $cell pairflat [list apply {{arrangement pitch devices ports} {
+            kaktil::pairs::judge $devices $ports $arrangement $pitch
+        }} $arrangement $pitch]
+    }
+    foreach {cell bits} $mirrors {
+        lappend jobs $cell mirrorflat [list apply {{bits devices ports} {
+            kaktil::mirrors::judge $devices $ports $bits
+        }} $bits]
+    }
+    set index 0
+    foreach {cell tag judgement} $jobs {
         set mag [file join $dir $cell.mag]
         if {![file exists $mag]} {
             puts "fail $cell: no layout $mag"
             incr failed
             continue
         }
-        set copy ${cell}_pairflat[incr index]
-        set saved [file join $scratch $copy.mag]
-        set ext [file join $scratch $copy.ext]
-        file delete -force $saved $ext
         if {[catch {
-            kaktil::rings::read_hierarchy $cell $dir
-            load [file join $dir $cell] -silent
-            flatten $copy
-            load $copy -silent
-            # Magic writes the .ext of a saved cell beside the working
-            # folder, not on the extract path, so it extracts first
-            extract all
-            save $saved
-            set shapes [kaktil::rings::read_mag $saved]
-            if {[llength [dict get $shapes uses]]} {
-                error "the flat copy still holds subcells"
-            }
-            set content [kaktil::ext::read_file $ext]
-            set devices [kaktil::pairs::devices $content [dict get $shapes shapes]]
-            kaktil::pairs::judge $devices [kaktil::pairs::port_nets $content] $arrangement $pitch
+            lassign [flat_devices $cell $dir $scratch ${cell}_$tag[incr index]] devices ports
+            {*}$judgement $devices $ports
         } verdict]} {
             puts "fail $cell: $verdict"
             incr failed

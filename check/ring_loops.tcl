@@ -108,13 +108,65 @@ proc kaktil::rings::split_shapes {shapes} {
 # edge to edge, that encloses space; space counts as joined across a corner
 # point, so a ring that touches itself only at a point encloses nothing.
 # Returns the verdict or stops with the reason.
+# rectangles that share a whole edge merged, first along x and then along
+# y, so that a tap cut into pieces at every contact keeps few edges
+proc kaktil::rings::merged {rects} {
+    foreach axis {x y} {
+        # the last sort is the first key: rows by bottom and top, then left
+        # to right; columns by left and right, then bottom to top
+        if {$axis eq "x"} {
+            set order [lsort -integer -index 1 [lsort -integer -index 3 [lsort -integer -index 0 $rects]]]
+        } else {
+            set order [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $rects]]]
+        }
+        set out {}
+        foreach rect $order {
+            lassign $rect x1 y1 x2 y2
+            if {[llength $out]} {
+                lassign [lindex $out end] a1 b1 a2 b2
+                if {$axis eq "x" && $b1 == $y1 && $b2 == $y2 && $x1 <= $a2} {
+                    lset out end [list $a1 $b1 [expr {max($a2, $x2)}] $b2]
+                    continue
+                }
+                if {$axis eq "y" && $a1 == $x1 && $a2 == $x2 && $y1 <= $b2} {
+                    lset out end [list $a1 $b1 $a2 [expr {max($b2, $y2)}]]
+                    continue
+                }
+            }
+            lappend out $rect
+        }
+        set rects $out
+    }
+    return $rects
+}
+
 proc kaktil::rings::judge {taps devices expected} {
+    dict for {polarity rects} $taps {
+        dict set taps $polarity [merged $rects]
+    }
     set all {}
     dict for {polarity rects} $taps {
         lappend all {*}$rects
     }
     if {[llength $all] == 0} {
         error "no ring: no tap diffusion, loops expected $expected"
+    }
+
+    # the devices stand in by their bounding box, which keeps the grid small
+    # for cells of many devices; a loop that encloses the box encloses them
+    if {[llength $devices]} {
+        set count [llength $devices]
+        lassign [lindex $devices 0] bx1 by1 bx2 by2
+        foreach rect $devices {
+            lassign $rect x1 y1 x2 y2
+            set bx1 [expr {min($bx1, $x1)}]
+            set by1 [expr {min($by1, $y1)}]
+            set bx2 [expr {max($bx2, $x2)}]
+            set by2 [expr {max($by2, $y2)}]
+        }
+        set devices [list [list $bx1 $by1 $bx2 $by2]]
+    } else {
+        set count 0
     }
 
     # a grid of the rectangles' edges with one empty cell round the outside
@@ -183,7 +235,7 @@ proc kaktil::rings::judge {taps devices expected} {
     if {$short} {
         error "$short of $closed loops do not enclose the devices"
     }
-    return "$closed of $expected loops closed around [llength $devices] device shapes"
+    return "$closed of $expected loops closed around $count device shapes"
 }
 
 # grid cells {i j} covered by a rectangle

@@ -302,3 +302,25 @@ The sizing measured the 1% THD point on the study bench at every corner and foun
      - none
 
 The review found sound the on-resistance of the C1 switch at the raised codes (29.9 Ohm at ss, -40 C, 1.08 V against a limit of 55 to 73 Ohm), the C2 switch at the fast corner, Q and peaking at the raised codes, the code steps there, the termination of the search (one raise reaches a G of at least 58), the supply current, the dynamic range estimate, the area, the planted faults (the MSB-as-LSB and open-1x-section faults are still caught, an open 0.5x section of C2 is caught by the bench that steps C), the monotonicity and the mismatch benches, which run at the 1.0x table code at tt. It left open the C2 switch at fs and -40 C, which depends on node B, and the room of the fold source at the raised code at ss and -40 C. The sizing computes both at every analysed setting (*Sizing*, Switches and Checks).
+
+Tiled current sources
+---------------------
+
+The cascoded mirror of the tiler was drawn for the three current sources at seven bits with a 16-unit reference, and its area a unit was set against the floorplan estimate of *Sizing*. The finding comes from the built layouts and the sizing's floorplan (sizing/tiled_areas.csv and *Sizing*, Floorplan estimate), not from a separate review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+     - pending row
+   * - T1
+     - The estimate gave a unit of the current sources 6 to 25 um2 (a finger at its pitch and height, half again for routing). The tiled mirror takes 48 to 85 um2 a unit with its cascode row, the Metal2 tracks of every group in every row, the tap bands, the reference and the ring, and the floorplan rises well above the specification's 60,000 um2. The I0 slices also cannot take a cascode at all: node A at 0.30 V leaves the I0 unit 10 mV of room in *Sizing* (Checks) without one.
+     - serious
+     - Open. The floorplan now counts the larger of the two figures, and its check is not met. The slices must be tiled again, with the cascode in series on the mirror finger's diffusion and fewer tracks a row, and I0 switched at its mirror gate without a cascode, or the plan's 127 units a source must change. A fresh review of that change comes before the biquad layout.
+     - The sizing check of the floorplan estimate, a listed miss (tests/cases/known_misses).
+     - ``biquad:*``

@@ -9,11 +9,13 @@ foreach part {common mos_finger mim_unit guard_ring via} {
 source [file join $here variants.tcl]
 source [file join $here tiler guard_ring.tcl]
 source [file join $here tiler row.tcl]
+source [file join $here tiler net_rows.tcl]
 source [file join $here tiler pair.tcl]
+source [file join $here tiler mirror.tcl]
 
 proc build_one {words dir} {
     set procedure [lindex $words 0]
-    if {$procedure in {guard_ring row pair}} {
+    if {$procedure in {guard_ring row pair mirror}} {
         set name [kaktil::tiler::$procedure {*}[lrange $words 1 end] $dir]
         kaktil::finish $name $dir
         puts "built $name"

@@ -90,6 +90,18 @@ set variants(ci) {
     {guard_ring substrate kaktil_pair_nmos_w1_l1_f4_m2_id_sg 0.24 1}
     {guard_ring nwell kaktil_pair_pmos_w9p8_l0p13_f16_m2_cc_sn 0.22 1}
     {guard_ring substrate kaktil_pair_nmos_w0p15_l0p13_f1_m2_id_ss 0.24 1}
+    {mirror sg13_lv_nmos 0.55 4 0.55 0.5 1 16 7}
+    {mirror sg13_lv_pmos 5.45 2 5.45 0.5 1 16 7}
+    {mirror sg13_lv_nmos 0.3 2 0.3 0.5 1 16 1}
+    {mirror sg13_lv_nmos 0.3 2 0.3 0.5 1 16 7}
+    {mirror sg13_lv_pmos 1 1 1 0.5 2 1 1}
+    {mirror sg13_lv_nmos 1 1 1 0.5 2 1 7}
+    {guard_ring substrate kaktil_mirror_nmos_w0p55_l4_cw0p55_cl0p5_f1_m16_b7 0.24 1}
+    {guard_ring nwell kaktil_mirror_pmos_w5p45_l2_cw5p45_cl0p5_f1_m16_b7 0.22 1}
+    {guard_ring substrate kaktil_mirror_nmos_w0p3_l2_cw0p3_cl0p5_f1_m16_b1 0.24 1}
+    {guard_ring substrate kaktil_mirror_nmos_w0p3_l2_cw0p3_cl0p5_f1_m16_b7 0.24 1}
+    {guard_ring nwell kaktil_mirror_pmos_w1_l1_cw1_cl0p5_f2_m1_b1 0.22 1}
+    {guard_ring substrate kaktil_mirror_nmos_w1_l1_cw1_cl0p5_f2_m1_b7 0.24 1}
 }
 
 # middle values of the grid, signed off by make sweep
@@ -129,4 +141,6 @@ set variants(sweep) {
     {pair sg13_lv_pmos 1 0.5 8 1 id source}
     {guard_ring substrate kaktil_pair_nmos_w1_l0p5_f4_m1_cc_sn 0.24 1}
     {guard_ring nwell kaktil_pair_pmos_w1_l0p5_f8_m1_id_ss 0.22 1}
+    {mirror sg13_lv_nmos 0.3 2 0.3 0.5 1 4 4}
+    {guard_ring substrate kaktil_mirror_nmos_w0p3_l2_cw0p3_cl0p5_f1_m4_b4 0.24 1}
 }

@@ -9,7 +9,9 @@ foreach part {common mos_finger guard_ring} {
 }
 source [file join $root layout tiler row.tcl]
 source [file join $root layout tiler guard_ring.tcl]
+source [file join $root layout tiler net_rows.tcl]
 source [file join $root layout tiler pair.tcl]
+source [file join $root layout tiler mirror.tcl]
 source [file join $root layout variants.tcl]
 
 namespace eval kaktil::netlist {
@@ -34,23 +36,27 @@ proc kaktil::netlist::row {type w l count} {
     return $lines
 }
 
-# a pair: each finger of the tiler's plan, and the dummy at each row end on
-# the net of the column beside it
-proc kaktil::netlist::pair {type w l fingers multiplier arrangement share} {
-    set layout [kaktil::tiler::pair_layout $w $l $fingers $multiplier $arrangement $share]
+# rows of named nets: each finger, and the dummy at each row end on the
+# net of the column beside it
+proc kaktil::netlist::net_rows {type rows} {
     set lines {}
     set i 0
-    foreach entry [dict get $layout fingers] {
-        lassign $entry r x mirrored first last half left right
-        lassign [kaktil::tiler::pair_nets $half $share] source drain gate
-        lappend lines [device XM$i $type $drain $gate $source B $w $l]
-        incr i
-        if {$first} {
-            lappend lines [device XMDL$r $type $left $left $left B $w $l]
+    set r 0
+    foreach row $rows {
+        if {[dict exists $row tap]} {
+            continue
         }
-        if {$last} {
-            lappend lines [device XMDR$r $type $right $right $right B $w $l]
+        set plan [kaktil::tiler::net_plan [dict get $row fingers]]
+        foreach finger [dict get $row fingers] {
+            lassign $finger gate source drain
+            lappend lines [device XM$i $type $drain $gate $source B [dict get $row w] [dict get $row l]]
+            incr i
         }
+        set left [lindex $plan 0 0]
+        set right [lindex $plan end 1]
+        lappend lines [device XMDL$r $type $left $left $left B [dict get $row w] [dict get $row l]]
+        lappend lines [device XMDR$r $type $right $right $right B [dict get $row w] [dict get $row l]]
+        incr r
     }
     return $lines
 }
@@ -66,8 +72,16 @@ proc kaktil::netlist::variant {words} {
             return {}
         }
         pair {
-            dict set cells [kaktil::tiler::pair_name {*}$arguments] [pair {*}$arguments]
+            lassign $arguments type w l fingers multiplier arrangement share
+            dict set cells [kaktil::tiler::pair_name {*}$arguments] [net_rows $type [kaktil::tiler::pair_net_rows $w $l $fingers $multiplier $arrangement $share]]
             dict set ports [kaktil::tiler::pair_name {*}$arguments] [kaktil::tiler::pair_ports [lindex $arguments end]]
+            return {}
+        }
+        mirror {
+            lassign $arguments type w l cw cl fingers multiplier bits
+            set name [kaktil::tiler::mirror_name {*}$arguments]
+            dict set cells $name [net_rows $type [kaktil::tiler::mirror_net_rows $type $w $l $cw $cl $fingers $multiplier $bits]]
+            dict set ports $name [kaktil::tiler::mirror_ports $bits]
             return {}
         }
         mos_finger {

@@ -5,6 +5,7 @@ source [file join $here core_bench.tcl]
 source [file join $here .. layout rules.tcl]
 
 namespace eval kaktil::sizing {
+    variable folder [file dirname [file normalize [info script]]]
     variable charge 1.602176634e-19
 
     # the specification's corners, with the MIM density of each
@@ -632,6 +633,29 @@ proc kaktil::sizing::attenuations {sizes caps widths rows switch_rows} {
     return $result
 }
 
+# the area a unit of each source's tiled mirror, from sizing/tiled_areas.csv
+proc kaktil::sizing::tiled_areas {} {
+    variable folder
+    set path [file join $folder tiled_areas.csv]
+    set areas [dict create]
+    foreach line [split [string trim [slurp $path]] \n] {
+        if {[string match #* $line] || [string match source,* $line]} {
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 4]]} {
+            error "$path: a garbled line: $line"
+        }
+        dict set areas [lindex $fields 0] [lindex $fields 4]
+    }
+    foreach source {I0 IF IS} {
+        if {![dict exists $areas $source]} {
+            error "$path has no area for $source"
+        }
+    }
+    return $areas
+}
+
 # floorplan area estimate in um2
 proc kaktil::sizing::floorplan {sizes cap widths} {
     dict with sizes {}
@@ -653,13 +677,18 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     set array [expr {($columns + 2) * $pitch * ($rows + 2) * $pitch}]
 
     # 127 unit fingers of each source per half in rows, sharing end dummies:
-    # a finger pitch of L + 0.44 um and a height of W + 1.35 um for its straps
+    # a finger pitch of L + 0.44 um and a height of W + 1.35 um for its
+    # straps, with half again for routing and the G switches; where the
+    # tiled mirror of the source takes more a unit, its figure counts
+    set tiled [tiled_areas]
     set slices 0.0
-    foreach {w l} [list $w0 $l0 $wf $lf $ws $ls] {
-        set slices [expr {$slices + 2 * 127 * ($l + $finger_pitch) * ($w + $finger_height)}]
+    set slice_units {}
+    foreach {source w l} [list I0 $w0 $l0 IF $wf $lf IS $ws $ls] {
+        set estimate [expr {1.5 * ($l + $finger_pitch) * ($w + $finger_height)}]
+        set unit [expr {max($estimate, [dict get $tiled $source])}]
+        lappend slice_units $source [list $estimate [dict get $tiled $source]]
+        set slices [expr {$slices + 2 * 127 * $unit}]
     }
-    # routing and the G switches beside each source
-    set slices [expr {$slices * 1.5}]
 
     # the core devices and the capacitor switches, with their straps
     set core [expr {2 * ((3 * $l1 + $finger_length) * ($w1 + $finger_height) + (3 * $l2 + $finger_length) * ($w2 + $finger_height + $well))}]
@@ -682,7 +711,7 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     # bias, replica and the common-mode amplifier, as the plan budgets them
     set rest 8000.0
     set total [expr {$array + $slices + $core + $switches + $compensation + $rings + $rest}]
-    return [dict create units $units columns $columns rows $rows array $array slices $slices \
+    return [dict create units $units columns $columns rows $rows array $array slices $slices slice_units $slice_units \
         core [expr {$core + $switches}] compensation $compensation rings $rings rest $rest total $total]
 }
 
@@ -1199,8 +1228,16 @@ proc kaktil::sizing::report {result} {
             append text "Without the raise of C the least dynamic range of the corners is $lever_dr dB at $lever_corner. Raising C there costs no area in the capacitor array, which holds 2.5x for the low cutoffs, and only wider switches of the 0.5x sections. Two other levers were run as the sizing with one design input changed (sizing/levers.csv, written by sizing/levers.tcl with the sizing of this page):\n\n"
         }
     }
+    set missed_here {}
+    foreach check [checks $result] {
+        lassign $check check_name value limit ok
+        if {!$ok && ![string match "*not gated*" $limit]} {
+            lappend missed_here "$check_name ($value)"
+        }
+    }
     lappend rows [list "C raised below G = [param code_least] (chosen)" [lindex [lsearch -inline -index 0 [checks $result] "least dynamic range over the corners, bench"] 1] \
-        [format %.0f [expr {[dict get $result supply] * 1e6}]] [format %.0f [dict get $result area total]] [format %.3f [dict get $result top_room]] none]
+        [format %.0f [expr {[dict get $result supply] * 1e6}]] [format %.0f [dict get $result area total]] [format %.3f [dict get $result top_room]] \
+        [expr {[llength $missed_here] ? [join $missed_here {; }] : "none"}]]
     append text [table_rst {lever {least DR, bench (dB)} {supply (uA)} {area (um2)} {fold room at the top code (V)} {checks not met}} $rows] \n
 
     append text "Bias and common-mode noise\n~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
@@ -1215,7 +1252,13 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The capacitor array holds %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap. The current-source slices are fingers in rows with shared end dummies, with half their area again for routing and the G switches. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}]]
+    append text [format "The capacitor array holds %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. Each source is now tiled as a cascoded 7-bit mirror with a 16-unit reference in its guard ring (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}]]
+    set rows {}
+    foreach {source figures} [dict get $area slice_units] {
+        lassign $figures estimate tiled
+        lappend rows [list $source [format %.1f $estimate] [format %.1f $tiled]]
+    }
+    append text [table_rst {source {estimate a unit (um2)} {tiled a unit (um2)}} $rows] \n
     set rows {}
     foreach {key what} {array "capacitor array with dummy ring" slices "current-source slices" core "M1, M2 and capacitor switches" compensation "gate-line compensation" rings "guard rings" rest "bias, replica, common-mode amplifier" total total} {
         lappend rows [list $what [format %.0f [dict get $area $key]]]

@@ -398,11 +398,13 @@ check "centroid check: both centroids of the ABBA pair by hand from the rule tab
 }
 
 # the tiler's plan: shared columns where the nets allow
-check "pair plan: ABBA with a shared source is one diffusion, ABAB without is four" {
-    set plan [kaktil::tiler::pair_plan {A B B A} source]
-    expect {[lmap f $plan {lindex $f 3}] eq {0 1 1 1}} "ABBA shares $plan"
-    set plan [kaktil::tiler::pair_plan {A B A B} none]
-    expect {[lmap f $plan {lindex $f 3}] eq {0 0 0 0}} "ABAB shares $plan"
-    set plan [kaktil::tiler::pair_plan {A B A B} source]
-    expect {[lmap f $plan {lindex $f 3}] eq {0 1 0 1}} "ABAB with a shared source shares $plan"
+check "net plan: ABBA with a shared source is one diffusion, ABAB without is four" {
+    set a {GA S DA}
+    set b {GB S DB}
+    set plan [kaktil::tiler::net_plan [list $a $b $b $a]]
+    expect {[lmap f $plan {lindex $f 2}] eq {0 1 1 1}} "ABBA shares $plan"
+    set plan [kaktil::tiler::net_plan [list {GA SA DA} {GB SB DB} {GA SA DA} {GB SB DB}]]
+    expect {[lmap f $plan {lindex $f 2}] eq {0 0 0 0}} "ABAB shares $plan"
+    set plan [kaktil::tiler::net_plan [list $a $b $a $b]]
+    expect {[lmap f $plan {lindex $f 2}] eq {0 1 0 1}} "ABAB with a shared source shares $plan"
 }

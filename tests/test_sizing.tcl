@@ -21,20 +21,25 @@ check "sizing: MIM unit capacitance by hand" {
 }
 
 # the whole sizing, re-run into build/, must give the committed code
-# table, sizes and report, and meet every gated check
+# table, sizes and report; each gated check is a test of its own
+set sizing_dir [scratch sizing]
+set sizing_code [catch {exec tclsh sizing/size.tcl --doc $sizing_dir/sizing.rst --table $sizing_dir/code_table.csv \
+    --sizes $sizing_dir/sizes.csv --work $sizing_dir/work 2>@1} sizing_output]
 check "sizing: make sizing gives the committed code table, sizes and report" {
-    set dir [scratch sizing]
-    set code [catch {exec tclsh sizing/size.tcl --doc $dir/sizing.rst --table $dir/code_table.csv \
-        --sizes $dir/sizes.csv --work $dir/work 2>@1} output]
-    expect {$code == 0} "the sizing failed: $output"
-    foreach {built committed} [list $dir/code_table.csv sizing/code_table.csv $dir/sizes.csv sizing/sizes.csv $dir/sizing.rst doc/sizing.rst] {
+    expect {$sizing_code == 0} "the sizing failed: $sizing_output"
+    foreach {built committed} [list $sizing_dir/code_table.csv sizing/code_table.csv $sizing_dir/sizes.csv sizing/sizes.csv $sizing_dir/sizing.rst doc/sizing.rst] {
         expect {[slurp $built] eq [slurp $committed]} "$committed differs from the rebuilt $built"
     }
-    set checks [regexp -all -inline -line {^(?:met|not met) .*$} $output]
-    expect {[llength $checks] >= 14} "only [llength $checks] checks printed: $output"
-    foreach line $checks {
-        if {[string match "not met*" $line] && ![string match "*not gated*" $line]} {
-            error "a sizing check is not met: $line"
-        }
+}
+set sizing_checks [regexp -all -inline -line {^(?:met|not met) .*$} $sizing_output]
+check "sizing: every check is printed" {
+    expect {[llength $sizing_checks] >= 14} "only [llength $sizing_checks] checks printed: $sizing_output"
+}
+foreach line $sizing_checks {
+    if {[string match "*not gated*" $line] || ![regexp {^(?:met|not met)\s+(.*?) = } $line -> name]} {
+        continue
+    }
+    check "sizing check met: $name" {
+        expect {[string match "met *" $line]} "not met: $line"
     }
 }

@@ -99,9 +99,8 @@ proc kaktil::tiler::guard_ring {kind cell spacing loops dir} {
     set width [ring_width]
     set loop_space [loop_space]
     set labels [port_labels $mag]
-    if {"B" in [lmap label $labels {lindex $label 0}]} {
-        error "$name: cell = '$cell' has a port B already, which the ring's port would short"
-    }
+    set ties [lsearch -all -inline -index 0 $labels B]
+    set labels [lsearch -all -inline -not -index 0 $labels B]
 
     # the enclosed box; the folder goes on the search path because a saved
     # segment is read back from its file when it is placed
@@ -117,8 +116,16 @@ proc kaktil::tiler::guard_ring {kind cell spacing loops dir} {
         set x2 [expr {max($x2, $c)}]
         set y2 [expr {max($y2, $d)}]
     }
+    # a cell with ties of its own (port B on Metal1 at its left edge) is
+    # joined to the ring there and keeps its devices within their reach
+    set left_edge [expr {[llength $fixed] == 4 ? round([lindex $fixed 0] * 1000) : $x1}]
+    foreach own $ties {
+        if {[lindex $own 1] ne "metal1" || [lindex $own 2] != $left_edge} {
+            error "$name: cell = '$cell' has a port B that is not on Metal1 at the left edge of its box"
+        }
+    }
     set least [ring_least $kind]
-    set most [ring_most $kind [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    set most [expr {[llength $ties] ? [kaktil::rule [expr {$kind eq "substrate" ? "LU.b" : "LU.a"}]] : [ring_most $kind [expr {$x2 - $x1}] [expr {$y2 - $y1}]]}]
     set space [kaktil::length $name spacing $spacing [expr {$least / 1000.0}] [expr {$most / 1000.0}]]
 
     # inner edge of each loop's diffusion and the straights of its sides
@@ -191,6 +198,12 @@ proc kaktil::tiler::guard_ring {kind cell spacing loops dir} {
     set tie [expr {$a + (($c - $a - $width) / 10) * 5}]
     kaktil::rect metal1 $tie $p1 [expr {$tie + $width}] $b
     set index [expr {[tcl::mathfunc::max 0 {*}[lmap label $labels {lindex $label 6}]] + 1}]
+
+    foreach own $ties {
+        lassign $own text layer l1 m1 l2 m2
+        lassign [lindex $sides 0] a
+        kaktil::rect metal1 [expr {$a - $width}] $m1 $l2 $m2
+    }
 
     # the enclosed cell's ports, labelled again in the top cell
     foreach label $labels {

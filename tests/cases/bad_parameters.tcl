@@ -26,6 +26,14 @@ set bad_parameters {
     {{pair nokit_pmos 1 1 2 1 cc none} {type = 'nokit_pmos' is not one of sg13_lv_nmos, sg13_lv_pmos}}
     {{pair sg13_lv_pmos 1 0.125 2 1 cc none} {L = 0.125 um is below its minimum of 0.13 um}}
     {{pair sg13_lv_pmos 1.0001 1 2 1 cc none} {W = 1.0001 um is off the 0.005 um grid}}
+    {{mirror sg13_lv_nmos 1 1 1 0.5 2 1 8} {bits = 8 is above its maximum of 7}}
+    {{mirror sg13_lv_nmos 1 1 1 0.5 2 1 0} {bits = 0 is below its minimum of 1}}
+    {{mirror sg13_lv_nmos 1 1 1 0.5 2 17 1} {multiplier = 17 is above its maximum of 16}}
+    {{mirror sg13_lv_nmos 1 1 1 0.5 5 1 1} {fingers = 5 is above its maximum of 4}}
+    {{mirror sg13_lv_nmos 1 1 1 0.5 1 1 3} {the count of fingers must be even}}
+    {{mirror sg13_lv_pmos 1 1 0.145 0.5 2 1 1} {CW = 0.145 um is below its minimum of 0.15 um}}
+    {{mirror sg13_lv_pmos 1 1 1 10.005 2 1 1} {CL = 10.005 um is above its maximum of 10 um}}
+    {{mirror nokit_nmos 1 1 1 0.5 2 1 1} {type = 'nokit_nmos' is not one of sg13_lv_nmos, sg13_lv_pmos}}
     {{mim_unit 1.135 10} {W = 1.135 um is below its minimum of 1.14 um}}
     {{mim_unit 30.005 10} {W = 30.005 um is above its maximum of 30 um}}
     {{mim_unit 10 1.135} {L = 1.135 um is below its minimum of 1.14 um}}

@@ -1,0 +1,380 @@
+# Rows of tap-0 fingers whose terminals are named nets, as pairs and
+# mirrors are tiled. Every finger keeps its gate contacted below the
+# diffusion. A contact column is shared by two neighbouring fingers where
+# it carries one net for both; elsewhere the diffusion breaks by one
+# column's diffusion and Act.b. Only the ends of each row carry a dummy,
+# tied to the column beside it. Drains and sources reach Metal2 tracks
+# above the row and gates Metal2 tracks below it, one track a net, through
+# a Via1 on each column or gate; a column that serves two fingers gets two
+# cuts. Every track spans the same length, and Metal3 verticals join the
+# tracks of a net that runs in more than one row.
+
+# each finger {gate source drain} of a row as {left right shared}: the nets
+# of its left and right columns and whether its left column is the previous
+# finger's. A finger takes the previous right net where it can; after a
+# break it turns so that its right net can go on to the next finger.
+proc kaktil::tiler::net_plan {fingers} {
+    set plan {}
+    set previous ""
+    set count [llength $fingers]
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $fingers $k] gate source drain
+        if {$previous in [list $source $drain]} {
+            set left $previous
+            set shared 1
+        } else {
+            set shared 0
+            set left $source
+            if {$k + 1 < $count} {
+                set next [lrange [lindex $fingers [expr {$k + 1}]] 1 2]
+                if {$source in $next && $drain ni $next} {
+                    set left $drain
+                }
+            }
+        }
+        set right [expr {$left eq $source ? $drain : $source}]
+        lappend plan [list $left $right $shared]
+        set previous $right
+    }
+    return $plan
+}
+
+# the plan of a row cut into islands of given counts of fingers, each
+# island planned alone, so that breaks fall where the caller puts them
+proc kaktil::tiler::island_plan {fingers islands} {
+    set plan {}
+    set k 0
+    foreach size $islands {
+        set part [net_plan [lrange $fingers $k [expr {$k + $size - 1}]]]
+        set shared [lmap entry $part {lindex $entry 2}]
+        if {[lrange $shared 1 end] ne [lrepeat [expr {$size - 1}] 1]} {
+            error "an island of $size fingers from finger $k cannot share its columns"
+        }
+        lappend plan {*}$part
+        incr k $size
+    }
+    if {$k != [llength $fingers]} {
+        error "islands of $k fingers for a row of [llength $fingers]"
+    }
+    return $plan
+}
+
+# the drawn plan in nanometres. rows: dicts of w, l, fingers ({gate source
+# drain} each), above and below (the nets of its tracks in order). Returns
+# the fingers as {row x mirrored left_dummy right_dummy gate left right},
+# x the left edge of the finger's box; columns as {row x net fingers};
+# gates as {row x net}; and each row's base, tracks and width.
+proc kaktil::tiler::net_layout {rows} {
+    set track [expr {[kaktil::rule V1.a] + 2 * [kaktil::rule V1.c1]}]
+    set space [kaktil::rule M2.b]
+    set placed {}
+    set columns {}
+    set gates {}
+    set figures {}
+    set base 0
+    set r 0
+    unset -nocomplain top
+    foreach row $rows {
+        if {[dict exists $row tap]} {
+            set gap [kaktil::tiler::ring_least [dict get $row tap]]
+            set y0 [expr {$top + $gap}]
+            set y1 [expr {$y0 + [kaktil::rule kaktil.ring_width]}]
+            lappend figures [dict create tap [dict get $row tap] y0 $y0 y1 $y1]
+            set top [expr {$y1 + $gap - $space}]
+            incr r
+            continue
+        }
+        set wn [expr {round([dict get $row w] * 1000)}]
+        set ln [expr {round([dict get $row l] * 1000)}]
+        set finger [kaktil::mos_geometry $wn $ln 0 0]
+        set pitch [dict get $finger pitch]
+        set break [expr {[dict get $finger cut] + 2 * [dict get $finger enclosure] + [kaktil::rule Act.b]}]
+
+        # tracks of this row from its own y = 0, and its base above the last
+        # a row may hold places for more tracks than it uses, so that rows
+        # of one kind keep one pitch
+        set above {}
+        set places [expr {[dict exists $row above_places] ? [dict get $row above_places] : [llength [dict get $row above]]}]
+        for {set t 0} {$t < $places} {incr t} {
+            set y0 [expr {[dict get $finger strap0] + $t * ($track + $space)}]
+            lappend above [list $y0 [expr {$y0 + $track}]]
+        }
+        set below {}
+        set places [expr {[dict exists $row below_places] ? [dict get $row below_places] : [llength [dict get $row below]]}]
+        for {set t 0} {$t < $places} {incr t} {
+            set y1 [expr {[dict get $finger gate_bar1] - $t * ($track + $space)}]
+            lappend below [list [expr {$y1 - $track}] $y1]
+        }
+        set low [expr {min([dict get $finger gate_bar0], [lindex $below end 0])}]
+        if {[info exists top]} {
+            set base [expr {$top + $space - $low}]
+        }
+        set top [expr {$base + max([dict get $finger pad1], [lindex $above end 1])}]
+
+        set plan [net_plan [dict get $row fingers]]
+        if {[dict exists $row islands]} {
+            set plan [island_plan [dict get $row fingers] [dict get $row islands]]
+        }
+        set count [llength $plan]
+        set x 0
+        for {set k 0} {$k < $count} {incr k} {
+            lassign [lindex $plan $k] left right shared
+            set gate [lindex [dict get $row fingers] $k 0]
+            set first [expr {$k == 0}]
+            set last [expr {$k == $count - 1}]
+            if {$k > 0 && !$shared} {
+                incr x $break
+            }
+            lappend placed [list $r $x [expr {$left ne [lindex [dict get $row fingers] $k 1]}] $first $last $gate $left $right]
+            set column [expr {$x + $first * $pitch}]
+            if {$shared} {
+                lset columns end 3 [expr {[lindex $columns end 3] + 1}]
+            } else {
+                lappend columns [list $r $column $left 1]
+            }
+            lappend columns [list $r [expr {$column + $pitch}] $right 1]
+            lappend gates [list $r [expr {$column + $pitch / 2}] $gate]
+            incr x [expr {$pitch * (1 + $first + $last)}]
+        }
+        lappend figures [dict create base $base pitch $pitch width $x above $above below $below \
+            low [expr {$base + $low}] top $top finger $finger]
+        incr r
+    }
+    return [dict create fingers $placed columns $columns gates $gates rows $figures track $track]
+}
+
+# a pad of n Via1 cuts side by side on Metal1, centred at x, over y0..y1;
+# returns its half width
+proc kaktil::tiler::via1_pad {x y0 y1 n} {
+    set cut [kaktil::rule V1.a]
+    set gap [kaktil::rule V1.b]
+    set border [dict get $kaktil::vias metal1 border]
+    set span [expr {$n * $cut + ($n - 1) * $gap}]
+    set x0 [expr {$x - $span / 2}]
+    kaktil::rect metal1 [expr {$x0 - [kaktil::rule V1.c]}] $y0 [expr {$x0 + $span + [kaktil::rule V1.c]}] $y1
+    set cy [expr {($y0 + $y1) / 2}]
+    for {set i 0} {$i < $n} {incr i} {
+        set cx [expr {$x0 + $i * ($cut + $gap)}]
+        kaktil::rect via1 [expr {$cx - $border}] [expr {$cy - $cut / 2 - $border}] [expr {$cx + $cut + $border}] [expr {$cy + $cut / 2 + $border}]
+    }
+    return [expr {$span / 2 + [kaktil::rule V1.c]}]
+}
+
+proc kaktil::tiler::via2_cut {x y} {
+    set cut [kaktil::rule V2.a]
+    set border [dict get $kaktil::vias metal2 border]
+    kaktil::rect via2 [expr {$x - $cut / 2 - $border}] [expr {$y - $cut / 2 - $border}] [expr {$x + $cut / 2 + $border}] [expr {$y + $cut / 2 + $border}]
+}
+
+# draws the cell name of the rows: the fingers (built into dir where the
+# folder lacks them), the columns and gates onto their tracks, the tracks,
+# the verticals, and a port on the lowest track of each net of ports; nets
+# of right go to verticals on the right end, the rest on the left. Returns
+# the abutment box {x0 y0 x1 y1}.
+proc kaktil::tiler::net_cell {name type rows dir ports right} {
+    set layout [net_layout $rows]
+    set figures [dict get $layout rows]
+
+    # each finger cell that the plan needs, checked against the plan's box
+    set boxes [dict create]
+    set cells {}
+    foreach entry [dict get $layout fingers] {
+        lassign $entry r x mirrored first last
+        lassign [expr {$mirrored ? [list $last $first] : [list $first $last]}] own_left own_right
+        set row [lindex $rows $r]
+        set cell [kaktil::mos_name $type [dict get $row w] [dict get $row l] 0 $own_left $own_right]
+        lappend cells $cell
+        if {[dict exists $boxes $cell]} {
+            continue
+        }
+        if {![file exists [file join $dir $cell.mag]]} {
+            kaktil::mos_finger $type [dict get $row w] [dict get $row l] 0 $own_left $own_right
+            kaktil::finish $cell $dir
+        }
+        load [file join $dir $cell] -silent
+        set box [abutment_box $cell]
+        set pitch [dict get [lindex $figures $r] pitch]
+        if {[lindex $box 2] - [lindex $box 0] != $pitch * (1 + $own_left + $own_right)} {
+            error "$cell: its box $box does not span [expr {1 + $own_left + $own_right}] finger pitches"
+        }
+        dict set boxes $cell $box
+    }
+
+    # tap bands across the rows, from left of the diffusion, where a
+    # vertical joins them, to right of it; their segments are saved first
+    set rows_only [lmap figure $figures {expr {[dict exists $figure tap] ? [continue] : $figure}}]
+    set finger [dict get [lindex $rows_only 0] finger]
+    set edge [expr {[dict get $finger cut] / 2 + [dict get $finger enclosure]}]
+    set band0 [expr {-$edge - [kaktil::rule kaktil.ring_width]}]
+    set band1 [expr {[tcl::mathfunc::max {*}[lmap figure $rows_only {dict get $figure width}]] + $edge}]
+    set band1 [expr {$band0 + (($band1 - $band0 + 4) / 5) * 5}]
+    set bands {}
+    foreach figure $figures {
+        if {![dict exists $figure tap]} {
+            continue
+        }
+        set kind [dict get $figure tap]
+        set pieces {}
+        foreach length [ring_pieces [expr {$band1 - $band0}]] {
+            set um [format %.3f [expr {$length / 1000.0}]]
+            set segment [kaktil::ring_name $kind straight $um]
+            if {![file exists [file join $dir $segment.mag]]} {
+                kaktil::finish [kaktil::ring_segment $kind straight $um] $dir
+            }
+            lappend pieces $segment $length
+        }
+        lappend bands [list [dict get $figure y0] [dict get $figure y1] $pieces]
+    }
+
+    kaktil::start $name
+    addpath $dir
+    foreach band $bands {
+        lassign $band y0 y1 pieces
+        set x $band0
+        foreach {segment length} $pieces {
+            box 0 0 0 0
+            getcell $segment child 0 0 parent [kaktil::um $x] [kaktil::um $y0]
+            incr x $length
+        }
+    }
+    foreach entry [dict get $layout fingers] cell $cells {
+        lassign $entry r x mirrored
+        lassign [dict get $boxes $cell] b0 y0 b1 y1
+        set base [dict get [lindex $figures $r] base]
+        box 0 0 0 0
+        if {$mirrored} {
+            getcell $cell h child 0 0 parent [kaktil::um [expr {$x + $b1}]] [kaktil::um $base]
+        } else {
+            getcell $cell child 0 0 parent [kaktil::um [expr {$x - $b0}]] [kaktil::um $base]
+        }
+    }
+
+    # columns up to their tracks, gates down to theirs
+    set reach 0
+    foreach entry [dict get $layout columns] {
+        lassign $entry r x net count
+        set figure [lindex $figures $r]
+        set base [dict get $figure base]
+        set finger [dict get $figure finger]
+        set half [expr {[dict get $finger cut] / 2}]
+        set top [dict get $finger strap1]
+        set index [lsearch -exact [dict get [lindex $rows $r] above] $net]
+        if {$index < 0} {
+            error "$name: row $r has no track above for $net"
+        }
+        lassign [lindex [dict get $figure above] $index] y0 y1
+        if {$y0 > $top} {
+            kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $top}] [expr {$x + $half}] [expr {$base + $y0}]
+        }
+        set reach [expr {max($reach, [via1_pad $x [expr {$base + $y0}] [expr {$base + $y1}] $count])}]
+    }
+    foreach entry [dict get $layout gates] {
+        lassign $entry r x net
+        set figure [lindex $figures $r]
+        set base [dict get $figure base]
+        set finger [dict get $figure finger]
+        set half [expr {[dict get $finger cut] / 2}]
+        set bar [dict get $finger gate_bar0]
+        set index [lsearch -exact [dict get [lindex $rows $r] below] $net]
+        if {$index < 0} {
+            error "$name: row $r has no track below for $net"
+        }
+        lassign [lindex [dict get $figure below] $index] y0 y1
+        if {$y1 < $bar} {
+            kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $y1}] [expr {$x + $half}] [expr {$base + $bar}]
+        }
+        via1_pad $x [expr {$base + $y0}] [expr {$base + $y1}] 1
+    }
+
+    # tracks of one length for every net; a net in more than one row gets
+    # a vertical, those of right on the right end and the rest on the left
+    set x0 [expr {[tcl::mathfunc::min {*}[lmap figure $rows_only {dict get $figure pitch}]] - $reach}]
+    set x1 [expr {[tcl::mathfunc::max {*}[lmap figure $rows_only {expr {[dict get $figure width] - [dict get $figure pitch]}}]] + $reach}]
+    set rows_of [dict create]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        if {[dict exists [lindex $rows $r] tap]} {
+            continue
+        }
+        foreach net [concat [dict get [lindex $rows $r] above] [dict get [lindex $rows $r] below]] {
+            dict lappend rows_of $net $r
+        }
+    }
+    set on_left {}
+    set on_right {}
+    dict for {net list} $rows_of {
+        if {[llength $list] > 1} {
+            lappend [expr {$net in $right ? "on_right" : "on_left"}] $net
+        }
+    }
+    set vertical [expr {[kaktil::rule V2.a] + 2 * [kaktil::rule V2.c]}]
+    set vertical_pitch [expr {$vertical + [kaktil::rule M3.b]}]
+    set need [expr {([llength $on_left] + [llength $on_right]) * $vertical_pitch}]
+    if {$x1 - $x0 < $need} {
+        set grow [expr {(($need - ($x1 - $x0)) / 10 + 1) * 5}]
+        set x0 [expr {$x0 - $grow}]
+        set x1 [expr {$x1 + $grow}]
+    }
+    set ends [dict create]
+    set pinned {}
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set figure [lindex $figures $r]
+        if {[dict exists $figure tap]} {
+            continue
+        }
+        set base [dict get $figure base]
+        foreach side {above below} {
+            foreach net [dict get [lindex $rows $r] $side] heights [dict get $figure $side] {
+                if {$net eq ""} {
+                    continue
+                }
+                lassign $heights y0 y1
+                kaktil::rect metal2 $x0 [expr {$base + $y0}] $x1 [expr {$base + $y1}]
+                if {$net in $ports && $net ni $pinned} {
+                    lappend pinned $net
+                    kaktil::pin $net metal2 $x0 [expr {$base + $y0}] $x1 [expr {$base + $y1}] [expr {[lsearch $ports $net] + 1}]
+                }
+                set i [lsearch $on_left $net]
+                set j [lsearch $on_right $net]
+                if {$i >= 0 || $j >= 0} {
+                    set cx [expr {$i >= 0 ? $x0 + $vertical / 2 + $i * $vertical_pitch : $x1 - $vertical / 2 - $j * $vertical_pitch}]
+                    set cy [expr {$base + ($y0 + $y1) / 2}]
+                    via2_cut $cx $cy
+                    dict lappend ends $net [list $cx $cy]
+                }
+            }
+        }
+    }
+    set end [expr {[kaktil::rule V2.a] / 2 + [kaktil::rule M3.c1]}]
+    dict for {net points} $ends {
+        set cx [lindex $points 0 0]
+        set ys [lsort -integer [lmap point $points {lindex $point 1}]]
+        kaktil::rect metal3 [expr {$cx - $vertical / 2}] [expr {[lindex $ys 0] - $end}] [expr {$cx + $vertical / 2}] [expr {[lindex $ys end] + $end}]
+    }
+
+    # the bands on Metal1 in this cell too, joined by a Metal3 vertical at
+    # their left end, and port B on the lowest
+    if {[llength $bands]} {
+        set cx [expr {$band0 + [kaktil::rule kaktil.ring_width] / 2}]
+        set pad [expr {[kaktil::rule kaktil.via_pad] / 2}]
+        set heights {}
+        foreach band $bands {
+            lassign $band y0 y1
+            kaktil::rect metal1 $band0 $y0 $band1 $y1
+            set cy [expr {($y0 + $y1) / 2}]
+            via1_pad $cx [expr {$cy - [kaktil::rule V1.a] / 2 - [kaktil::rule V1.c1]}] [expr {$cy + [kaktil::rule V1.a] / 2 + [kaktil::rule V1.c1]}] 1
+            kaktil::rect metal2 [expr {$cx - $pad}] [expr {$cy - $pad}] [expr {$cx + $pad}] [expr {$cy + $pad}]
+            via2_cut $cx $cy
+            lappend heights $cy
+        }
+        set end [expr {$pad}]
+        kaktil::rect metal3 [expr {$cx - $pad}] [expr {[lindex $heights 0] - $end}] [expr {$cx + $pad}] [expr {[lindex $heights end] + $end}]
+        lassign [lindex $bands 0] y0 y1
+        kaktil::pin B metal1 $band0 $y0 $band1 $y1 [expr {[llength $ports] + 1}]
+        set x0 [expr {min($x0, $band0)}]
+        set x1 [expr {max($x1, $band1)}]
+    }
+
+    set box [list $x0 [dict get [lindex $rows_only 0] low] $x1 [dict get [lindex $rows_only end] top]]
+    kaktil::abutment {*}$box
+    return $box
+}

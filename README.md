@@ -36,19 +36,24 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 |---|---|---|---|
 | row | `kaktil::tiler::row` in layout/tiler/row.tcl | type, W and L of a finger, count of fingers from 1 to 16 | D (Metal2), G and S (Metal1) |
 | pair | `kaktil::tiler::pair` in layout/tiler/pair.tcl | type, W and L of a finger, fingers per half from 1 to 16, multiplier (rows of the arrangement) 1 or 2, arrangement (id: interdigitated ABAB, cc: common-centroid ABBA), share (none, source, or gate for source and gate) | DA, GA, SA, DB, GB, SB (Metal2), a shared terminal once as S or G |
+| cascoded mirror | `kaktil::tiler::mirror` in layout/tiler/mirror.tcl | type, W and L of the mirror finger, CW and CL of the cascode finger, fingers per unit from 1 to 4, multiplier (units of the reference) from 1 to 16, bits from 1 to 7 | S, G, R, CR, and Dk, Ck for each bit k (Metal2); B (Metal1) where the mirror carries tap bands |
 | guard ring | `kaktil::tiler::guard_ring` in layout/tiler/guard_ring.tcl | kind (substrate or nwell), the enclosed cell, spacing from the cell's box to the ring, loops (1 or 2) | the enclosed cell's ports, and B (Metal1) |
 
 A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
 
-A pair tiles its two halves in rows of tap-0 fingers with the gates contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so each half has one cut a finger on every terminal. The tracks of the two halves take turns in order from row to row, and Metal3 verticals at the ends join the rows, those of half A on the left and those of half B on the right. In a single row the stubs of half B reach one track farther than those of half A.
+Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. Metal3 verticals at the ends join the tracks of a net that runs in more than one row.
 
-A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated).
+A pair puts half A and half B in ABAB or ABBA order. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. The tracks of the two halves take turns in order from row to row, and the verticals of half A stand on the left and those of half B on the right. In a single row the stubs of half B reach one track farther than those of half A.
 
-The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed.
+A mirror has a reference group of the multiplier's units and a group of 2^k units for each bit k. A unit is the given count of mirror fingers from G and S to the unit's inner node and as many cascode fingers from that node to the group's output Dk (R for the reference) with the gate Ck (CR). The mirror fingers fill a grid in which every group is point-symmetric about the centre, so each group's centroid lies on it; the least bit takes the centre, slots left over are dummies on S, and fingers per unit must be even where the reference and the least bit both have an odd count. Each row of mirror fingers is followed by a row of their cascodes, and a tap band across the array follows as many such pairs as fit in 30 um, so no device lies beyond the 20 um latch-up reach of a tie. The bands are joined by a Metal3 vertical on the left and carry port B at the cell's left edge, where the guard ring joins them.
+
+A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm.
+
+The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed. The mirror bench (bench/mirror.sp) holds the 7-bit I0 mirror to the row mirror_ratio: 10 uA into R with G tied to R, the outputs together at mid-window, against the drawn ratio 127/16.
 
 ## Sizing
 
-The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
+The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. sizing/tiled_areas.tcl writes sizing/tiled_areas.csv, the area a unit of each current source's tiled mirror from the layouts that `make` builds, which the floorplan estimate reads. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
 
 ## Documents
 
