@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here ring_loops.tcl]
 source [file join $here pair_halves.tcl]
 source [file join $here mirror_groups.tcl]
+source [file join $here verdict.tcl]
 
 # each cell is flattened into a copy, saved, extracted and read back, so
 # that the devices of its finger subcells sit in one .ext; returns the
@@ -76,20 +77,10 @@ set code [catch {
     set index 0
     foreach {cell tag judgement} $jobs {
         set mag [file join $dir $cell.mag]
-        if {![file exists $mag]} {
-            puts "fail $cell: no layout $mag"
-            incr failed
-            continue
-        }
-        if {[catch {
+        incr failed [kaktil::check::verdict $cell $mag {
             lassign [flat_devices $cell $dir $scratch ${cell}_$tag[incr index]] devices ports
             {*}$judgement $devices $ports
-        } verdict]} {
-            puts "fail $cell: $verdict"
-            incr failed
-        } else {
-            puts "pass $cell: $verdict"
-        }
+        }]
     }
 } message]
 if {$code} {

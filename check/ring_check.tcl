@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] ring_loops.tcl]
+source [file join [file dirname [file normalize [info script]]] verdict.tcl]
 
 # each cell is flattened into a copy, saved and read back, so the judgement
 # sees the drawn taps whatever the hierarchy
@@ -23,15 +24,10 @@ set code [catch {
     set index 0
     foreach {cell expected} $rings {
         set mag [file join $dir $cell.mag]
-        if {![file exists $mag]} {
-            puts "fail $cell: no layout $mag"
-            incr failed
-            continue
-        }
         set copy ${cell}_ringflat[incr index]
         set saved [file join $flat $copy.mag]
-        file delete -force $saved
-        if {[catch {
+        incr failed [kaktil::check::verdict $cell $mag {
+            file delete -force $saved
             kaktil::rings::read_hierarchy $cell $dir
             load [file join $dir $cell] -silent
             flatten $copy
@@ -43,12 +39,7 @@ set code [catch {
             }
             lassign [kaktil::rings::split_shapes [dict get $content shapes]] taps devices
             kaktil::rings::judge $taps $devices $expected
-        } verdict]} {
-            puts "fail $cell: $verdict"
-            incr failed
-        } else {
-            puts "pass $cell: $verdict"
-        }
+        }]
     }
 } message]
 if {$code} {

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] wire_nets.tcl]
+source [file join [file dirname [file normalize [info script]]] verdict.tcl]
 
 set failed 0
 set code [catch {
@@ -9,22 +10,14 @@ set code [catch {
     }
     foreach cell $env(KAKTIL_WIRES) {
         set mag [file join $env(KAKTIL_MAG) $cell.mag]
-        if {![file exists $mag]} {
-            puts "fail $cell: no layout $mag"
-            incr failed
-            continue
-        }
-        file delete -force [file join $dir $cell.ext]
-        load [file rootname [file normalize $mag]]
-        extract path $dir
-        extract no all
-        extract all
-        if {[catch {kaktil::wires::judge [file join $dir $cell.ext]} verdict]} {
-            puts "fail $cell: $verdict"
-            incr failed
-        } else {
-            puts "pass $cell: $verdict"
-        }
+        incr failed [kaktil::check::verdict $cell $mag {
+            file delete -force [file join $dir $cell.ext]
+            load [file rootname [file normalize $mag]]
+            extract path $dir
+            extract no all
+            extract all
+            kaktil::wires::judge [file join $dir $cell.ext]
+        }]
     }
 } message]
 if {$code} {
