@@ -143,6 +143,16 @@ proc kaktil::tiler::net_layout {rows} {
     return [dict create fingers $placed columns $columns gates $gates rows $figures track $track]
 }
 
+# the track to which the stubs of a net reach: its own, or the farther
+# one that the row's reach names for it, so that nets of matched halves
+# get stubs of one length
+proc kaktil::tiler::stub_reach {row net index} {
+    if {[dict exists $row reach $net]} {
+        return [expr {max($index, [dict get $row reach $net])}]
+    }
+    return $index
+}
+
 # a pad of n Via1 cuts side by side on Metal1, centred at x, over y0..y1;
 # returns its half width
 proc kaktil::tiler::via1_pad {x y0 y1 n} {
@@ -263,7 +273,10 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
             error "$name: row $r has no track above for $net"
         }
         lassign [lindex [dict get $figure above] $index] y0 y1
-        if {$y0 > $top} {
+        set far [lindex [dict get $figure above] [stub_reach [lindex $rows $r] $net $index] 1]
+        if {$far > $y1} {
+            kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $top}] [expr {$x + $half}] [expr {$base + $far}]
+        } elseif {$y0 > $top} {
             kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $top}] [expr {$x + $half}] [expr {$base + $y0}]
         }
         set reach [expr {max($reach, [via1_pad $x [expr {$base + $y0}] [expr {$base + $y1}] $count])}]
@@ -280,7 +293,10 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
             error "$name: row $r has no track below for $net"
         }
         lassign [lindex [dict get $figure below] $index] y0 y1
-        if {$y1 < $bar} {
+        set far [lindex [dict get $figure below] [stub_reach [lindex $rows $r] $net $index] 0]
+        if {$far < $y0} {
+            kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $far}] [expr {$x + $half}] [expr {$base + $bar}]
+        } elseif {$y1 < $bar} {
             kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $y1}] [expr {$x + $half}] [expr {$base + $bar}]
         }
         via1_pad $x [expr {$base + $y0}] [expr {$base + $y1}] 1

@@ -1,7 +1,8 @@
 # A matched pair of transistors, halves A and B, drawn as rows of named
 # nets (layout/tiler/net_rows.tcl). The tracks of the two halves take turns
-# in order from row to row, and the verticals of half A stand at the left
-# end and those of half B at the right.
+# in order from row to row, the stubs of both halves to one terminal reach
+# the farther of its two tracks, and the verticals of half A stand at the
+# left end and those of half B at the right.
 
 namespace eval kaktil::tiler {
     variable pair_fingers_most 16
@@ -81,7 +82,20 @@ proc kaktil::tiler::pair_net_rows {w l fingers multiplier arrangement share} {
             lassign [pair_nets $half $share] source drain gate
             list $gate $source $drain
         }]
-        lappend rows [dict create w $w l $l fingers $nets above $above below $below]
+        # the two halves' tracks of one terminal take stubs to the farther
+        set reach [dict create]
+        foreach tracks [list $above $below] {
+            foreach net $tracks {
+                set index [lsearch $tracks $net]
+                foreach other $tracks {
+                    if {[string index $other 0] eq [string index $net 0]} {
+                        set index [expr {max($index, [lsearch $tracks $other])}]
+                    }
+                }
+                dict set reach $net $index
+            }
+        }
+        lappend rows [dict create w $w l $l fingers $nets above $above below $below reach $reach]
         incr r
     }
     return $rows

@@ -43,7 +43,7 @@ A row places tap-0 fingers on one diffusion, box to box, with every other finger
 
 Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. Metal3 verticals at the ends join the tracks of a net that runs in more than one row.
 
-A pair puts half A and half B in ABAB or ABBA order. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. The tracks of the two halves take turns in order from row to row, and the verticals of half A stand on the left and those of half B on the right. In a single row the stubs of half B reach one track farther than those of half A.
+A pair puts half A and half B in ABAB or ABBA order. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. The tracks of the two halves take turns in order from row to row, and the verticals of half A stand on the left and those of half B on the right. The stubs of both halves to one terminal reach the farther of that terminal's two tracks, so every stub of a terminal has one length, and each half's stub crosses the other half's track once.
 
 A mirror has a reference group of the multiplier's units and a group of 2^k units for each bit k. A unit is the given count of mirror fingers from G and S to the unit's inner node and as many cascode fingers from that node to the group's output Dk (R for the reference) with the gate Ck (CR). The mirror fingers fill a grid in which every group is point-symmetric about the centre, so each group's centroid lies on it; the least bit takes the centre, slots left over are dummies on S, and fingers per unit must be even where the reference and the least bit both have an odd count. Each row of mirror fingers is followed by a row of their cascodes, and a tap band across the array follows as many such pairs as fit in 30 um, so no device lies beyond the 20 um latch-up reach of a tie. The bands are joined by a Metal3 vertical on the left and carry port B at the cell's left edge, where the guard ring joins them.
 
