@@ -319,7 +319,7 @@ The cascoded mirror of the tiler was drawn for the three current sources at seve
      - covering test or run, and status
      - pending row
    * - T1
-     - The estimate gave a unit of the current sources 6 to 25 um2 (a finger at its pitch and height, half again for routing). The tiled mirror takes 48 to 85 um2 a unit with its cascode row, the Metal2 tracks of every group in every row, the tap bands, the reference and the ring, and the floorplan rises well above the specification's 60,000 um2. The I0 slices also cannot take a cascode at all: node A at 0.30 V leaves the I0 unit 10 mV of room in *Sizing* (Checks) without one.
+     - The estimate gave a unit of the current sources 6 to 25 um2 (a finger at its pitch and height, half again for routing). The tiled mirror takes 35 to 70 um2 a unit with its cascode row, the Metal2 tracks of every group in every row, the tap bands, the reference and the ring, and the floorplan rises to 90,742 um2 against the specification's 60,000 um2 (*Sizing*, Checks). The I0 slices also cannot take a cascode at all: node A at 0.30 V leaves the I0 unit 10 mV of room in *Sizing* (Checks) without one.
      - serious
      - Open. The floorplan now counts the larger of the two figures, and its check is not met. The slices must be tiled again, with the cascode in series on the mirror finger's diffusion and fewer tracks a row, and I0 switched at its mirror gate without a cascode, or the plan's 127 units a source must change. A fresh review of that change comes before the biquad layout.
      - The sizing check of the floorplan estimate, a listed miss (tests/cases/known_misses).

@@ -60,8 +60,9 @@ proc kaktil::tiler::mirror_check {type w l cw cl fingers multiplier bits} {
 
 # the grid of mirror slots, rows of columns, each slot a group name or ""
 # for a dummy: the least near-square grid with odd sides where a group takes
-# the centre; slots are filled in point-symmetric pairs, outwards from the
-# centre, the groups in turn from the least bit to the reference
+# the centre; slots are filled in point-symmetric pairs row by row from the
+# outer rows inwards, the largest group first, so that each row holds few
+# groups and so few tracks
 proc kaktil::tiler::mirror_grid {fingers multiplier bits} {
     set groups [mirror_groups $multiplier $bits]
     set total 0
@@ -81,37 +82,27 @@ proc kaktil::tiler::mirror_grid {fingers multiplier bits} {
         set rows [expr {int(ceil(double($total) / $columns)) | 1}]
     }
 
-    # slots ordered by distance from the centre, each with its mirror image
+    # slot pairs, each slot with its mirror image, from the outer rows in
     set slots {}
-    set cr [expr {($rows - 1) / 2.0}]
-    set cc [expr {($columns - 1) / 2.0}]
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             set mr [expr {$rows - 1 - $r}]
             set mc [expr {$columns - 1 - $c}]
-            if {$r * $columns + $c > $mr * $columns + $mc} {
-                continue
+            if {$r * $columns + $c < $mr * $columns + $mc} {
+                lappend slots [list $r $c $mr $mc]
             }
-            lappend slots [list [expr {hypot($r - $cr, ($c - $cc) * 1.0)}] $r $c $mr $mc]
         }
     }
-    set slots [lsort -real -index 0 $slots]
 
     set grid [lrepeat $rows [lrepeat $columns ""]]
-    set queue {}
-    foreach group $groups {
-        lassign $group name units
-        lappend queue $name [expr {$units * $fingers}]
-    }
     if {$centre ne ""} {
-        set slot [lindex $slots 0]
-        lset grid [lindex $slot 1] [lindex $slot 2] $centre
-        set slots [lrange $slots 1 end]
-        dict incr queue $centre -1
+        lset grid [expr {($rows - 1) / 2}] [expr {($columns - 1) / 2}] $centre
     }
-    foreach {name count} $queue {
-        for {set i 0} {$i < $count / 2} {incr i} {
-            lassign [lindex $slots 0] - r c mr mc
+    set order [lsort -integer -decreasing -index 1 [lmap group $groups {lrange $group 0 1}]]
+    foreach entry $order {
+        lassign $entry name units
+        for {set i 0} {$i < $units * $fingers / 2} {incr i} {
+            lassign [lindex $slots 0] r c mr mc
             set slots [lrange $slots 1 end]
             lset grid $r $c $name
             lset grid $mr $mc $name

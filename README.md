@@ -45,7 +45,7 @@ Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). E
 
 A pair puts half A and half B in ABAB or ABBA order. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. The tracks of the two halves take turns in order from row to row, and the verticals of half A stand on the left and those of half B on the right. The stubs of both halves to one terminal reach the farther of that terminal's two tracks, so every stub of a terminal has one length, and each half's stub crosses the other half's track once.
 
-A mirror has a reference group of the multiplier's units and a group of 2^k units for each bit k. A unit is the given count of mirror fingers from G and S to the unit's inner node and as many cascode fingers from that node to the group's output Dk (R for the reference) with the gate Ck (CR). The mirror fingers fill a grid in which every group is point-symmetric about the centre, so each group's centroid lies on it; the least bit takes the centre, slots left over are dummies on S, and fingers per unit must be even where the reference and the least bit both have an odd count. Each row of mirror fingers is followed by a row of their cascodes, and a tap band across the array follows as many such pairs as fit in 30 um, so no device lies beyond the 20 um latch-up reach of a tie. The bands are joined by a Metal3 vertical on the left and carry port B at the cell's left edge, where the guard ring joins them.
+A mirror has a reference group of the multiplier's units and a group of 2^k units for each bit k. A unit is the given count of mirror fingers from G and S to the unit's inner node and as many cascode fingers from that node to the group's output Dk (R for the reference) with the gate Ck (CR). The mirror fingers fill a grid in which every group is point-symmetric about the centre, so each group's centroid lies on it; the least bit takes the centre, the other groups fill point-symmetric pairs of slots row by row from the outer rows inwards, the largest first, so a row holds few groups and few tracks, slots left over are dummies on S, and fingers per unit must be even where the reference and the least bit both have an odd count. Each row of mirror fingers is followed by a row of their cascodes, and a tap band across the array follows as many such pairs as fit in 30 um, so no device lies beyond the 20 um latch-up reach of a tie. The bands are joined by a Metal3 vertical on the left and carry port B at the cell's left edge, where the guard ring joins them.
 
 A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm.
 
