@@ -228,3 +228,25 @@ proc kaktil::test::mag_rects {mag type} {
     }
     return $rects
 }
+
+# a layout check run in Magic with its environment, as {exit-code output}
+proc kaktil::test::run_check {script environment} {
+    variable magicrc
+    variable root
+    dict for {name value} $environment {
+        set ::env($name) $value
+    }
+    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root check $script] </dev/null 2>@1} output]
+    foreach name [dict keys $environment] {
+        unset ::env($name)
+    }
+    return [list $code $output]
+}
+
+# the line of one cell in a layout check's output, as {pass|fail text}
+proc kaktil::test::cell_verdict {output cell} {
+    if {![regexp -line "^(pass|fail) $cell: (.*)$" $output -> word text]} {
+        error "no verdict for $cell: $output"
+    }
+    return [list $word $text]
+}

@@ -4,22 +4,11 @@ set centroid_cases [file join $root tests cases centroid]
 set centroid_build [scratch centroid]
 
 proc run_centroid_check {pairs mag} {
-    variable magicrc
     variable root
-    set ::env(KAKTIL_PAIRS) $pairs
-    set ::env(KAKTIL_MAG) $mag
-    set ::env(KAKTIL_EXT) [file join $root build tests centroid ext]
-    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc check/centroid.tcl </dev/null 2>@1} output]
-    unset ::env(KAKTIL_PAIRS) ::env(KAKTIL_MAG) ::env(KAKTIL_EXT)
-    return [list $code $output]
+    return [run_check centroid.tcl [dict create KAKTIL_PAIRS $pairs KAKTIL_MAG $mag \
+        KAKTIL_EXT [file join $root build tests centroid ext]]]
 }
 
-proc centroid_verdict {output cell} {
-    if {![regexp -line "^(pass|fail) $cell: (.*)$" $output -> word text]} {
-        error "no verdict for $cell: $output"
-    }
-    return [list $word $text]
-}
 
 proc judged_pair {devices ports arrangement pitch} {
     if {[catch {kaktil::pairs::judge $devices $ports $arrangement $pitch} message]} {
@@ -287,7 +276,7 @@ if {$code} {
 check "centroid check: a row is no pair and fails" {
     lassign [run_centroid_check {kaktil_row_nmos_w1_l1_n2 cc 0} $centroid_build] code output
     expect {$code != 0} "a row passed: $output"
-    set result [centroid_verdict $output kaktil_row_nmos_w1_l1_n2]
+    set result [cell_verdict $output kaktil_row_nmos_w1_l1_n2]
     expect {[string match "fail {the ports D, G, S are not those of a pair *}" $result]} $result
 }
 
@@ -304,7 +293,7 @@ check "centroid check: hand-drawn pairs give their verdicts" {
         pair_dummies {pass {A at (7750, 500), B at (7750, 500), offset (0, 0) nm}}
         pair_half_a {fail {no devices of half B}}
     } {
-        set result [centroid_verdict $output $cell]
+        set result [cell_verdict $output $cell]
         expect {$result eq $wanted} "$cell: $result"
     }
 }
@@ -317,14 +306,14 @@ check "centroid check: clean pairs alone exit 0" {
 check "centroid check: the wrong pitch fails an interdigitated pair" {
     lassign [run_centroid_check {pair_abab id 2985} $centroid_build] code output
     expect {$code != 0} "passed: $output"
-    expect {[lindex [centroid_verdict $output pair_abab] 0] eq "fail"} $output
+    expect {[lindex [cell_verdict $output pair_abab] 0] eq "fail"} $output
 }
 
 check "centroid check: a missing cell fails" {
     lassign [run_centroid_check {pair_abba cc 0 pair_absent cc 0} $centroid_build] code output
     expect {$code != 0} "a missing cell passed: $output"
-    expect {[lindex [centroid_verdict $output pair_absent] 0] eq "fail"} $output
-    expect {[lindex [centroid_verdict $output pair_abba] 0] eq "pass"} $output
+    expect {[lindex [cell_verdict $output pair_absent] 0] eq "fail"} $output
+    expect {[lindex [cell_verdict $output pair_abba] 0] eq "pass"} $output
 }
 
 foreach {case pairs words} {
@@ -373,7 +362,7 @@ check "centroid check: every pair variant of primitives.toml and primitives_swee
     lassign [run_centroid_check $pairs [file join $root build mag]] code output
     expect {$code == 0} "the centroid check failed: $output"
     foreach {cell arrangement pitch} $pairs {
-        expect {[lindex [centroid_verdict $output $cell] 0] eq "pass"} "$cell: [centroid_verdict $output $cell]"
+        expect {[lindex [cell_verdict $output $cell] 0] eq "pass"} "$cell: [cell_verdict $output $cell]"
     }
 }
 
@@ -387,7 +376,7 @@ check "centroid check: both centroids of the ABBA pair by hand from the rule tab
     set cell kaktil_pair_nmos_w1_l0p13_f2_m1_cc_ss
     lassign [run_centroid_check "$cell cc 0" [file join $root build mag]] code output
     expect {$code == 0} "the centroid check failed: $output"
-    set text [lindex [centroid_verdict $output $cell] 1]
+    set text [lindex [cell_verdict $output $cell] 1]
     expect {[regexp {A at \(([-0-9.]+), ([-0-9.]+)\), B at \(([-0-9.]+), ([-0-9.]+)\)} $text -> ax ay bx by]} "no centroids in: $text"
     foreach value [list $ax $bx] {
         near $value [expr {3 * $pitch}] 1 "centroid x"

@@ -3,22 +3,11 @@ source [file join $root check mirror_groups.tcl]
 set mirror_build [scratch mirror_check]
 
 proc run_mirror_check {mirrors mag} {
-    variable magicrc
     variable root
-    set ::env(KAKTIL_MIRRORS) $mirrors
-    set ::env(KAKTIL_MAG) $mag
-    set ::env(KAKTIL_EXT) [file join $root build tests mirror_check ext]
-    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root check centroid.tcl] </dev/null 2>@1} output]
-    unset ::env(KAKTIL_MIRRORS) ::env(KAKTIL_MAG) ::env(KAKTIL_EXT)
-    return [list $code $output]
+    return [run_check centroid.tcl [dict create KAKTIL_MIRRORS $mirrors KAKTIL_MAG $mag \
+        KAKTIL_EXT [file join $root build tests mirror_check ext]]]
 }
 
-proc mirror_verdict {output cell} {
-    if {![regexp -line "^(pass|fail) $cell: (.*)$" $output -> word text]} {
-        error "no verdict for $cell: $output"
-    }
-    return [list $word $text]
-}
 
 proc judged_mirror {devices ports bits} {
     if {[catch {kaktil::mirrors::judge $devices $ports $bits} message]} {
@@ -340,7 +329,7 @@ check "mirror check: the bits 7 NMOS mirror and its ring pass" {
     lassign [run_mirror_check "$nmos7 7 ${nmos7}_subring1 7" $mirror_build] code output
     set failures {}
     foreach cell [list $nmos7 ${nmos7}_subring1] {
-        set result [mirror_verdict $output $cell]
+        set result [cell_verdict $output $cell]
         if {![string match "pass {array centre (*, *), worst group * at (*, *) nm}" $result]} {
             lappend failures "$cell: $result"
         }
@@ -353,7 +342,7 @@ check "mirror check: the bits 1 PMOS mirror and its ring pass" {
     lassign [run_mirror_check "$pmos1 1 ${pmos1}_nwring1 1" $mirror_build] code output
     expect {$code == 0} "exit code $code: $output"
     foreach cell [list $pmos1 ${pmos1}_nwring1] {
-        set result [mirror_verdict $output $cell]
+        set result [cell_verdict $output $cell]
         expect {[string match "pass {array centre (*, *), worst group * at (*, *) nm}" $result]} "$cell: $result"
     }
 }
@@ -364,16 +353,16 @@ check "mirror check: a mirror judged with other bits, and a pair judged as a mir
     set pair kaktil_pair_nmos_w1_l1_f2_m1_cc_ss
     lassign [run_mirror_check "$pmos1 2 $pair 1" $mirror_build] code output
     expect {$code != 0} "passed: $output"
-    expect {[string match "fail {the ports * are not those of a mirror with bits = 2 *}" [mirror_verdict $output $pmos1]]} $output
-    expect {[string match "fail {the ports * are not those of a mirror with bits = 1 *}" [mirror_verdict $output $pair]]} $output
+    expect {[string match "fail {the ports * are not those of a mirror with bits = 2 *}" [cell_verdict $output $pmos1]]} $output
+    expect {[string match "fail {the ports * are not those of a mirror with bits = 1 *}" [cell_verdict $output $pair]]} $output
 }
 
 check "mirror check: a missing cell and a garbled layout fail" {
     lassign [run_mirror_check "$pmos1 1 mirror_absent 1 mirror_garbled 1" $mirror_build] code output
     expect {$code != 0} "passed: $output"
-    expect {[lindex [mirror_verdict $output $pmos1] 0] eq "pass"} $output
-    expect {[string match "fail {no layout *mirror_absent.mag}" [mirror_verdict $output mirror_absent]]} $output
-    expect {[string match "fail {mirror_garbled: unparsed line *: rect 0 0 wide 100}" [mirror_verdict $output mirror_garbled]]} $output
+    expect {[lindex [cell_verdict $output $pmos1] 0] eq "pass"} $output
+    expect {[string match "fail {no layout *mirror_absent.mag}" [cell_verdict $output mirror_absent]]} $output
+    expect {[string match "fail {mirror_garbled: unparsed line *: rect 0 0 wide 100}" [cell_verdict $output mirror_garbled]]} $output
 }
 
 foreach {case mirrors words} {
@@ -400,7 +389,7 @@ check "mirror check: every mirror ring variant of primitives.toml" {
     lassign [run_mirror_check $mirrors [file join $root build mag]] code output
     set failures {}
     foreach {cell bits} $mirrors {
-        set result [mirror_verdict $output $cell]
+        set result [cell_verdict $output $cell]
         if {[lindex $result 0] ne "pass"} {
             lappend failures "$cell: $result"
         }

@@ -4,22 +4,11 @@ set ring_cases [file join $root tests cases ring_check]
 set ring_build [scratch ring_check]
 
 proc run_ring_check {rings mag} {
-    variable magicrc
     variable root
-    set ::env(KAKTIL_RINGS) $rings
-    set ::env(KAKTIL_MAG) $mag
-    set ::env(KAKTIL_FLAT) [file join $root build tests ring_check flat]
-    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc check/ring_check.tcl </dev/null 2>@1} output]
-    unset ::env(KAKTIL_RINGS) ::env(KAKTIL_MAG) ::env(KAKTIL_FLAT)
-    return [list $code $output]
+    return [run_check ring_check.tcl [dict create KAKTIL_RINGS $rings KAKTIL_MAG $mag \
+        KAKTIL_FLAT [file join $root build tests ring_check flat]]]
 }
 
-proc verdict {output cell} {
-    if {![regexp -line "^(pass|fail) $cell: (.*)$" $output -> word text]} {
-        error "no verdict for $cell: $output"
-    }
-    return [list $word $text]
-}
 
 # a square ring of four rectangles, width w, as the leaf draws its taps
 proc square_ring {x1 y1 x2 y2 w} {
@@ -58,7 +47,7 @@ check "ring check: clean rings of both kinds with one and two loops pass" {
     lassign [run_ring_check $cells $ring_build] code output
     expect {$code == 0} "the ring check failed: $output"
     foreach {cell loops} $cells {
-        lassign [verdict $output $cell] word text
+        lassign [cell_verdict $output $cell] word text
         expect {$word eq "pass"} "$cell: $text"
         expect {[string match "$loops of $loops loops closed around 3 device shapes" $text]} "$cell: $text"
     }
@@ -67,21 +56,21 @@ check "ring check: clean rings of both kinds with one and two loops pass" {
 check "ring check: the expected loop count is held in both directions" {
     lassign [run_ring_check {kaktil_nmos_w1_l1_notap_subring2 1 kaktil_pmos_w1_l1_notap_nwring1 2} $ring_build] code output
     expect {$code != 0} "a wrong count passed: $output"
-    expect {[verdict $output kaktil_nmos_w1_l1_notap_subring2] eq {fail {2 of 1 loops closed, too many}}} $output
-    expect {[verdict $output kaktil_pmos_w1_l1_notap_nwring1] eq {fail {no ring: 1 of 2 loops drawn}}} $output
+    expect {[cell_verdict $output kaktil_nmos_w1_l1_notap_subring2] eq {fail {2 of 1 loops closed, too many}}} $output
+    expect {[cell_verdict $output kaktil_pmos_w1_l1_notap_nwring1] eq {fail {no ring: 1 of 2 loops drawn}}} $output
 }
 
 check "ring check: a cell with no ring fails" {
     lassign [run_ring_check {kaktil_nmos_w1_l1_notap 1} $ring_build] code output
     expect {$code != 0} "a bare finger passed: $output"
-    expect {[lindex [verdict $output kaktil_nmos_w1_l1_notap] 1] eq "no ring: no tap diffusion, loops expected 1"} $output
+    expect {[lindex [cell_verdict $output kaktil_nmos_w1_l1_notap] 1] eq "no ring: no tap diffusion, loops expected 1"} $output
 }
 
 check "ring check: a missing cell fails" {
     lassign [run_ring_check {kaktil_nmos_w1_l1_notap_subring1 1 kaktil_nmos_w1_l1_absent_subring1 1} $ring_build] code output
     expect {$code != 0} "a missing cell passed: $output"
-    expect {[lindex [verdict $output kaktil_nmos_w1_l1_absent_subring1] 0] eq "fail"} $output
-    expect {[lindex [verdict $output kaktil_nmos_w1_l1_notap_subring1] 0] eq "pass"} $output
+    expect {[lindex [cell_verdict $output kaktil_nmos_w1_l1_absent_subring1] 0] eq "fail"} $output
+    expect {[lindex [cell_verdict $output kaktil_nmos_w1_l1_notap_subring1] 0] eq "pass"} $output
 }
 
 foreach {case rings words} {
@@ -112,7 +101,7 @@ foreach {cell loops word words} {
 } {
     check "ring check: case $cell gives $word" {
         lassign [run_ring_check [list $cell $loops] $ring_cases] code output
-        lassign [verdict $output $cell] got text
+        lassign [cell_verdict $output $cell] got text
         expect {$got eq $word} "$cell: $got $text"
         expect {[string first $words $text] >= 0} "$cell: $text"
         expect {$code == ($word eq "pass" ? 0 : 1)} "exit code $code: $output"
@@ -228,6 +217,6 @@ check "ring check: every ring variant of primitives.toml and primitives_sweep.to
     lassign [run_ring_check $cells [file join $root build mag]] code output
     expect {$code == 0} "the ring check failed: $output"
     foreach {cell loops} $cells {
-        expect {[lindex [verdict $output $cell] 0] eq "pass"} "$cell: [verdict $output $cell]"
+        expect {[lindex [cell_verdict $output $cell] 0] eq "pass"} "$cell: [cell_verdict $output $cell]"
     }
 }

@@ -12,13 +12,7 @@ proc wire_cells {set} {
 }
 
 proc run_wire_check {cells mag} {
-    variable magicrc
-    set ::env(KAKTIL_WIRES) $cells
-    set ::env(KAKTIL_MAG) $mag
-    set ::env(KAKTIL_EXT) [scratch wires]
-    set code [catch {exec magic -dnull -noconsole -rcfile $magicrc check/wire_cells.tcl </dev/null 2>@1} output]
-    unset ::env(KAKTIL_WIRES) ::env(KAKTIL_MAG) ::env(KAKTIL_EXT)
-    return [list $code $output]
+    return [run_check wire_cells.tcl [dict create KAKTIL_WIRES $cells KAKTIL_MAG $mag KAKTIL_EXT [scratch wires]]]
 }
 
 check "wire cells of primitives.toml form one net on their port" {
