@@ -90,9 +90,9 @@ proc kaktil::tiler::net_layout {rows} {
         set pitch [dict get $finger pitch]
         set break [expr {[dict get $finger cut] + 2 * [dict get $finger enclosure] + [kaktil::rule Act.b]}]
 
-        # tracks of this row from its own y = 0, and its base above the last
-        # a row may hold places for more tracks than it uses, so that rows
-        # of one kind keep one pitch
+        # tracks of this row from its own y = 0, and its base above the
+        # last; a row may hold places for more tracks than it uses, so that
+        # rows of one kind keep one pitch
         set above {}
         set places [expr {[dict exists $row above_places] ? [dict get $row above_places] : [llength [dict get $row above]]}]
         for {set t 0} {$t < $places} {incr t} {
