@@ -50,14 +50,7 @@ set code [catch {
             error "KAKTIL_PAIRS triple '$cell $arrangement $pitch' is not a cell name with cc 0 or id and a pitch in nm"
         }
     }
-    if {[llength $mirrors] % 2} {
-        error "KAKTIL_MIRRORS = '$mirrors' is not pairs of cell and bits"
-    }
-    foreach {cell bits} $mirrors {
-        if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp {^[1-9][0-9]*$} $bits]} {
-            error "KAKTIL_MIRRORS pair '$cell $bits' is not a cell name with a count of bits"
-        }
-    }
+    kaktil::check::cell_counts KAKTIL_MIRRORS $mirrors bits
     addpath $dir
     extract path $scratch
     extract no all

@@ -12,14 +12,7 @@ set code [catch {
     if {[llength $rings] == 0} {
         error "no cell named"
     }
-    if {[llength $rings] % 2} {
-        error "KAKTIL_RINGS = '$rings' is not pairs of cell and loop count"
-    }
-    foreach {cell expected} $rings {
-        if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp {^[1-9][0-9]*$} $expected]} {
-            error "KAKTIL_RINGS pair '$cell $expected' is not a cell name and a loop count"
-        }
-    }
+    kaktil::check::cell_counts KAKTIL_RINGS $rings loops
     addpath $dir
     set index 0
     foreach {cell expected} $rings {

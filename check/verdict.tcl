@@ -14,3 +14,15 @@ proc kaktil::check::verdict {cell mag body} {
     puts "pass $cell: $result"
     return 0
 }
+
+# a list of cells each with a count, as an environment variable gives it
+proc kaktil::check::cell_counts {variable list what} {
+    if {[llength $list] % 2} {
+        error "$variable = '$list' is not pairs of cell and $what"
+    }
+    foreach {cell count} $list {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell] || ![regexp {^[1-9][0-9]*$} $count]} {
+            error "$variable pair '$cell $count' is not a cell name with a count of $what"
+        }
+    }
+}

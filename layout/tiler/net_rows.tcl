@@ -153,6 +153,20 @@ proc kaktil::tiler::stub_reach {row net index} {
     return $index
 }
 
+# the track of a net above or below row r, as {y0 y1 far}: its edges and
+# the outer edge of the track to which its stubs reach
+proc kaktil::tiler::track {name rows figures r side net} {
+    set row [lindex $rows $r]
+    set index [lsearch -exact [dict get $row $side] $net]
+    if {$index < 0} {
+        error "$name: row $r has no track $side for $net"
+    }
+    set heights [dict get [lindex $figures $r] $side]
+    lassign [lindex $heights $index] y0 y1
+    set far [lindex $heights [stub_reach $row $net $index] [expr {$side eq "above" ? 1 : 0}]]
+    return [list $y0 $y1 $far]
+}
+
 # a pad of n Via1 cuts side by side on Metal1, centred at x, over y0..y1;
 # returns its half width
 proc kaktil::tiler::via1_pad {x y0 y1 n} {
@@ -268,12 +282,7 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
         set finger [dict get $figure finger]
         set half [expr {[dict get $finger cut] / 2}]
         set top [dict get $finger strap1]
-        set index [lsearch -exact [dict get [lindex $rows $r] above] $net]
-        if {$index < 0} {
-            error "$name: row $r has no track above for $net"
-        }
-        lassign [lindex [dict get $figure above] $index] y0 y1
-        set far [lindex [dict get $figure above] [stub_reach [lindex $rows $r] $net $index] 1]
+        lassign [track $name $rows $figures $r above $net] y0 y1 far
         if {$far > $y1} {
             kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $top}] [expr {$x + $half}] [expr {$base + $far}]
         } elseif {$y0 > $top} {
@@ -288,12 +297,7 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
         set finger [dict get $figure finger]
         set half [expr {[dict get $finger cut] / 2}]
         set bar [dict get $finger gate_bar0]
-        set index [lsearch -exact [dict get [lindex $rows $r] below] $net]
-        if {$index < 0} {
-            error "$name: row $r has no track below for $net"
-        }
-        lassign [lindex [dict get $figure below] $index] y0 y1
-        set far [lindex [dict get $figure below] [stub_reach [lindex $rows $r] $net $index] 0]
+        lassign [track $name $rows $figures $r below $net] y0 y1 far
         if {$far < $y0} {
             kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $far}] [expr {$x + $half}] [expr {$base + $bar}]
         } elseif {$y1 < $bar} {
