@@ -324,3 +324,49 @@ The cascoded mirror of the tiler was drawn for the three current sources at seve
      - Open. The floorplan now counts the larger of the two figures, and its check is not met. The slices must be tiled again, with the cascode in series on the mirror finger's diffusion and fewer tracks a row, and I0 switched at its mirror gate without a cascode, or the plan's 127 units a source must change. A fresh review of that change comes before the biquad layout.
      - The sizing check of the floorplan estimate, a listed miss (tests/cases/known_misses).
      - ``biquad:*``
+
+Capacitor array
+---------------
+
+The capacitor array of the tiler was drawn for the biquad's C1 and C2 and for a 5-bit array, and its extracted coupling capacitances were read from ``signoff run`` (pex) and the capacitor bench on the built variants. The findings come from those runs and the built layouts, not from a separate review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+     - pending row
+   * - A1
+     - With a Metal4 track of every net under every column, over the whole height, the extracted C1 array had 350 fF between the bottom plates of the P and N halves of the least section and 400 fF from one of them to SH, against 877 fF in a section-half. Tracks side by side over the whole array dominate, and they do not scale with a section's units.
+     - serious
+     - The units fill the grid column by column, so a column holds few sections, and a column carries only the tracks of the nets that it holds. In C1 the largest coupling between nets of two section-halves is now 13.5 fF (T of the P and N halves of section 1 and of F), and each section-half's top plate couples 2.24 fF a unit to its own bottom plate.
+     - ``signoff run signoff/primitives.toml`` (pex) and the capacitor bench. Fixed.
+     - none
+   * - A2
+     - Buses of the two halves side by side in the header coupled T of P to T of N by 30 fF in the base of C1.
+     - moderate
+     - Buses are ordered T of P and B of N, then SH, then T of N and B of P, so that in the biquad's use (a P section from A+ to a switch onto A-, and its N mirror) neighbours reach one node.
+     - The same extraction. Fixed.
+     - none
+   * - A3
+     - The least sections of the 5-bit array came out 0.64% light at tt and 0.70% at fast: a unit's top-plate track ended below its own bottom plate where it was the highest unit of its net in the column, the pad of the unit above coupled to a bottom plate only where that unit was of the same section, and a top-plate track between two other tracks coupled less to the plate above it than one at the edge of a column. A one-unit section has none of these neighbours.
+     - serious
+     - Each track runs to the top of the highest bottom plate of its net, a Metal5 line on SH lies between each bottom plate and the pad above it, and every top-plate track lies between two SH tracks. The bench now gives -0.074% at tt and -0.082% at fast (5-bit array) and within 0.001% for C1.
+     - The capacitor bench (row cap_ratio, CI and sweep). Fixed.
+     - none
+   * - A4
+     - In the biquad's use the couplings between the P and N halves of a section (13.5 fF between the top plates, 12.5 fF between the bottom plates of sections 1 and F of C1) add a floating capacitance between A+ and A- of about 0.4 to 0.8% of a section, which does not follow the section's weight exactly, and each top plate carries 134 to 161 fF to SH.
+     - minor
+     - Left as drawn. The cap_ratio row holds each section-half between its own plates; the filter's cutoff and Q are held on the extracted biquad by tune and table, which trim the cutoff.
+     - The tune and table benches on the extracted biquad, not built yet.
+     - ``biquad:*``
+   * - A5
+     - The tiled C1 and C2 arrays take 16,098 and 22,854 um2, 38,952 um2 together against the estimate of 28,436 um2: each slot is 2.04 um taller for the top plate's way down to its track, and the buses and the shield add a header.
+     - moderate
+     - The floorplan counts the tiled figure (*Sizing*, Floorplan estimate). Its check was already not met (T1).
+     - The sizing check of the floorplan estimate, a listed miss.
+     - ``biquad:*``

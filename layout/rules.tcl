@@ -34,10 +34,14 @@ namespace eval kaktil {
         M3.b 210
         M3.c1 50
         M3.d 144000
+        M3.e 240
+        M3.f 600
         M4.a 200
+        M4.b 210
         M4.c1 50
         M4.d 144000
         M5.a 200
+        M5.b 210
         M5.c1 50
         M5.d 144000
         M5.f 600
@@ -51,9 +55,11 @@ namespace eval kaktil {
         V2.b1 290
         V2.c1 50
         V3.a 190
+        V3.c 5
         V3.b1 290
         V3.c1 50
         V4.a 190
+        V4.c 5
         V4.b1 290
         V4.c1 50
         TV1.a 420
@@ -63,8 +69,10 @@ namespace eval kaktil {
         TM1.a 1640
         TM1.b 1640
         MIM.a 1140
+        MIM.b 600
         MIM.c 600
         MIM.d 360
+        MIM.e 600
         MIM.f 1300000
         LU.a 20000
         LU.b 20000

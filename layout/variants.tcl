@@ -102,6 +102,14 @@ set variants(ci) {
     {guard_ring substrate kaktil_mirror_nmos_w0p3_l2_cw0p3_cl0p5_f1_m16_b7 0.24 1}
     {guard_ring nwell kaktil_mirror_pmos_w1_l1_cw1_cl0p5_f2_m1_b1 0.22 1}
     {guard_ring substrate kaktil_mirror_nmos_w1_l1_cw1_cl0p5_f2_m1_b7 0.24 1}
+    {mim_unit 1.14 1.145 0}
+    {cap_array 1.14 1.145 1 1 0 1}
+    {cap_array 1.14 1.145 5 2 0 2}
+    {cap_array 1.14 1.145 1 16 32 1}
+    {cap_array 1.14 1.145 4 16 16 1}
+    {cap_array 10 10 1 1 2 1}
+    {cap_array 9.085 9.085 5 1 0 2}
+    {cap_array 9.085 9.085 2 7 14 2}
 }
 
 # middle values of the grid, signed off by make sweep
@@ -117,7 +125,6 @@ set variants(sweep) {
     {mos_finger sg13_lv_pmos 1 10}
     {mos_finger sg13_lv_pmos 10 1}
     {mim_unit 15 15}
-    {mim_unit 1.14 1.145 0}
     {mim_unit 15 15 0}
     {mim_unit 30 30 0}
     {ring_segment substrate straight 10}
@@ -143,4 +150,7 @@ set variants(sweep) {
     {guard_ring nwell kaktil_pair_pmos_w1_l0p5_f8_m1_id_ss 0.22 1}
     {mirror sg13_lv_nmos 0.3 2 0.3 0.5 1 4 4}
     {guard_ring substrate kaktil_mirror_nmos_w0p3_l2_cw0p3_cl0p5_f1_m4_b4 0.24 1}
+    {cap_array 9.085 9.085 2 11 22 2}
+    {cap_array 5 5 3 4 8 2}
+    {cap_array 3 3 2 1 0 1}
 }

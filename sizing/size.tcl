@@ -633,8 +633,10 @@ proc kaktil::sizing::attenuations {sizes caps widths rows switch_rows} {
     return $result
 }
 
-# the area a unit of each source's tiled mirror, from sizing/tiled_areas.csv
-proc kaktil::sizing::tiled_areas {} {
+# the area a unit of each source's tiled mirror and of each tiled
+# capacitor array (column area_per_unit_um2, or area_um2 with whole = 1),
+# from sizing/tiled_areas.csv
+proc kaktil::sizing::tiled_areas {{whole 0}} {
     variable folder
     set path [file join $folder tiled_areas.csv]
     set areas [dict create]
@@ -643,12 +645,12 @@ proc kaktil::sizing::tiled_areas {} {
             continue
         }
         set fields [split $line ,]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 4]]} {
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 4]] || ![string is double -strict [lindex $fields 3]]} {
             error "$path: a garbled line: $line"
         }
-        dict set areas [lindex $fields 0] [lindex $fields 4]
+        dict set areas [lindex $fields 0] [lindex $fields [expr {$whole ? 3 : 4}]]
     }
-    foreach source {I0 IF IS} {
+    foreach source {I0 IF IS C1 C2} {
         if {![dict exists $areas $source]} {
             error "$path has no area for $source"
         }
@@ -671,10 +673,14 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     set units [expr {int(round(2.5 * ([dict get $cap n1] + [dict get $cap n2])))}]
     set pitch [expr {[dict get $cap side] + $mim_gap}]
 
-    # a near-square array of units inside a ring of dummy units
+    # a near-square array of units inside a ring of dummy units; where the
+    # tiled C1 and C2 arrays take more, their figure counts
     set columns [expr {int(ceil(sqrt($units)))}]
     set rows [expr {int(ceil(double($units) / $columns))}]
-    set array [expr {($columns + 2) * $pitch * ($rows + 2) * $pitch}]
+    set array_estimate [expr {($columns + 2) * $pitch * ($rows + 2) * $pitch}]
+    set whole [tiled_areas 1]
+    set array_tiled [expr {[dict get $whole C1] + [dict get $whole C2]}]
+    set array [expr {max($array_estimate, $array_tiled)}]
 
     # 127 unit fingers of each source per half in rows, sharing end dummies:
     # a finger pitch of L + 0.44 um and a height of W + 1.35 um for its
@@ -711,7 +717,7 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     # bias, replica and the common-mode amplifier, as the plan budgets them
     set rest 8000.0
     set total [expr {$array + $slices + $core + $switches + $compensation + $rings + $rest}]
-    return [dict create units $units columns $columns rows $rows array $array slices $slices slice_units $slice_units \
+    return [dict create units $units columns $columns rows $rows array $array array_estimate $array_estimate array_tiled $array_tiled slices $slices slice_units $slice_units \
         core [expr {$core + $switches}] compensation $compensation rings $rings rest $rest total $total]
 }
 
@@ -1252,7 +1258,7 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The capacitor array holds %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. Each source is now tiled as a cascoded 7-bit mirror with a 16-unit reference in its guard ring (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}]]
+    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. Each source is now tiled as a cascoded 7-bit mirror with a 16-unit reference in its guard ring (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled]]
     set rows {}
     foreach {source figures} [dict get $area slice_units] {
         lassign $figures estimate tiled

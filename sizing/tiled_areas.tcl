@@ -1,12 +1,15 @@
 # writes sizing/tiled_areas.csv from the built layouts of build/mag: the
 # area of each current source's 7-bit mirror in its ring, from the ring's
-# abutment box, per unit of the array (the reference's units included)
+# abutment box, per unit of the array (the reference's units included),
+# and the area of the C1 and C2 capacitor arrays at the unit and base
+# counts of sizing/sizes.csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout leaf common.tcl]
 source [file join $root layout leaf mos_finger.tcl]
 source [file join $root layout tiler mirror.tcl]
 source [file join $root layout tiler guard_ring.tcl]
+source [file join $root layout tiler cap_array.tcl]
 
 namespace eval kaktil::tiled {
     # the mirror variant that tiles each source, and its ring
@@ -47,7 +50,41 @@ proc kaktil::tiled::rows {folder} {
         set area [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]
         lappend rows [list $source $cell $units $area [expr {$area / $units}]]
     }
+    foreach {array key} {C1 c1_units C2 c2_units} {
+        set cell [array_cell $folder $key]
+        lassign [box [file join $folder $cell.mag]] x1 y1 x2 y2
+        set area [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]
+        set units [expr {5 * [sizes_value $key] / 2}]
+        lappend rows [list $array $cell $units $area [expr {$area / $units}]]
+    }
     return $rows
+}
+
+proc kaktil::tiled::sizes_value {name} {
+    global root
+    set path [file join $root sizing sizes.csv]
+    set in [open $path]
+    set text [read $in]
+    close $in
+    foreach line [split $text \n] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq $name} {
+            return [lindex $fields 1]
+        }
+    }
+    error "$path has no $name"
+}
+
+# the array of a capacitor of n floating base units: a base of n/2 units
+# in each half and sections of 0.5 and 1 times the base, so n/4 units
+# per half in the least
+proc kaktil::tiled::array_cell {folder key} {
+    set side [format %g [sizes_value mim_side]]
+    set units [sizes_value $key]
+    if {$units % 4} {
+        error "$key = $units is not a multiple of 4, so its sections cannot be split into halves"
+    }
+    return [kaktil::tiler::cap_array_name $side $side 2 [expr {$units / 4}] [expr {$units / 2}] 2]
 }
 
 proc kaktil::tiled::main {arguments} {

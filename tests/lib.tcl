@@ -156,7 +156,7 @@ foreach part {common mos_finger mim_unit guard_ring via} {
     namespace eval :: [list source [file join $kaktil::test::root layout leaf $part.tcl]]
 }
 
-foreach part {row guard_ring net_rows pair mirror} {
+foreach part {row guard_ring net_rows pair mirror cap_array} {
     namespace eval :: [list source [file join $kaktil::test::root layout tiler $part.tcl]]
 }
 
@@ -171,6 +171,9 @@ proc kaktil::test::variant_name {words} {
         }
         mirror {
             return [::kaktil::tiler::mirror_name {*}$arguments]
+        }
+        cap_array {
+            return [::kaktil::tiler::cap_array_name {*}$arguments]
         }
         guard_ring {
             lassign $arguments kind cell spacing loops

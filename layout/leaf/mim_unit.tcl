@@ -10,6 +10,13 @@ proc kaktil::mim_name {w l edge} {
     return $name
 }
 
+# how far the top plate's TopMetal1 reaches past a MIM side of sn nm: the
+# rest of TV1.d beyond MIM.d, or more up to the TopMetal1 minimum width
+proc kaktil::mim_plate_ext {sn} {
+    set tm1_enc [expr {[rule TV1.d] - [rule MIM.d]}]
+    return [expr {max($tm1_enc, [half_up [expr {[rule TM1.a] - $sn}]])}]
+}
+
 proc kaktil::mim_unit {w l {edge 1}} {
     set cell mim_unit
     set wn [length $cell W $w [rule_um MIM.a] 30]
@@ -21,7 +28,6 @@ proc kaktil::mim_unit {w l {edge 1}} {
     set name [mim_name $w $l $edge]
 
     set m5_enc [rule MIM.c]
-    set tm1_min [rule TM1.a]
     set tm1_space [rule TM1.b]
     set strip [rule kaktil.mim_strip]
     # Magic places the TopVia1 cuts MIM.d inside the MIM, so TopMetal1 must
@@ -31,8 +37,8 @@ proc kaktil::mim_unit {w l {edge 1}} {
     start $name
 
     # top plate grows to the TopMetal1 minimum width where the MIM is narrower
-    set ext_x [expr {max($tm1_enc, [half_up [expr {$tm1_min - $wn}]])}]
-    set ext_y [expr {max($tm1_enc, [half_up [expr {$tm1_min - $ln}]])}]
+    set ext_x [mim_plate_ext $wn]
+    set ext_y [mim_plate_ext $ln]
     rect mimcap 0 0 $wn $ln
     rect mimcc 0 0 $wn $ln
     set top [list [expr {-$ext_x}] [expr {-$ext_y}] [expr {$wn + $ext_x}] [expr {$ln + $ext_y}]]

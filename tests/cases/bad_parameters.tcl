@@ -62,6 +62,18 @@ set bad_parameters {
     {{strap metal2 metal3 10 0} {rows = 0 is below its minimum of 1}}
     {{strap metal2 metal3 10 5} {rows = 5 is above its maximum of 4}}
     {{strap nokit_metal metal2 10 1} {from = 'nokit_metal' is not one of metal1, metal2, metal3, metal4, metal5, topmetal1}}
+    {{cap_array 1.135 1.145 1 1 0 1} {W = 1.135 um is below its minimum of 1.14 um}}
+    {{cap_array 1.14 10.005 1 1 0 1} {L = 10.005 um is above its maximum of 10 um}}
+    {{cap_array 1.14 1.14 1 1 0 1} {is below the minimum MIM area of 1.3 um2}}
+    {{cap_array 2 2 0 1 0 1} {bits = 0 is below its minimum of 1}}
+    {{cap_array 2 2 6 1 0 1} {bits = 6 is above its maximum of 5}}
+    {{cap_array 2 2 1 0 0 1} {multiplier = 0 is below its minimum of 1}}
+    {{cap_array 2 2 1 17 0 1} {multiplier = 17 is above its maximum of 16}}
+    {{cap_array 2 2 1 1 -1 1} {base = -1 is below its minimum of 0}}
+    {{cap_array 2 2 1 1 33 1} {base = 33 is above its maximum of 32}}
+    {{cap_array 2 2 1 1 0 3} {halves = '3' is not one of 1, 2}}
+    {{cap_array 2 2 5 8 9 1} {257 units are above the most of 256}}
+    {{cap_array 2 2 1 1 1 1} {sections 0 and F have odd unit counts}}
 }
 
 # calls just inside every limit, which must build
