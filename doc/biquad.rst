@@ -1,7 +1,7 @@
 Biquad
 ======
 
-The biquad is a fully differential current-mode Gm-C low-pass filter for 1.2 V with Q = 0.707 and a cutoff of 0.7, 1.5, 2.5, 5 or 10 MHz, set by the codes G, R and C. It is the common-gate biquad of *Design of a Baseband Section for LTE-Advanced Mobile Communication* (section 3.3.2) with a folded cascode, as *KAKTIL architecture* describes it (Circuit). The input current enters the source nodes A+ and A- of M1, and the output current leaves the drains of the folded cascodes M2. This description gives the ports of the block and the rules that its drivers, its loads and its benches must meet. None of the biquad is built yet. A rule that the sizing code checks is met in *Sizing*, and every other rule has the status not built yet (see Status). A figure that names a deck comes from the study decks in bench/study (*Study decks*), which model the plan with ideal elements, and a figure that names *Sizing* comes from the sizing report. A figure marked as a hand calculation comes from the review of the changed plan (*Design review*, Review of the changed plan), and a figure that names the review of the sizing comes from *Design review* (Review of the sizing).
+The biquad is a fully differential current-mode Gm-C low-pass filter for 1.2 V with Q = 0.707 and a cutoff of 0.7, 1.5, 2.5, 5 or 10 MHz, set by the codes G, R and C. It is the common-gate biquad of *Design of a Baseband Section for LTE-Advanced Mobile Communication* (section 3.3.2) with a folded cascode, as *KAKTIL architecture* describes it (Circuit). The input current enters the source nodes A+ and A- of M1, and the output current leaves the drains of the folded cascodes M2. This description gives the ports of the block and the rules that its drivers, its loads and its benches must meet. The netlist and the benches tune, table, supply and capstep exist and run on the schematic (Netlist and benches); the layout does not exist yet. A rule that the sizing code checks is met in *Sizing*, and the status of every rule is in Status. A figure that names a deck comes from the study decks in bench/study (*Study decks*), which model the plan with ideal elements, and a figure that names *Sizing* comes from the sizing report. A figure marked as a hand calculation comes from the review of the changed plan (*Design review*, Review of the changed plan), and a figure that names the review of the sizing comes from *Design review* (Review of the sizing).
 
 Ports
 -----
@@ -181,18 +181,22 @@ The statement of the plan that a C2 switch that fails to close shows as peaking 
 Common-mode feedback and bias
 -----------------------------
 
-The output common mode is sensed with MOS devices only, by a difference-difference amplifier of two PMOS pairs that compares OUTP and OUTN with VOCM. The amplifier drives the common gate line of the active IS slices. VOCM is 0.25 to 0.30 V. The output window runs from the saturation of the sink to node B less the saturation voltage of M2. The sizing derives it from the gm/ID tables at every corner and selected code (*Sizing*, Corners), and an output common mode of 0.27 V lies at least 37 mV inside it (*Sizing*, Checks). The gate-line capacitance grows with G while the output resistance falls, so the two poles of the loop move in opposite directions and the worst margin lies at interior codes. A fixed compensation capacitance on the gate line dominates the gate capacitance of all 127 slices and holds the amplifier's pole in place. The compensation capacitance enters the floorplan estimate at five times the gate capacitance of the IS units, an estimate and not a derived value (*Sizing*, Floorplan estimate).
+The output common mode is sensed with MOS devices only, by a difference-difference amplifier that compares OUTP and OUTN with VOCM (below). The amplifier drives the common gate line of the active IS slices. VOCM is about 0.23 to 0.35 V over the corners. The output window runs from the saturation of the sink to node B less the saturation voltage of M2. The sizing derives it from the gm/ID tables at every corner and selected code (*Sizing*, Corners), and an output common mode of 0.27 V lies at least 37 mV inside it (*Sizing*, Checks). The gate-line capacitance grows with G while the output resistance falls, so the two poles of the loop move in opposite directions and the worst margin lies at interior codes. A fixed compensation capacitance on the gate line dominates the gate capacitance of all 127 slices and holds the amplifier's pole in place. The compensation capacitance enters the floorplan estimate at five times the gate capacitance of the IS units, an estimate and not a derived value (*Sizing*, Floorplan estimate).
 
-A bias block turns the reference current IREF (10 uA into the block) into the gate lines of the I0, IF and IS slices, scaled by the range code R, and into the gate bias of M2. A replica branch (scaled copies of I0, M1, IF and M2) sets the gate of M2 so that node A sits at 0.30 V +-50 mV over corners. The gate of M2 must leave the sink of the replica 0.15 V, and its least value over the corners and selected codes is 0.232 V (*Sizing*, Checks). Bias and replica together draw at most 40 uA. The bench feeds IREF from VDD, so the reference current is counted in the supply current.
+A bias block turns the reference current IREF (10 uA into the block) into the gate lines of the I0, IF and IS slices, scaled by the range code R, and into the gate bias of M2. IREF enters a diode-connected NMOS bank of 10 bias units (4 um by 4 um each), whose gate sets 24 bias units that draw the IF reference current from a diode-connected bank of 16 IF units (the IF gate line). Eight IF units on that line feed the I0 reference, a diode-connected bank of 16 I0 units (the I0 gate line), so the I0 line follows the IF line at half its unit current. The unit current is therefore 0.75 uA at R = 1 (24 uA over 16 IF units, which carry twice the unit), set by whole ratios of units. The R code switches the gates of the 24 bias units in groups of 12, 6, 3 and 3 between the master's gate and VSS, so that the IF reference carries 24, 12, 6 or 3 uA for R = 1, 1/2, 1/4 and 1/8 (R[1:0] = 0 to 3); no switch is in series with a mirror device. One more bias unit feeds a diode-connected PMOS bias unit whose gate (VBP) sets the sources that do not scale with R.
 
-Each reference of the bias block is made of at least 16 units. The bias block, and not the core, sets the cutoff spread, because M2 carries IF - I0 and so doubles any error of the IF gate line. A reference of one unit gives a spread of about 0.9%, against about 0.1% from the mismatch of the core (review of the sizing). The mc bench includes the bias block.
+The slices of I0, IF and IS are single devices of the sized unit without a cascode: node A leaves an I0 unit no room for one, the fold source has 14 mV of room at the top code at the slow corner, and the output window is the room of the IS sink (*Sizing*, Checks). The output conductances of the slices are in the closed form and the study bench. Each bit k has its own gate line for each source, shared by both halves: a switch joins it to the source's gate line when G[k] is 1 (a transmission gate for IF), and a second switch holds it at the off rail (VSS for I0 and IS, VDD for IF) when G[k] is 0. No switch is in the signal path.
+
+Node A is held at VA by a loop and not by a replica. A replica of scaled copies of I0, M1, IF and M2 at one current density cannot follow the gate-source voltages of M1 and M2, which change with the code. The loop senses the common mode of A+ and A- on the gates of two PMOS devices, compares it with VA on two more that share their tail (a difference-difference input), and drives the gate line of M2, which carries a capacitance for the loop's dominant pole. VA follows the room that an I0 unit needs: it is the gate-source voltage of a diode-connected I0 unit fed 1 uA, less that of a wide NMOS source follower (80 um by 1 um) at 1 uA. An operating point of the netlist at the 10 MHz table code gives VA = 0.299 V at tt, 0.351 V at slow and 0.240 V at fast, and probes of the two devices alone give 0.24 to 0.35 V over the crossing corners, 73 to 108 mV above the saturation voltage of an I0 unit at every corner. The sizing's band of 0.30 +-50 mV for node A therefore holds at tt and slow and not at fast, where node A sits 60 mV low (*Design review*, Review of the biquad's bias, B1). The gate of M2 must leave the output device of the loop's amplifier 0.15 V. The bias block and the loop of node A together draw at most 40 uA. The bench feeds IREF from VDD, so the reference current is counted in the supply current.
+
+VOCM is VA: the room that an IS unit needs lies within 6 mV of that of an I0 unit at every corner, so one reference serves both loops. The common-mode amplifier is a difference-difference input of four PMOS devices on one tail, which compares OUTP and OUTN with VOCM and draws at most 20 uA.
 
 Common-mode settling
 ~~~~~~~~~~~~~~~~~~~~
 
 The specification's cm_settling row allows at most 20% overshoot of the output common mode after a common-mode current step at the outputs, worst over the codes selected at that corner. The cmfb bench measures it at each such code as follows.
 
-The step is 10% of the nominal IS current of the selected code, G x 0.76 uA x R / 10 with the unit current of *Sizing* (Design inputs), applied to both outputs at once with a 1 ns edge, once into the outputs and once out of them. It is computed from the codes because IS is an inner net that a bench cannot measure. At the 0.7 MHz table code (G = 38, R = 1/8) this is 0.36 uA per output, and at the 10 MHz table code (G = 49, R = 1) 3.72 uA (*Sizing*, Code table). A change of 10% in the sink current changes its transconductance by 5% in strong inversion and by 10% in weak inversion, so the loop stays close to its small-signal damping. The two directions show any asymmetry of the sink or the amplifier, and the figure is the larger of the two.
+The step is 10% of the nominal IS current of the selected code, G x 0.75 uA x R / 10 with the unit current of the bias block (Common-mode feedback and bias), applied to both outputs at once with a 1 ns edge, once into the outputs and once out of them. It is computed from the codes because IS is an inner net that a bench cannot measure. At the 0.7 MHz table code (G = 38, R = 1/8) this is 0.36 uA per output, and at the 10 MHz table code (G = 50, R = 1) 3.75 uA (*Sizing*, Code table). A change of 10% in the sink current changes its transconductance by 5% in strong inversion and by 10% in weak inversion, so the loop stays close to its small-signal damping. The two directions show any asymmetry of the sink or the amplifier, and the figure is the larger of the two.
 
 The output common mode is (V(OUTP) + V(OUTN)) / 2. Let d1 be the distance of the first peak from the final value, and d2 the largest distance past the final value on the opposite side after that peak. The overshoot is d2 / d1, and it is zero for a response that does not cross its final value after the first peak.
 
@@ -225,15 +229,123 @@ The following faults are added to those of *KAKTIL architecture* (Verification, 
      - pending row
    * - the 1x section of C1 left open, in the layout source and the netlist alike
      - the attenuation rows of the cutoffs that use it (0.7 and 1.5 MHz, Q = 0.548 at the 2.5x code in low_q.cir), while the tt table codes there move only -0.8% at 0.7 MHz and -3.1% at 1.5 MHz and pass the table rows
-     - ``biquad:faults:c1_section_open``
+     - netlist: caught by att3x_min; layout source: waits for the layout
    * - the 0.5x section of C2 left open, in the layout source and the netlist alike
      - the bench that steps C at fixed G and R (Capacitor switches), while the peaking and attenuation rows pass at 0.7 MHz
-     - ``biquad:*``
+     - netlist: caught by capstep; layout source: waits for the layout
    * - the gate-line compensation capacitance cut to 1/6.9
      - the cmfb run with 1 pF on each output, and no other run
      - ``biquad:faults:compensation_cut``
 
-The shifts of the tt table codes for the open 1x section of C1 are those that the review of the sizing found for the sizing that it reviewed, and they supersede the -5.6% of *Design review* (Review of the changed plan, case C8). For the MSB capacitor section tiled as an LSB, the same review gives +12 to +16% by hand calculation, which supersedes the +22 to +50% of *KAKTIL architecture* (Verification, Planted faults). The sizing code must predict the shifts of each capacitor fault when the fault is planted, as it predicts -19.6% for one M1 at a quarter of its width (*Sizing*, Second simulation).
+The shifts of the tt table codes for the open 1x section of C1 are those that the review of the sizing found for the sizing that it reviewed, and they supersede the -5.6% of *Design review* (Review of the changed plan, case C8). For the MSB capacitor section tiled as an LSB, the same review gives +12 to +16% by hand calculation, which supersedes the +22 to +50% of *KAKTIL architecture* (Verification, Planted faults). The sizing code must predict the shifts of each capacitor fault when the fault is planted, as it predicts -19.7% for one M1 at a quarter of its width (*Sizing*, Second simulation).
+
+Netlist and benches
+-------------------
+
+netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler's C1 and C2 arrays (kaktil_caparray_w9p085_l9p085_b2_m7_f14_h2 and kaktil_caparray_w9p085_l9p085_b2_m11_f22_h2) as subcircuits, and no m= on a subcircuit of the project's own. The figures below come from ``signoff run signoff/biquad.toml`` on the schematic (the arrays extracted, the rest as drawn in the netlist), which has no wiring capacitance: the sizing added 5% of capacitance for extraction, so the schematic's cutoffs at the table's codes lie about 5% high.
+
+.. list-table:: Codes selected by tune (C, R, G) and their cutoff errors (%), worse of shunt and open
+   :header-rows: 1
+
+   * - corner
+     - 0.7 MHz
+     - 1.5 MHz
+     - 2.5 MHz
+     - 5 MHz
+     - 10 MHz
+   * - tt
+     - 3 3 36: +0.46
+     - 2 3 69: -0.56
+     - 2 2 67: +0.39
+     - 0 2 71: -0.10
+     - 0 0 48: +0.24
+   * - slow
+     - 3 3 50: +0.50
+     - 2 3 98: +0.23
+     - 2 2 96: -0.39
+     - 0 2 102: -0.23
+     - 0 0 71: -0.25
+   * - fast
+     - 3 3 24: +0.81
+     - 2 3 46: +1.28
+     - 3 2 57: +0.30
+     - 0 2 46: +0.22
+     - 1 0 53: -0.29
+
+.. list-table:: Other figures of the schematic
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - row
+   * - peaking at the selected codes (dB)
+     - 0
+     - 0
+     - 0
+     - at most 0.5
+   * - attenuation at three times the cutoff, least to greatest (dB)
+     - 18.32 to 18.95
+     - 18.21 to 18.81
+     - 18.45 to 19.10
+     - 17.0 to 20.5
+   * - Q fit, least to greatest
+     - 0.672 to 0.693
+     - 0.667 to 0.687
+     - 0.677 to 0.699
+     - reported
+   * - largest change of the cutoff between shunt and open inputs (%)
+     - 0.76
+     - 0.69
+     - 0.82
+     - at most 2
+   * - search runs for the five cutoffs
+     - 23
+     - 30
+     - 39
+     - bounded
+   * - supply at the 10 MHz code (uA)
+     - 207
+     - 268
+     - 230
+     - at most 400
+   * - capstep, largest deviation of a cutoff ratio (%)
+     - +6.2
+     - +5.9
+     - +6.9
+     - -10 to +10
+   * - capstep, largest change of the attenuation (dB)
+     - +0.31
+     - +0.30
+     - +0.33
+     - -1 to +1
+
+The table's codes at tt give +5.21, +5.61, +5.90, +4.19 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; the wiring capacitance of the layout lowers these errors.
+
+.. list-table:: Planted faults on the netlist
+   :header-rows: 1
+
+   * - fault
+     - row that fails
+     - figure with the fault (without it)
+   * - the N half of C1's 1x section never switched in, so the MSB carries the LSB's 14 units
+     - table_1p5 and capstep_att
+     - +7.47% (+5.61%); -1.76 dB at tt (+0.31 dB)
+   * - one M1 at a quarter of its width
+     - table_10
+     - -17.50% (+2.92%), a shift of -19.8% against the sizing's -19.7%
+   * - C1's 1x section open
+     - att3x_min
+     - 14.14 to 14.34 dB (18.21 to 18.45 dB)
+   * - C2's 0.5x section open
+     - capstep
+     - +40.1 to +43.6% (+5.9 to +6.9%), by hand +44% at C = 1 (+22% from the capacitance and Q rising to 0.87)
+   * - the compensation on the IS gate line cut to 1/6.9
+     - cm_settling
+     - not caught: the cmfb bench is not written yet
+
+The MSB fault of C1 alone moves the 1.5 MHz code by only +1.9%, because Q falls with C1 and lowers the -3 dB frequency against f0; it fails the table row on the schematic only because that row already stands at +5.6%. The row capstep_att holds the attenuation over the C steps within 1 dB, which this fault moves by 1.8 dB.
 
 Next release
 ------------
@@ -253,16 +365,16 @@ Status
      - pending row
    * - driver admittance per side at INP and INN from 0.1 to 3 times each cutoff, real part at most 1 uS and capacitance at most 50 fF
      - the benches that drive the inputs (2 MOhm shunt), and the closed form of the sizing code
-     - not built yet
-     - ``biquad:spec:driver_rs``
+     - tune and table drive it on the schematic; the row driver_rs holds the change of the cutoff between shunt and open inputs within 2% (met on the schematic)
+     - ``biquad:spec:driver_rs`` (layout)
    * - tune and table run with the 2 MOhm shunt and with the inputs open, and report the worse
      - tune (each corner) and table (tt)
-     - not built yet
-     - ``biquad:spec:driver_rs``
+     - met on the schematic
+     - ``biquad:spec:driver_rs`` (layout)
    * - tune search from the C and R codes of the table, C raised by one step while G lies below 46 and never lowered, each target reached at each corner
      - the sizing test and tune
-     - met in the sizing, tune not built yet
-     - ``biquad:*``
+     - met in the sizing and by tune on the schematic
+     - none
    * - min(g) x Rs >= 49 over all selected codes
      - the sizing test
      - met (87.5)
@@ -272,13 +384,13 @@ Status
      - open, not built yet
      - ``mixer:*``, ``rx:*``
    * - attenuation at three times the -3 dB frequency between 17.0 dB and 20.5 dB at each selected code, from magnitude only
-     - project rows printed by tune (each corner) and table (tt)
-     - not built yet
-     - ``biquad:spec:att3x_min``, ``biquad:spec:att3x_max``
+     - project rows att3x_min and att3x_max on tune (each corner); table prints the same figures at tt
+     - met on the schematic
+     - ``biquad:spec:att3x_min``, ``biquad:spec:att3x_max`` (layout)
    * - Q from a magnitude fit reported and not gated, measurement covered by a self-test with a pole at 10 times the cutoff
-     - tune and table, and the self-test of the bench
-     - not built yet
-     - ``biquad:*``
+     - tune and table, and the tests of bench/filter_measure.inc
+     - built
+     - none
    * - Q budget derived from the closed form, Ron per section switch, output conductances at nodes A and B included, at least 2% inside the band
      - the sizing code and the sizing test
      - met in the sizing (attenuation at three times the cutoff 18.83 to 19.69 dB against 17.3 to 20.2 dB)
@@ -288,22 +400,22 @@ Status
      - met (0.0499)
      - none
    * - an open capacitor section found by stepping C at fixed G and R, and not by peaking
-     - the bench that steps C
-     - not built yet
-     - ``biquad:*``
+     - capstep, rows capstep and capstep_att
+     - met on the schematic
+     - ``biquad:spec:capstep`` (layout)
    * - output window at every corner and selected code, VOCM at least 30 mV inside it
      - the sizing test
      - met (37 mV)
      - none
-   * - M2 gate leaves the sink of the replica at least 0.15 V
-     - the sizing test
+   * - M2 gate leaves the output device of the amplifier of node A at least 0.15 V
+     - the sizing test (with node A at 0.30 +-50 mV, not with VA per corner, *Design review*, B1)
      - met (0.232 V)
      - none
    * - each reference of the bias block at least 16 units
-     - mc with the bias block
-     - not built yet
-     - ``biquad:*``
-   * - overshoot as d2 / d1, after a step of G x 0.76 uA x R / 10 in both directions
+     - the netlist (16 units in each gate-line reference; the master of 10 and R groups of 3 units are smaller, *Design review*, B5), and mc with the bias block
+     - netlist built, mc not built yet
+     - ``biquad:spec:cutoff_spread``
+   * - overshoot as d2 / d1, after a step of G x 0.75 uA x R / 10 in both directions
      - cmfb
      - not built yet
      - ``biquad:spec:cm_settling``
@@ -322,23 +434,23 @@ Status
    * - load limit derived from the extracted biquad input plus wiring
      - extraction of the biquad
      - not built yet
-     - ``biquad:*``
+     - ``biquad:spec:cm_settling``
    * - compensation capacitance in the floorplan estimate
      - the sizing code
      - estimated at five times the gate capacitance of the IS units, not derived
      - ``biquad:spec:cm_settling``
    * - open 1x section of C1 fails the attenuation rows and passes the table rows
-     - the fault entry
-     - not built yet
-     - ``biquad:faults:c1_section_open``
+     - the fault entry c1_section_open
+     - caught by att3x_min on the schematic
+     - none
    * - compensation cut to 1/6.9 fails only the loaded cmfb run
-     - the fault entry
-     - not built yet
+     - the fault entry compensation_cut
+     - planted; the cmfb bench that must catch it is not written yet
      - ``biquad:faults:compensation_cut``
    * - open 0.5x section of C2 fails the bench that steps C
-     - the fault entry
-     - not built yet
-     - ``biquad:*``
+     - the fault entry c2_half_open
+     - caught by capstep on the schematic
+     - none
 
 Open items
 ----------

@@ -370,3 +370,93 @@ The capacitor array of the tiler was drawn for the biquad's C1 and C2 and for a 
      - The floorplan counts the tiled figure (*Sizing*, Floorplan estimate). Its check was already not met (T1).
      - The sizing check of the floorplan estimate, a listed miss.
      - ``biquad:*``
+
+Review of the biquad's bias
+---------------------------
+
+The netlist of the biquad changed the plan: a unit current of 0.75 uA from whole mirror ratios of IREF, R switching groups of the bias units, single-device slices switched at their gates, a loop that holds node A in place of the replica, and a reference for VA and VOCM. A fresh reviewer read the specification and the changed *Biquad* (Common-mode feedback and bias) before the netlist was written, with short ngspice probes of the kit's models and numpy. Its findings and the fixes follow; the figures of the fixes come from operating points and benches of netlist/kaktil_biquad.spice (*Biquad*, Netlist and benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+     - pending row
+   * - B1
+     - VA as the gate-source voltage of I0 units at a quarter of the unit current falls with temperature while the room that I0 needs grows: -5 mV of room for I0 at fs and 85 C, and VA 68 mV above 0.30 V at ss and -40 C, where the C1 switches reach g Ron = 0.058 against 0.05.
+     - serious
+     - VA is now an I0 unit's gate-source voltage less that of a wide source follower, which follows the saturation voltage of an I0 unit: 73 to 108 mV above it at every corner in a probe. The netlist gives 0.299, 0.351 and 0.240 V at tt, slow and fast. Open: the sizing still assumes 0.30 +-50 mV and has not been re-run with VA per corner, and node A at fast sits 60 mV low.
+     - The tune and table benches at the three corners on the schematic (met); the crossing corners are not run.
+     - ``kaktil:crossings``
+   * - B2
+     - VOCM from its own diode bank left the IS sink 24 mV short of saturation at fs and 85 C.
+     - moderate
+     - VOCM is VA, which follows the room of an IS unit within 6 mV as it does that of an I0 unit.
+     - The same runs. The crossing corners are not run.
+     - ``kaktil:crossings``
+   * - B3
+     - Bias units of 4 um by 4 um in weak inversion copied 21% more current into the IF reference, whose drain sits 0.5 V above the master's; the mirror chain raises the cutoff by several per cent.
+     - moderate
+     - Bias units of 0.6 um by 10 um in moderate inversion: the core current at tt and G = 50 is 2.7% above its nominal. The table errors on the schematic are +2.9 to +5.9% at tt, which also lack the 5% of capacitance that the sizing adds for extraction.
+     - The table bench at tt (met, 0.1% from the limit at 2.5 MHz on the schematic).
+     - ``biquad:spec:table_2p5`` (layout)
+   * - B4
+     - A switch in series with a group of bias units costs 1.5 to 9% of its current.
+     - moderate
+     - R switches the gates of the groups between the master's gate and VSS; no switch is in series with a mirror device.
+     - The capstep and tune benches at R = 1/8 to 1 (met).
+     - none
+   * - B5
+     - The master of 10 bias units and the R groups of 3 units are references of fewer than 16 units; with small bias units the bias chain alone spreads the cutoff by 0.8% (1 sigma).
+     - moderate
+     - Open: the bias units are 6 um2. The spread is for the mc bench to show.
+     - The mc bench, not written yet.
+     - ``biquad:spec:cutoff_spread``
+   * - B6
+     - The loop of node A has no bench and no rule for its compensation; its other poles are the common-mode poles of nodes A and B, lowest at the least-current code.
+     - moderate
+     - A 2 pF MIM capacitance on the gate line of M2 sets the dominant pole. A transient probe of the netlist with a 20 nA common-mode step into INP and INN at G = 36, R = 1/8, C = 3 settled without crossing its final value at fast and at slow. Open: no committed bench steps the common mode of node A.
+     - None; the probe is not committed.
+     - none
+   * - B7
+     - The bias budget of 40 uA held 36 uA of references with little left for the other sources.
+     - minor
+     - One bias unit feeds the PMOS bias line, VA takes 2 uA and the loop of node A 1 uA: 40 uA besides IREF, and 8 uA for the common-mode amplifier. The supply bench gives 207 uA at tt.
+     - The supply bench (met).
+     - none
+   * - B8
+     - The bit switches of the IS gate line sit inside the output common-mode loop.
+     - minor
+     - The IS switches are 4 um wide. Codes are static, so no break-before-make is drawn.
+     - The cmfb bench, not written yet.
+     - ``biquad:spec:cm_settling``
+   * - B9
+     - A lone NMOS or PMOS switch on the IF gate line is marginal at one corner or the other.
+     - minor
+     - Transmission gates.
+     - The tune bench at the three corners (met).
+     - none
+   * - B10
+     - Figures went stale: 0.76 uA in the cmfb step, the replica in *Sizing*.
+     - minor
+     - *Biquad* uses 0.75 uA. A re-run of the sizing with 0.75 uA (not committed) chose the same C, R and G codes for every cutoff, gave a least dynamic range of 58.0 dB on its study bench, and shrank the MIM unit from 9.085 to 9.035 um and M2 from 97.5 to 96.5 um. The sizing keeps 0.76 uA, so that the drawn arrays stay; the netlist's 0.75 uA lowers the cutoff at a fixed code by about 1.3%, which tune trims. The sizing's text still names the replica for node A.
+     - The table and tune benches (met on the schematic).
+     - none
+   * - B11
+     - The area row cannot be met: the parts other than the slices already take 59,282 um2.
+     - serious
+     - Open, as T1 and A5.
+     - The sizing check of the floorplan estimate, a listed miss.
+     - ``biquad:spec:area``
+   * - B12
+     - 127 IF units leak 7.2 nA per half at ff and 85 C, 0.5% of the IF reference at R = 1/8.
+     - minor
+     - None needed.
+     - none
+     - none
+
+The reviewer found sound the whole mirror ratios, the effect of 0.75 against 0.76 uA (about -1.1% of the cutoff at a fixed code), the input range of the PMOS sense devices at 0.3 V, the differential swing at node A, the interaction of the two common-mode loops, the noise of the bias and of the loop of node A, the fold source's room and the supply current.

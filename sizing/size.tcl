@@ -714,7 +714,7 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     set side [expr {sqrt($array + $slices)}]
     set rings [expr {2 * 4 * $side * ($ring + 2.0)}]
 
-    # bias, replica and the common-mode amplifier, as the plan budgets them
+    # bias, the loop of node A and the common-mode amplifier, as the plan budgets them
     set rest 8000.0
     set total [expr {$array + $slices + $core + $switches + $compensation + $rings + $rest}]
     return [dict create units $units columns $columns rows $rows array $array array_estimate $array_estimate array_tiled $array_tiled slices $slices slice_units $slice_units \
@@ -924,7 +924,7 @@ proc kaktil::sizing::run {} {
         set least_g [expr {min($least_g, [dict get $row g])}]
     }
 
-    # fold source at the top code, with node A raised by the replica error,
+    # fold source at the top code, with node A raised by the error of its loop,
     # at the slow corner and at ss, -40 C, where node B is highest
     set top_room 1.0
     foreach corner {slow ss_cold} {
@@ -997,7 +997,7 @@ proc kaktil::sizing::sizes_csv {result} {
     foreach {key what} {nmos0 "C1 switch of the 0.5x section" nmos1 "C1 switch of the 1x section" pmos0 "C2 switch of the 0.5x section" pmos1 "C2 switch of the 1x section"} {
         append text [format "switch_%s,%.2f,um,%s (L = %s um)\n" $key [dict get $widths $key] $what [param switch_l]]
     }
-    append text [format "va,%.2f,V,node A set by the replica\n" [param va]]
+    append text [format "va,%.2f,V,node A held by the loop of node A\n" [param va]]
     append text [format "vocm,%.2f,V,output common mode\n" [param vocm]]
     return $text
 }
@@ -1067,7 +1067,7 @@ proc kaktil::sizing::checks {result} {
     lappend checks [list "least dynamic range over the corners, closed form" "[format %.1f $least_dr] dB" ">= [param dr_spec] dB" [expr {$least_dr >= [param dr_spec]}]]
     lappend checks [list "least dynamic range over the corners, bench" "[format %.1f $least_bench_dr] dB at $least_corner" ">= [param dr_least] dB" [expr {$least_bench_dr >= [param dr_least]}]]
     lappend checks [list "dynamic range, stretch goal" "[format %.1f $least_bench_dr] dB" ">= [param dr_stretch] dB (not gated)" [expr {$least_bench_dr >= [param dr_stretch]}]]
-    lappend checks [list "least M2 gate voltage, room for the replica's sink" "[format %.3f $least_vg2] V" ">= [param gate2_least] V" [expr {$least_vg2 >= [param gate2_least]}]]
+    lappend checks [list "least M2 gate voltage, room for the output device of the loop of node A" "[format %.3f $least_vg2] V" ">= [param gate2_least] V" [expr {$least_vg2 >= [param gate2_least]}]]
     return $checks
 }
 
@@ -1094,7 +1094,7 @@ proc kaktil::sizing::report {result} {
     append text "* The closed form includes the output conductances of I0 at node A and of IF and M2 at node B, which lower Q by about 2%, and C1/C2 is sized with them.\n"
     append text "* The tune search starts at the C and R codes of the table and raises C by one step, never lowers it, while the G code that it finds on the circuit lies below [param code_least]. Where the G code for 10 MHz falls below it (*Dynamic range*), the setting runs at 1.5x with a correspondingly larger current, which lifts its dynamic range. The closed form's codes run some 10% below the circuit's, so the sizing analyses a setting whose closed-form code lies from [expr {round(100 * [param code_band])}]% of [param code_least] up to [param code_least] at both C codes, and sizes the switches and checks every figure for either choice.\n\n"
     append text "Design inputs\n-------------\n\n"
-    append text "The transconductance g of M1 and M2 is the source transconductance (gm plus gmb for M1). M2 sits in an n-well of its own tied to its source at node B, so it has no body term and its gate can stay above ground. The unit current of a G slice is [format %.2f [expr {[param unit] * 1e6}]] uA per half for I0 and IS at R = 1, and IF carries twice that, so M1 and M2 each carry G x R x [format %.2f [expr {[param unit] * 1e6}]] uA. Node A is held at VA by the replica.\n\n"
+    append text "The transconductance g of M1 and M2 is the source transconductance (gm plus gmb for M1). M2 sits in an n-well of its own tied to its source at node B, so it has no body term and its gate can stay above ground. The unit current of a G slice is [format %.2f [expr {[param unit] * 1e6}]] uA per half for I0 and IS at R = 1, and IF carries twice that, so M1 and M2 each carry G x R x [format %.2f [expr {[param unit] * 1e6}]] uA. Node A is held at VA by the loop of node A (*Biquad*, Common-mode feedback and bias), whose error the sizing takes as 50 mV either way.\n\n"
     set rows {}
     foreach {name what unit} {
         va "node A" V vocm "output common mode" V gmid1 "gm/ID of M1 at the budget code (G = 44, R = 1)" 1/V
@@ -1154,10 +1154,10 @@ proc kaktil::sizing::report {result} {
     }
     append text [table_rst {corner {MHz} G {error (%)} {step (%)} Q {att3x (dB)} {node B (V)} {M2 gate (V)} {window (V)} {fold room (V)}} $rows] \n
     append text "Q is the closed form's, with the body effect and the output conductances. att3x is the attenuation at three times the -3 dB frequency from the magnitude of H alone, with each conducting section behind the on-resistance of its switch and with the 1 MOhm driver shunt of *Biquad* or with the input open. The range covers both. The project's rows hold it between [param attenuation_low] and [param attenuation_high] dB, and the sizing keeps [param attenuation_margin] dB inside both edges.\n\n"
-    append text [format "At the top code (G = 127, R = 1), with node A 50 mV above its value for the error of the replica, the fold source has least room at %s: node B is %.3f V and the fold source needs %.3f V, which leaves %.3f V at VDD = 1.08 V.\n\n" [dict get $result top_corner] [dict get $result top_node_b] [dict get $result top_vdsatf] [dict get $result top_room]]
+    append text [format "At the top code (G = 127, R = 1), with node A 50 mV above its value for the error of its loop, the fold source has least room at %s: node B is %.3f V and the fold source needs %.3f V, which leaves %.3f V at VDD = 1.08 V.\n\n" [dict get $result top_corner] [dict get $result top_node_b] [dict get $result top_vdsatf] [dict get $result top_room]]
 
     append text "Switches\n--------\n\n"
-    append text "Each switch is sized so that g Ron is at most [param ron_limit] at every code where its section conducts, at every corner of the table above, with g taken 15% high because the committed codes lie up to 10% above the closed form's. Ron comes from an ngspice operating point of the switch with 10 mV across it, at node A raised by 50 mV and node B lowered by 50 mV for the error of the replica. A C2 switch has its n-well tied to its node-B terminal, so its Ron has no body effect and does not depend on VDD. The table gives the largest g Ron of each switch at each corner.\n\n"
+    append text "Each switch is sized so that g Ron is at most [param ron_limit] at every code where its section conducts, at every corner of the table above, with g taken 15% high because the committed codes lie up to 10% above the closed form's. Ron comes from an ngspice operating point of the switch with 10 mV across it, at node A raised by 50 mV and node B lowered by 50 mV for the error of the loop of node A. A C2 switch has its n-well tied to its node-B terminal, so its Ron has no body effect and does not depend on VDD. The table gives the largest g Ron of each switch at each corner.\n\n"
     set worst [dict create]
     foreach row [dict get $result products] {
         dict with row {}
@@ -1209,7 +1209,7 @@ proc kaktil::sizing::report {result} {
     append text [format "At tt the bench's DC gain is %.4f against %.4f from the closed form with the output conductances of I0 at node A and of IF and M2 at node B, and its largest gain is %.4f. With one M1 at a quarter of its width the bench's cutoff moves by %s%%, which is the prediction for the planted fault of that kind.\n\n" [dict get $bench gain_dc] [dict get $result closed_gain] [dict get $bench h_peak] [pct [dict get $result fault_shift]]]
 
     append text "Dynamic range\n-------------\n\n"
-    append text [format "The output at 1%% THD is found on the study bench with a tone of %s MHz into the inputs. Each transient runs on a fixed step of 0.5 ns, and bench/thd.py takes the FFT of the output current over the last eight of ten periods with the harmonics up to the ninth. The first tone has [param thd_guess] of the bias current per half, the second follows from the square law of the third harmonic, and the third from the power law through the first two. The 1%% point is interpolated on the power law through the two tones nearest it. The dynamic range is the output at 1%% THD over the integrated output noise from 10 kHz to 10 MHz, both differential and in rms. The supply current counts both fold sources, 40 uA of bias and replica, 20 uA of common-mode feedback and the 10 uA reference.\n\n" [mhz [param tone]]]
+    append text [format "The output at 1%% THD is found on the study bench with a tone of %s MHz into the inputs. Each transient runs on a fixed step of 0.5 ns, and bench/thd.py takes the FFT of the output current over the last eight of ten periods with the harmonics up to the ninth. The first tone has [param thd_guess] of the bias current per half, the second follows from the square law of the third harmonic, and the third from the power law through the first two. The 1%% point is interpolated on the power law through the two tones nearest it. The dynamic range is the output at 1%% THD over the integrated output noise from 10 kHz to 10 MHz, both differential and in rms. The supply current counts both fold sources, 40 uA of bias and the loop of node A, 20 uA of common-mode feedback and the 10 uA reference.\n\n" [mhz [param tone]]]
     set rows {}
     dict for {corner entry} [dict get $result second] {
         dict with entry {}
@@ -1258,7 +1258,7 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. Each source is now tiled as a cascoded 7-bit mirror with a 16-unit reference in its guard ring (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the replica and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled]]
+    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. The tiler's cascoded 7-bit mirror with a 16-unit reference in its guard ring gives the tiled figure a unit (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts; the netlist's slices are single devices without the cascode (*Biquad*, Common-mode feedback and bias), so the tiled figure is an upper bound. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the loop of node A and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled]]
     set rows {}
     foreach {source figures} [dict get $area slice_units] {
         lassign $figures estimate tiled
@@ -1266,7 +1266,7 @@ proc kaktil::sizing::report {result} {
     }
     append text [table_rst {source {estimate a unit (um2)} {tiled a unit (um2)}} $rows] \n
     set rows {}
-    foreach {key what} {array "capacitor array with dummy ring" slices "current-source slices" core "M1, M2 and capacitor switches" compensation "gate-line compensation" rings "guard rings" rest "bias, replica, common-mode amplifier" total total} {
+    foreach {key what} {array "capacitor array with dummy ring" slices "current-source slices" core "M1, M2 and capacitor switches" compensation "gate-line compensation" rings "guard rings" rest "bias, loop of node A, common-mode amplifier" total total} {
         lappend rows [list $what [format %.0f [dict get $area $key]]]
     }
     append text [table_rst {part {area (um2)}} $rows] \n

@@ -11,3 +11,11 @@ check "signoff run signoff/primitives.toml" {
     expect {$code == 0} "exit status non-zero: $last"
     expect {[regexp {^SIGNOFF (PASS|OPEN) } $last]} "last line: $last"
 }
+
+check "signoff run signoff/biquad.toml" {
+    set code [catch {exec signoff run signoff/biquad.toml 2>@1} output]
+    puts $output
+    set last [lindex [split [string trim $output] \n] end]
+    expect {$code == 0} "exit status non-zero: $last"
+    expect {[regexp {^SIGNOFF (PASS|OPEN) } $last]} "last line: $last"
+}

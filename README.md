@@ -58,6 +58,19 @@ The tiler's variants are signed off in their rings. Their netlists are written b
 
 The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. sizing/tiled_areas.tcl writes sizing/tiled_areas.csv, the area a unit of each current source's tiled mirror and the area of the tiled C1 and C2 arrays from the layouts that `make` builds, which the floorplan estimate reads. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
 
+## Biquad
+
+netlist/kaktil_biquad.spice is the biquad's netlist, of kit devices only (sg13_lv_nmos, sg13_lv_pmos and cap_cmim), with the C1 and C2 capacitor arrays of the tiler as subcircuits: the folded core, the 7-bit slices of I0, IF and IS switched at their gate lines, the capacitor switches, the bias block with the range code, the loop that holds node A, the common-mode feedback and the CMOS logic of the code inputs (doc/biquad.rst). `signoff run signoff/biquad.toml` runs its benches on the schematic until the layout exists:
+
+| bench | deck | what it prints |
+|---|---|---|
+| tune | bench/tune.sp | at each corner, the code nearest each cutoff, searched from the table's codes, and its cutoff error, peaking, attenuation at three times the cutoff and Q fit, each the worse of the 2 MOhm driver shunt and open inputs |
+| table | bench/table.sp | the same figures at the committed codes of sizing/code_table.csv, at tt |
+| supply | bench/supply.sp | the VDD current, the 10 uA reference included, at the 10 MHz code that the search finds at that corner |
+| capstep | bench/capstep.sp | the cutoff and the attenuation at three times the cutoff as C steps at the G and R of the 0.7 MHz code |
+
+The decks share control lines: bench/biquad_ac.inc sets the code and runs one AC sweep, bench/biquad_both.inc runs it with the shunt and with open inputs, bench/biquad_search.inc searches G (and raises C while G lies below 46), and bench/filter_measure.inc measures the -3 dB frequency, peaking, attenuation and Q fit. The planted faults of the biquad are patches of the netlist in tests/faults (biquad_*.patch), listed in signoff/biquad.toml.
+
 ## Documents
 
 doc/biquad.rst describes the biquad's ports and the rules that its drivers, loads and benches must meet, doc/sizing.rst is the generated sizing report, and doc/design_review.rst records every review of the plan with its failing cases, fixes and covering tests.
