@@ -3,7 +3,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAF := $(wildcard layout/leaf/*.tcl layout/tiler/*.tcl) layout/rules.tcl layout/make_cell.tcl layout/variants.tcl
 NETLISTS := $(wildcard netlist/*.spice)
 
-.PHONY: all layout netlist test signoff sweep sizing gmid levers clean
+.PHONY: all layout netlist test signoff sweep sizing gmid levers mc clean
 
 all: layout netlist
 
@@ -41,6 +41,18 @@ sizing: gmid
 # the sizing re-run with each rejected lever, for its report (minutes)
 levers:
 	tclsh sizing/levers.tcl
+
+# the cutoff spread over 300 mismatch samples at tt, outside CI (about 3
+# minutes on 4 cores), and its report doc/mc_report.rst; the report is
+# written once every sample has its figure, and the target still fails
+# where signoff failed a run or the row
+MC_SAMPLES := 300
+MC_CORES ?= 4
+
+mc: all
+	signoff sim signoff/biquad.toml mc --samples $(MC_SAMPLES) -j $(MC_CORES); \
+	status=$$?; \
+	tclsh bench/mc_report.tcl signoff/biquad.toml build/signoff/biquad.sim.mc $(MC_SAMPLES) doc/mc_report.rst && exit $$status
 
 clean:
 	rm -rf build

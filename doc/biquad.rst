@@ -187,7 +187,7 @@ A bias block turns the reference current IREF (10 uA into the block) into the ga
 
 The slices of I0, IF and IS are single devices of the sized unit without a cascode: node A leaves an I0 unit no room for one, the fold source has 14 mV of room at the top code at the slow corner, and the output window is the room of the IS sink (*Sizing*, Checks). The output conductances of the slices are in the closed form and the study bench. Each bit k has its own gate line for each source, shared by both halves: a switch joins it to the source's gate line when G[k] is 1 (a transmission gate for IF), and a second switch holds it at the off rail (VSS for I0 and IS, VDD for IF) when G[k] is 0. No switch is in the signal path.
 
-Node A is held at VA by a loop and not by a replica. A replica of scaled copies of I0, M1, IF and M2 at one current density cannot follow the gate-source voltages of M1 and M2, which change with the code. The loop senses the common mode of A+ and A- on the gates of two PMOS devices, compares it with VA on two more that share their tail (a difference-difference input), and drives the gate line of M2, which carries a capacitance for the loop's dominant pole. VA follows the room that an I0 unit needs: it is the gate-source voltage of a diode-connected I0 unit fed 1 uA, less that of a wide NMOS source follower (80 um by 1 um) at 1 uA. An operating point of the netlist at the 10 MHz table code gives VA = 0.299 V at tt, 0.351 V at slow and 0.240 V at fast, and probes of the two devices alone give 0.24 to 0.35 V over the crossing corners, 73 to 108 mV above the saturation voltage of an I0 unit at every corner. The sizing's band of 0.30 +-50 mV for node A therefore holds at tt and slow and not at fast, where node A sits 60 mV low (*Design review*, Review of the biquad's bias, B1). The gate of M2 must leave the output device of the loop's amplifier 0.15 V. The bias block and the loop of node A together draw at most 40 uA. The bench feeds IREF from VDD, so the reference current is counted in the supply current.
+Node A is held at VA by a loop and not by a replica. A replica of scaled copies of I0, M1, IF and M2 at one current density cannot follow the gate-source voltages of M1 and M2, which change with the code. The loop senses the common mode of A+ and A- on the gates of two PMOS devices, compares it with VA on two more that share their tail (a difference-difference input), and drives the gate line of M2, which carries a capacitance for the loop's dominant pole. VA follows the room that an I0 unit needs: it is the gate-source voltage of a diode-connected I0 unit fed 1 uA, less that of a wide NMOS source follower (80 um by 1 um) at 1 uA. An operating point of the netlist gives VA = 0.299 V at tt, 0.351 V at slow and 0.240 V at fast, and probes of the two devices alone give 0.24 to 0.35 V over the crossing corners, 73 to 108 mV above the saturation voltage of an I0 unit at every corner. The sizing's band of 0.30 +-50 mV for node A therefore holds at tt and slow and not at fast, where node A sits 60 mV low (*Design review*, Review of the biquad's bias, B1). The gate of M2 must leave the output device of the loop's amplifier 0.15 V. The bias block and the loop of node A together draw at most 40 uA. The bench feeds IREF from VDD, so the reference current is counted in the supply current.
 
 VOCM is VA: the room that an IS unit needs lies within 6 mV of that of an I0 unit at every corner, so one reference serves both loops. The common-mode amplifier is a difference-difference input of four PMOS devices on one tail, which compares OUTP and OUTN with VOCM and draws at most 20 uA.
 
@@ -202,7 +202,7 @@ The output common mode is (V(OUTP) + V(OUTN)) / 2. Let d1 be the distance of the
 
 The final value is the output common mode of a DC operating point with the stepped current applied. The stop time of the transient is fixed in the deck and does not depend on the response, and the bench fails if the common mode at the stop time lies more than 1% of d1 from the DC value. A final value read at the end of the transient is not used. An error of 3% of d1 in it turns an overshoot of 20% into 23.7% or 16.5%, and a second bump on the same side as the first peak then scores 0% (hand calculation). Self-tests of the bench on ideal loops, one of them with a slow tail, cover the measurement.
 
-With d1 of a few millivolts, d2 at the limit is below 1 mV, which the default tolerance of ngspice does not resolve well. The cmfb bench therefore runs with reltol = 1e-5 and shows that halving the step moves the figure by less than one percentage point.
+With d1 of a few millivolts, d2 at the limit is below 1 mV, which the default tolerance of ngspice does not resolve well. The cmfb bench therefore runs with reltol = 1e-5 and, at the 10 MHz code, also with half the step, to show that halving the step moves the figure by less than one percentage point.
 
 This figure needs no reference level. For a second-order loop it equals the classic overshoot exp(-pi zeta / sqrt(1 - zeta^2)) for a reference step and for a current step alike. The study deck cm_overshoot.cir gives 37.2% for both at zeta = 0.3, the value of the formula. The change of the final value cannot serve as the reference, because the loop returns the common mode close to where it started. On the same loop it gave 3915%, and a figure taken against VOCM gave 6.1%, which would pass a loop that overshoots by 37%.
 
@@ -320,6 +320,28 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
      - +0.30
      - +0.33
      - -1 to +1
+   * - dynamic range at the 10 MHz code (dB)
+     - 58.15
+     - 59.74
+     - 59.17
+     - at least 55 (stretch 60)
+   * - integrated output noise, 10 kHz to 10 MHz (nA rms)
+     - 28.06
+     - 33.76
+     - 29.03
+     - 
+   * - 1% THD peak per half (uA), and its fraction of the bias current per half
+     - 16.03, 0.445
+     - 23.18, 0.435
+     - 18.66, 0.470
+     - 
+   * - in-band IIP3 (tones at 4.75 and 5.25 MHz), zero-to-peak input current of one tone (uA)
+     - 197
+     - 290
+     - 228
+     - printed only
+
+The dynamic range is the output at 1% THD (rms) over the integrated output noise (rms); at tt it matches the sizing's study bench (58.1 dB), and the netlist's noise power at tt is 1.024 times the closed form's. The reference design's IIP3 of 13 dBm belongs to its voltage-mode filter in another node; twotone prints the current-mode figure above and, only to set it beside that number, its power in 50 Ohm (-30.2 dBm at tt). Over 40 mismatch samples at tt (mc), the cutoff of the 10 MHz table code has a mean of 10.279 MHz and a sigma/mean of 0.31% against the specification's 2%; the bias block's references set it (0.33% with mismatch on the bias references alone, 0.08% on the slices alone, in side runs of 100 samples). Two biquads (iq) differ by at most 0.0047 dB at 1 MHz over the same samples, against the stretch row's 0.1 dB. `make mc` runs 300 samples (doc/mc_report.rst).
 
 The table's codes at tt give +5.21, +5.61, +5.90, +4.19 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; the wiring capacitance of the layout lowers these errors.
 
@@ -343,7 +365,37 @@ The table's codes at tt give +5.21, +5.61, +5.90, +4.19 and +2.92% for 0.7, 1.5,
      - +40.1 to +43.6% (+5.9 to +6.9%), by hand +44% at C = 1 (+22% from the capacitance and Q rising to 0.87)
    * - the compensation on the IS gate line cut to 1/6.9
      - cm_settling
-     - not caught: the cmfb bench is not written yet
+     - not caught: the loop oscillates with the fault, with and without load, and cm_settling fails without the fault (below)
+
+.. list-table:: Overshoot of the output common mode (cmfb), worse direction, no load and 1 pF on each output (%)
+   :header-rows: 1
+
+   * - corner
+     - 0.7 MHz
+     - 1.5 MHz
+     - 2.5 MHz
+     - 5 MHz
+     - 10 MHz
+   * - tt
+     - 71.1 and 93.7
+     - 66.3 and 91.2
+     - 59.2 and 88.5
+     - 58.9 and 88.1
+     - 45.2 and 82.3
+   * - slow
+     - 67.6 and 91.4
+     - 59.0 and 87.1
+     - 50.6 and 83.5
+     - 49.5 and 82.7
+     - 39.0 and 76.5
+   * - fast
+     - 73.3 and 95.3
+     - 71.1 and 94.5
+     - 59.1 and 90.7
+     - 66.3 and 92.7
+     - 42.9 and 81.8
+
+The common-mode loop misses the specification's 20% at every code and corner (*Design review*, Review of the biquad's bias, B13). Its step responses have d1 of 7.5 to 174 mV, not a few millivolts, and halving the step moves the figure by up to 4.7 points at the 10 MHz code, so the statements of Common-mode settling about d1 and the half step do not hold for this netlist. The 6.9 times larger gate-line capacitance that held both loads in the study deck cm_load.cir does not hold them here.
 
 The MSB fault of C1 alone moves the 1.5 MHz code by only +1.9%, because Q falls with C1 and lowers the -3 dB frequency against f0; it fails the table row on the schematic only because that row already stands at +5.6%. The row capstep_att holds the attenuation over the C steps within 1 dB, which this fault moves by 1.8 dB.
 
@@ -413,23 +465,23 @@ Status
      - none
    * - each reference of the bias block at least 16 units
      - the netlist (16 units in each gate-line reference; the master of 10 and R groups of 3 units are smaller, *Design review*, B5), and mc with the bias block
-     - netlist built, mc not built yet
-     - ``biquad:spec:cutoff_spread``
+     - met on the schematic at tt (sigma/mean 0.31% over 40 samples)
+     - ``biquad:spec:cutoff_spread`` (layout)
    * - overshoot as d2 / d1, after a step of G x 0.75 uA x R / 10 in both directions
      - cmfb
-     - not built yet
+     - built; not met on the schematic
      - ``biquad:spec:cm_settling``
    * - final value from a DC operating point, fixed stop time, failure if the end lies more than 1% of d1 from it
-     - cmfb, and its self-tests on ideal loops with and without a slow tail
-     - not built yet
+     - cmfb, and its tests on ideal loops with and without a slow tail
+     - built
      - ``biquad:spec:cm_settling``
    * - reltol = 1e-5, halving the step moves the figure by less than one point
      - cmfb
-     - not built yet
+     - built; not met on the schematic
      - ``biquad:spec:cm_settling``
    * - common-mode load of at most 1 pF per output (provisional), cmfb run with none and with 1 pF
      - cmfb
-     - not built yet
+     - built; not met on the schematic
      - ``biquad:spec:cm_settling``
    * - load limit derived from the extracted biquad input plus wiring
      - extraction of the biquad
@@ -445,7 +497,7 @@ Status
      - none
    * - compensation cut to 1/6.9 fails only the loaded cmfb run
      - the fault entry compensation_cut
-     - planted; the cmfb bench that must catch it is not written yet
+     - planted; the loop oscillates with it with and without load, and cm_settling fails without it, so it is not caught
      - ``biquad:faults:compensation_cut``
    * - open 0.5x section of C2 fails the bench that steps C
      - the fault entry c2_half_open

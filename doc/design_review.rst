@@ -413,9 +413,9 @@ The netlist of the biquad changed the plan: a unit current of 0.75 uA from whole
    * - B5
      - The master of 10 bias units and the R groups of 3 units are references of fewer than 16 units; with small bias units the bias chain alone spreads the cutoff by 0.8% (1 sigma).
      - moderate
-     - Open: the bias units are 6 um2. The spread is for the mc bench to show.
-     - The mc bench, not written yet.
-     - ``biquad:spec:cutoff_spread``
+     - The bias units are 6 um2. The mc bench gives a sigma/mean of the 10 MHz cutoff of 0.31% over 40 samples at tt (0.36% over 300), against the specification's 2%, with the bias references setting it.
+     - The mc bench (met on the schematic).
+     - ``biquad:spec:cutoff_spread`` (layout)
    * - B6
      - The loop of node A has no bench and no rule for its compensation; its other poles are the common-mode poles of nodes A and B, lowest at the least-current code.
      - moderate
@@ -458,5 +458,24 @@ The netlist of the biquad changed the plan: a unit current of 0.75 uA from whole
      - None needed.
      - none
      - none
+
+The cmfb bench, written after the review, found a further fault of the netlist (B13). It comes from the bench's runs and an AC analysis of the loop broken at the IS gate line, not from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 17 15
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+     - pending row
+   * - B13
+     - The output common-mode loop rings: after a step of 10% of the IS current, the overshoot is 82 to 95% with 1 pF on each output and 39 to 73% without, at every selected code and corner, against the specification's 20%; the worst is the 0.7 MHz code at fast. The loop has two low poles: the IS gate line with its 6 pF (about 30 kHz at tt) and the output node, whose resistance is that of the IS slices and the cascode M2 (150 to 200 kHz with 1 pF at the 0.7 MHz code, about 1 MHz without), so the phase margin is 1 to 6 degrees with 1 pF and 9 to 22 without. The d1 of the step response is 7.5 to 174 mV, and halving the step moves the figure by up to 4.7 points. The compensation cut to 1/6.9 makes the loop oscillate with and without load.
+     - serious
+     - Open. Three runs of the loop: a gate-line capacitance of 6.9 times the area (40.9 pF) gives 5 to 32 degrees with 1 pF; longer sense devices on one tail unit with that capacitance give 13.7 to 40.3% on the bench; 1 to 5 nF, which no area holds, would give 35 to 88 degrees. The loop must change its structure: the output node made the dominant pole with a low-impedance gate line (the amplifier's output current into a diode of IS units that the slices mirror, with the gain from the sense devices to the slices held low at every code), or the common mode of the outputs fed to the IS gate line through capacitors with a high-resistance DC path. Either is a change of the plan and needs a review first.
+     - The cmfb bench (not met on the schematic).
+     - ``biquad:spec:cm_settling``, ``biquad:faults:compensation_cut``
 
 The reviewer found sound the whole mirror ratios, the effect of 0.75 against 0.76 uA (about -1.1% of the cutoff at a fixed code), the input range of the PMOS sense devices at 0.3 V, the differential swing at node A, the interaction of the two common-mode loops, the noise of the bias and of the loop of node A, the fold source's room and the supply current.

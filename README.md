@@ -68,12 +68,17 @@ netlist/kaktil_biquad.spice is the biquad's netlist, of kit devices only (sg13_l
 | table | bench/table.sp | the same figures at the committed codes of sizing/code_table.csv, at tt |
 | supply | bench/supply.sp | the VDD current, the 10 uA reference included, at the 10 MHz code that the search finds at that corner |
 | capstep | bench/capstep.sp | the cutoff and the attenuation at three times the cutoff as C steps at the G and R of the 0.7 MHz code |
+| dr | bench/dr.sp, post bench/dr_post.tcl | at the 10 MHz code of the corner, the integrated output noise from 10 kHz to 10 MHz, the output at 1% THD of a 2 MHz tone from at most three transients (FFT by bench/thd.py), and their ratio dr_db |
+| twotone | bench/twotone.sp, post bench/twotone_post.tcl | the in-band IIP3 at the 10 MHz code from tones at 4.75 and 5.25 MHz, for comparison only; no row reads it, so `signoff run` skips it and a test runs it with `signoff sim` at tt |
+| cmfb | bench/cmfb.sp | at every code that the search selects at the corner, the overshoot of the output common mode after a common-mode current step of 10% of the IS current, in both directions, with no load and with 1 pF on each output (measure in bench/cmfb_measure.inc) |
+| mc | bench/mc.sp | the cutoff of the 10 MHz table code, one mismatch sample a run (40 in CI; `make mc` runs 300 and writes doc/mc_report.rst with bench/mc_report.tcl) |
+| iq | bench/iq.sp | two biquads at the 10 MHz table code, each with its own bias block from one reference, and their gain difference at 1 MHz |
 
 The decks share control lines: bench/biquad_ac.inc sets the code and runs one AC sweep, bench/biquad_both.inc runs it with the shunt and with open inputs, bench/biquad_search.inc searches G (and raises C while G lies below 46), and bench/filter_measure.inc measures the -3 dB frequency, peaking, attenuation and Q fit. The planted faults of the biquad are patches of the netlist in tests/faults (biquad_*.patch), listed in signoff/biquad.toml.
 
 ## Documents
 
-doc/biquad.rst describes the biquad's ports and the rules that its drivers, loads and benches must meet, doc/sizing.rst is the generated sizing report, and doc/design_review.rst records every review of the plan with its failing cases, fixes and covering tests.
+doc/biquad.rst describes the biquad's ports and the rules that its drivers, loads and benches must meet, doc/sizing.rst is the generated sizing report, doc/mc_report.rst is the generated report of `make mc`, and doc/design_review.rst records every review of the plan with its failing cases, fixes and covering tests.
 
 ## Tools
 
@@ -95,7 +100,7 @@ doc/biquad.rst describes the biquad's ports and the rules that its drivers, load
     make          # builds every layout and netlist from source into build/
     make test     # runs the tests and sign-off
 
-`make sweep` signs off the middle values of the parameter grid, outside CI. `make signoff` runs `signoff run signoff/primitives.toml` alone, and `make sizing` regenerates the gm/ID tables, the sizing and its report.
+`make sweep` signs off the middle values of the parameter grid, outside CI. `make mc` runs the mc bench over 300 mismatch samples at tt, outside CI, and writes doc/mc_report.rst. `make signoff` runs `signoff run signoff/primitives.toml` alone, and `make sizing` regenerates the gm/ID tables, the sizing and its report.
 
 The tests live in tests/ (test_*.tcl, with inputs in tests/cases, files from elsewhere in tests/fixtures and planted faults in tests/faults). The runner closes with a line of the form `N passed, N failed`. A check listed in tests/cases/known_misses is a recorded miss that is reported but does not fail the run.
 
