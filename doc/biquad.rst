@@ -365,7 +365,7 @@ The table's codes at tt give +5.21, +5.61, +5.90, +4.19 and +2.92% for 0.7, 1.5,
      - +40.1 to +43.6% (+5.9 to +6.9%), by hand +44% at C = 1 (+22% from the capacitance and Q rising to 0.87)
    * - the compensation on the IS gate line cut to 1/6.9
      - cm_settling
-     - not caught: the loop oscillates with the fault, with and without load, and cm_settling fails without the fault (below)
+     - not caught: the loop oscillates with the fault, with and without load, and cm_settling fails without the fault (below); the patch is kept, and its [[fault]] entry leaves signoff/biquad.toml until the loop is mended
 
 .. list-table:: Overshoot of the output common mode (cmfb), worse direction, no load and 1 pF on each output (%)
    :header-rows: 1
@@ -497,7 +497,7 @@ Status
      - none
    * - compensation cut to 1/6.9 fails only the loaded cmfb run
      - the fault entry compensation_cut
-     - planted; the loop oscillates with it with and without load, and cm_settling fails without it, so it is not caught
+     - planted as a patch; the loop oscillates with it with and without load, and cm_settling fails without it, so it is not caught and not listed in the sign-off
      - ``biquad:faults:compensation_cut``
    * - open 0.5x section of C2 fails the bench that steps C
      - the fault entry c2_half_open

@@ -476,6 +476,6 @@ The cmfb bench, written after the review, found a further fault of the netlist (
      - serious
      - Open. Three runs of the loop: a gate-line capacitance of 6.9 times the area (40.9 pF) gives 5 to 32 degrees with 1 pF; longer sense devices on one tail unit with that capacitance give 13.7 to 40.3% on the bench; 1 to 5 nF, which no area holds, would give 35 to 88 degrees. The loop must change its structure: the output node made the dominant pole with a low-impedance gate line (the amplifier's output current into a diode of IS units that the slices mirror, with the gain from the sense devices to the slices held low at every code), or the common mode of the outputs fed to the IS gate line through capacitors with a high-resistance DC path. Either is a change of the plan and needs a review first.
      - The cmfb bench (not met on the schematic).
-     - ``biquad:spec:cm_settling``, ``biquad:faults:compensation_cut``
+     - ``biquad:spec:cm_settling`` (which also names the compensation cut, kept as a patch and not listed in the sign-off until the loop is mended)
 
 The reviewer found sound the whole mirror ratios, the effect of 0.75 against 0.76 uA (about -1.1% of the cutoff at a fixed code), the input range of the PMOS sense devices at 0.3 V, the differential swing at node A, the interaction of the two common-mode loops, the noise of the bias and of the loop of node A, the fold source's room and the supply current.
