@@ -237,7 +237,7 @@ The following faults are added to those of *KAKTIL architecture* (Verification, 
      - the cmfb run with 1 pF on each output, and no other run
      - ``biquad:faults:compensation_cut``
 
-The shifts of the tt table codes for the open 1x section of C1 are those that the review of the sizing found for the sizing that it reviewed, and they supersede the -5.6% of *Design review* (Review of the changed plan, case C8). For the MSB capacitor section tiled as an LSB, the same review gives +12 to +16% by hand calculation, which supersedes the +22 to +50% of *KAKTIL architecture* (Verification, Planted faults). The sizing code must predict the shifts of each capacitor fault when the fault is planted, as it predicts -19.7% for one M1 at a quarter of its width (*Sizing*, Second simulation).
+The shifts of the tt table codes for the open 1x section of C1 are those that the review of the sizing found for the sizing that it reviewed, and they supersede the -5.6% of *Design review* (Review of the changed plan, case C8). For the MSB capacitor section tiled as an LSB, the same review gave +12 to +16% by hand calculation, which superseded the +22 to +50% of *KAKTIL architecture* (Verification, Planted faults); on the netlist the MSB section of C1 alone moves the 1.5 MHz code by +1.9%, because Q falls with C1 (Netlist and benches), so neither hand figure holds for that fault. The sizing code must predict the shifts of each capacitor fault when the fault is planted, as it predicts -19.7% for one M1 at a quarter of its width (*Sizing*, Second simulation).
 
 Netlist and benches
 -------------------
