@@ -1,24 +1,11 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. sizing core_bench.tcl]
-
-proc fail {message} {
-    puts stderr "twotone_post: $message"
-    exit 1
-}
+set post_name twotone_post
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
 # the run folder of bench/twotone.sp
-if {[llength $argv] == 1} {
-    set folder [lindex $argv 0]
-} elseif {[llength $argv] == 0 && [info exists env(SIGNOFF_DIR)]} {
-    set folder $env(SIGNOFF_DIR)
-} else {
-    fail "usage: twotone_post.tcl RUN_FOLDER, or SIGNOFF_DIR set"
-}
+set folder [post_folder]
 
 if {[catch {
-    set in [open [file join $folder run.log]]
-    set log [read $in]
-    close $in
+    set log [post_log $folder]
 
     # lines at multiples of 0.25 MHz: the tones at 19 and 21, the
     # third-order products at 17 and 23

@@ -253,3 +253,76 @@ proc kaktil::test::cell_verdict {output cell} {
     }
     return [list $word $text]
 }
+
+# text with each key of edits replaced by its value; a key that the text
+# lacks fails the check, which names what
+proc kaktil::test::edited {text edits what} {
+    foreach {old new} $edits {
+        expect {[string first $old $text] >= 0} "$what has no '$old'"
+        set text [string map [list $old $new] $text]
+    }
+    return $text
+}
+
+proc kaktil::test::write_text {path text} {
+    set out [open $path w]
+    puts $out $text
+    close $out
+    return $path
+}
+
+# the case deck tests/cases/NAME.cir with its edits, in the scratch folder
+# area/folder with the control-line file bench/BLOCK beside it
+proc kaktil::test::case_deck {area folder name block edits} {
+    variable root
+    set dir [scratch $area/$folder]
+    file copy [file join $root bench $block] $dir
+    set text [edited [slurp [file join $root tests cases $name.cir]] $edits $name.cir]
+    return [write_text [file join $dir $name.cir] $text]
+}
+
+# a case deck that must fail with the message and print none of the
+# figures that the pattern matches at the start of a line
+proc kaktil::test::case_fails {deck message figures} {
+    set name [file tail $deck]
+    set folder [file tail [file dirname $deck]]
+    expect {[catch {ngspice $deck [file dirname $deck]}]} "$name in $folder passed"
+    set log [slurp [file rootname $deck].out]
+    expect {[string first $message $log] >= 0} "$name in $folder failed without '$message': [string range $log end-600 end]"
+    expect {![regexp -line "^\\s*(?:$figures) = " $log]} "$name in $folder printed a figure"
+}
+
+# a bench deck's text run on a stand-in netlist in dir, with bench/*.inc
+# beside it, vdd set and the stand-in included after the title line
+# unless cell is 0; returns the log
+proc kaktil::test::standin_bench {dir bench text standin cell} {
+    variable root
+    foreach path [glob [file join $root bench *.inc]] {
+        file copy -force $path $dir
+    }
+    set head [list ".param vdd=1.2"]
+    if {$cell} {
+        lappend head ".include $standin"
+    }
+    set lines [split $text \n]
+    set deck [write_text [file join $dir $bench.sp] [join [concat [lrange $lines 0 0] $head [lrange $lines 1 end]] \n]]
+    return [ngspice $deck $dir]
+}
+
+# the stand-in of tests/cases/NAME.spice with changed .params and garbled
+# text, written into dir; returns its path
+proc kaktil::test::standin_copy {dir name parameters garble} {
+    variable root
+    set standin [slurp [file join $root tests cases $name.spice]]
+    dict for {param value} $parameters {
+        set count [regsub -line "^(\\.param .*\\m$param)=\\S+" $standin "\\1=$value" standin]
+        expect {$count == 1} "the stand-in sets $param $count times"
+    }
+    set standin [edited $standin $garble "the stand-in"]
+    return [write_text [file join $dir $name.spice] $standin]
+}
+
+# a value of an options dict, or its default
+proc kaktil::test::option {options key default} {
+    return [expr {[dict exists $options $key] ? [dict get $options $key] : $default}]
+}

@@ -78,45 +78,10 @@ proc standin_f3db {parameters c r g {rs 2e6}} {
 # stand-in), cell 0 (no stand-in). Returns the log.
 proc biquad_run {bench folder {options {}}} {
     variable root
-    set parameters [expr {[dict exists $options parameters] ? [dict get $options parameters] : {}}]
     set dir [scratch biquad_benches/$folder]
-    foreach path [glob [file join $root bench *.inc]] {
-        file copy $path $dir
-    }
-
-    set standin [slurp [file join $root tests cases biquad_standin.spice]]
-    dict for {name value} $parameters {
-        set count [regsub -line "^(\\.param .*\\m$name)=\\S+" $standin "\\1=$value" standin]
-        expect {$count == 1} "the stand-in sets $name $count times"
-    }
-    if {[dict exists $options garble]} {
-        foreach {old new} [dict get $options garble] {
-            expect {[string first $old $standin] >= 0} "the stand-in has no '$old'"
-            set standin [string map [list $old $new] $standin]
-        }
-    }
-    set path [file join $dir biquad_standin.spice]
-    set out [open $path w]
-    puts $out $standin
-    close $out
-
-    set text [slurp [file join $root bench $bench.sp]]
-    if {[dict exists $options edits]} {
-        foreach {old new} [dict get $options edits] {
-            expect {[string first $old $text] >= 0} "bench/$bench.sp has no '$old'"
-            set text [string map [list $old $new] $text]
-        }
-    }
-    set head [list ".param vdd=1.2"]
-    if {![dict exists $options cell] || [dict get $options cell]} {
-        lappend head ".include $path"
-    }
-    set lines [split $text \n]
-    set deck [file join $dir $bench.sp]
-    set out [open $deck w]
-    puts $out [join [concat [lrange $lines 0 0] $head [lrange $lines 1 end]] \n]
-    close $out
-    return [ngspice $deck $dir]
+    set standin [standin_copy $dir biquad_standin [option $options parameters {}] [option $options garble {}]]
+    set text [edited [slurp [file join $root bench $bench.sp]] [option $options edits {}] bench/$bench.sp]
+    return [standin_bench $dir $bench $text $standin [option $options cell 1]]
 }
 
 # a run that must fail and print none of the figures

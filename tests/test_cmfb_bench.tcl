@@ -112,19 +112,7 @@ proc cmfb_tail_hand {parameters stop} {
 # a case deck with each key of edits replaced by its value, in its own
 # scratch folder with the block beside it
 proc cmfb_case {name folder {edits {}}} {
-    variable root
-    set dir [scratch cmfb_bench/$folder]
-    file copy [file join $root bench cmfb_measure.inc] $dir
-    set text [slurp [file join $root tests cases cmfb_$name.cir]]
-    foreach {old new} $edits {
-        expect {[string first $old $text] >= 0} "cmfb_$name.cir has no '$old'"
-        set text [string map [list $old $new] $text]
-    }
-    set deck [file join $dir cmfb_$name.cir]
-    set out [open $deck w]
-    puts $out $text
-    close $out
-    return $deck
+    return [case_deck cmfb_bench $folder cmfb_$name cmfb_measure.inc $edits]
 }
 
 proc cmfb_case_run {name folder {edits {}}} {
@@ -134,11 +122,7 @@ proc cmfb_case_run {name folder {edits {}}} {
 
 # a run that must fail with the message and print no figure
 proc cmfb_case_fails {name folder edits message} {
-    set deck [cmfb_case $name $folder $edits]
-    expect {[catch {ngspice $deck [file dirname $deck]}]} "cmfb_$name.cir in $folder passed"
-    set log [slurp [file rootname $deck].out]
-    expect {[string first $message $log] >= 0} "cmfb_$name.cir in $folder failed without '$message': [string range $log end-600 end]"
-    expect {![regexp -line {^\s*cm_overshoot = } $log]} "cmfb_$name.cir in $folder printed a figure"
+    case_fails [cmfb_case $name $folder $edits] $message cm_overshoot
 }
 
 # the figures printed after each line "key = value", by value
@@ -269,44 +253,9 @@ check "cmfb measure: a deck without cm or cm_dc, a garbled cm, a transient that 
 proc cmfb_bench_run {bench folder {options {}}} {
     variable root
     set dir [scratch cmfb_bench/$folder]
-    foreach path [glob [file join $root bench *.inc]] {
-        file copy $path $dir
-    }
-    set standin [slurp [file join $root tests cases cmfb_standin.spice]]
-    if {[dict exists $options parameters]} {
-        dict for {name value} [dict get $options parameters] {
-            set count [regsub -line "^(\\.param .*\\m$name)=\\S+" $standin "\\1=$value" standin]
-            expect {$count == 1} "the stand-in sets $name $count times"
-        }
-    }
-    if {[dict exists $options garble]} {
-        foreach {old new} [dict get $options garble] {
-            expect {[string first $old $standin] >= 0} "the stand-in has no '$old'"
-            set standin [string map [list $old $new] $standin]
-        }
-    }
-    set path [file join $dir cmfb_standin.spice]
-    set out [open $path w]
-    puts $out $standin
-    close $out
-
-    set text [slurp [file join $root bench $bench.sp]]
-    if {[dict exists $options edits]} {
-        foreach {old new} [dict get $options edits] {
-            expect {[string first $old $text] >= 0} "bench/$bench.sp has no '$old'"
-            set text [string map [list $old $new] $text]
-        }
-    }
-    set head [list ".param vdd=1.2"]
-    if {![dict exists $options cell] || [dict get $options cell]} {
-        lappend head ".include $path"
-    }
-    set lines [split $text \n]
-    set deck [file join $dir $bench.sp]
-    set out [open $deck w]
-    puts $out [join [concat [lrange $lines 0 0] $head [lrange $lines 1 end]] \n]
-    close $out
-    return [ngspice $deck $dir]
+    set standin [standin_copy $dir cmfb_standin [option $options parameters {}] [option $options garble {}]]
+    set text [edited [slurp [file join $root bench $bench.sp]] [option $options edits {}] bench/$bench.sp]
+    return [standin_bench $dir $bench $text $standin [option $options cell 1]]
 }
 
 variable cmfb_bench_logs [dict create]

@@ -41,19 +41,7 @@ proc filter_measure_included {deck} {
 # a case deck with each key of edits replaced by its value, run in its own
 # scratch folder; returns the scratch deck, whose log is the .out beside it
 proc filter_deck {name folder {edits {}}} {
-    variable root
-    set dir [scratch filter_measure/$folder]
-    file copy [file join $root bench filter_measure.inc] $dir
-    set text [slurp [file join $root tests cases filter_$name.cir]]
-    foreach {old new} $edits {
-        expect {[string first $old $text] >= 0} "filter_$name.cir has no '$old'"
-        set text [string map [list $old $new] $text]
-    }
-    set deck [file join $dir filter_$name.cir]
-    set out [open $deck w]
-    puts $out $text
-    close $out
-    return $deck
+    return [case_deck filter_measure $folder filter_$name filter_measure.inc $edits]
 }
 
 proc filter_run {name folder {edits {}}} {
@@ -63,11 +51,7 @@ proc filter_run {name folder {edits {}}} {
 
 # a run that must stop with the block's message and print no figure
 proc filter_fails {name folder edits message} {
-    set deck [filter_deck $name $folder $edits]
-    expect {[catch {ngspice $deck [file dirname $deck]}]} "filter_$name.cir in $folder passed"
-    set log [slurp [file rootname $deck].out]
-    expect {[string first $message $log] >= 0} "filter_$name.cir in $folder failed without '$message': [string range $log end-600 end]"
-    expect {![regexp -line {^\s*(f3db|att3x_db|q_fit) = } $log]} "filter_$name.cir in $folder printed a figure"
+    case_fails [filter_deck $name $folder $edits] $message {f3db|att3x_db|q_fit}
 }
 
 # the figures printed after each line "key = value", by value

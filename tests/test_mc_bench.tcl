@@ -124,43 +124,18 @@ check "mc bench: mc.sp and iq.sp take the cutoff from filter_measure.inc by the 
 # The stand-in takes standin_detune (scales g) and standin_trim (scales the
 # output) as parameters of each instance. Returns the log.
 proc mc_run {bench folder {options {}}} {
-    variable root
     set dir [scratch mc_bench/$folder]
-    foreach path [glob [file join $root bench *.inc]] {
-        file copy $path $dir
-    }
-
-    set standin [slurp [file join $root tests cases biquad_standin.spice]]
-    foreach {old new} {
+    set standin [standin_copy $dir biquad_standin {} {
         "C0 C1 VDD VSS\n" "C0 C1 VDD VSS params: standin_detune=1 standin_trim=1\n"
         "Bgm gm VSS V = {standin_gunit_us} *" "Bgm gm VSS V = {standin_gunit_us} * {standin_detune} *"
         "Bout OUTN OUTP I = {standin_loop} *" "Bout OUTN OUTP I = {standin_trim} * {standin_loop} *"
-    } {
-        expect {[string first $old $standin] >= 0} "the stand-in has no '$old'"
-        set standin [string map [list $old $new] $standin]
-    }
-    set path [file join $dir biquad_standin.spice]
-    set out [open $path w]
-    puts $out $standin
-    close $out
-
+    }]
     set text [bench_deck $bench]
-    if {[dict exists $options instances]} {
-        dict for {instance parameters} [dict get $options instances] {
-            expect {[regexp -line "^$instance .* kaktil_biquad$" $text line]} "bench/$bench.sp has no instance $instance"
-            set text [string map [list $line "$line $parameters"] $text]
-        }
+    dict for {instance parameters} [option $options instances {}] {
+        expect {[regexp -line "^$instance .* kaktil_biquad$" $text line]} "bench/$bench.sp has no instance $instance"
+        set text [string map [list $line "$line $parameters"] $text]
     }
-    set head [list ".param vdd=1.2"]
-    if {![dict exists $options cell] || [dict get $options cell]} {
-        lappend head ".include $path"
-    }
-    set lines [split $text \n]
-    set deck [file join $dir $bench.sp]
-    set out [open $deck w]
-    puts $out [join [concat [lrange $lines 0 0] $head [lrange $lines 1 end]] \n]
-    close $out
-    return [ngspice $deck $dir]
+    return [standin_bench $dir $bench $text $standin [option $options cell 1]]
 }
 
 check "mc bench: mc.sp on the stand-in gives the hand cutoff of the 10 MHz code with the shunt within 0.3 %" {
