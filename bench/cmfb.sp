@@ -41,6 +41,7 @@ let worst = -1
 let worst_noload = -1
 let worst_load = -1
 let shift_most = 0
+let step_limit = 2000
 foreach name 0p7 1p5 2p5 5 10
   setplot const
   let tgt = targets[n]
@@ -99,7 +100,13 @@ foreach name 0p7 1p5 2p5 5 10
           let cm_t0 = 10n
           destroy $op_plot
           alter vstep dc = 0
+          * a ringing loop needs more steps than a settling one (about 480),
+          * so the run ends after a count of steps
+          delete all
+          stop after $&step_limit
           tran 50n 20u
+          delete all
+          let cm_stopped = time[length(time) - 1] lt 19.999u
           let cm = (v(outp) + v(outn)) / 2
           .include cmfb_measure.inc
           set tran_plot = $curplot

@@ -1,15 +1,17 @@
 * control lines for the cmfb bench. It reads cm (the output common mode) in
 * the transient plot, and cm_dc (the DC final value with the step applied)
-* and cm_t0 (the start of the step) in const, and leaves cm_overshoot (%),
-* cm_d1 and cm_d2 (V) and cm_end (% of d1) in the transient plot. A run
-* without a peak, or whose end lies more than 1% of d1 from cm_dc, stops
-* ngspice with an error line and exit code 1.
+* and cm_t0 (the start of the step) in const, and cm_stopped (1 for a run
+* that ended at its step count before its stop time), and leaves
+* cm_overshoot (%), cm_d1 and cm_d2 (V) and cm_end (% of d1) in the
+* transient plot. A run without a peak, a complete run whose end lies more
+* than 1% of d1 from cm_dc, or a stopped run that never crossed cm_dc
+* after its peak stops ngspice with an error line and exit code 1.
 
 * a missing input leaves cmfb_n at 0, because ngspice goes on past a bad line
 let cmfb_n = 0
-let cmfb_n = length(cm) * (length(cm_dc) = 1) * (length(cm_t0) = 1)
+let cmfb_n = length(cm) * (length(cm_dc) = 1) * (length(cm_t0) = 1) * (length(cm_stopped) = 1)
 if cmfb_n lt 4
-  echo "error: cmfb_measure: no cm, cm_dc or cm_t0, or fewer than 4 points"
+  echo "error: cmfb_measure: no cm, cm_dc, cm_t0 or cm_stopped, or fewer than 4 points"
   quit 1
 end
 let cmfb_e = cm - cm_dc
@@ -101,9 +103,19 @@ if cm_d1 le 0
 end
 let cm_overshoot = 100 * cm_d2 / cm_d1
 
-* the end of the transient against the final value
+* the end of the transient against the final value. A stopped run is read
+* on its record, which must hold a swing past the final value: in a
+* decaying ring the first such swing is the largest.
 let cm_end = 100 * abs(cmfb_e[cmfb_last]) / cm_d1
-if cm_end gt 1
-  echo "error: cmfb_measure: the common mode at the stop time lies $&cm_end % of d1 from the DC value"
-  quit 1
+if cm_stopped = 0
+  if cm_end gt 1
+    echo "error: cmfb_measure: the common mode at the stop time lies $&cm_end % of d1 from the DC value"
+    quit 1
+  end
+else
+  if cm_d2 le 0
+    echo "error: cmfb_measure: the run stopped at its step count before it crossed the DC value"
+    quit 1
+  end
+  echo "note: cmfb_measure: the run stopped at its step count, and its overshoot is read on its record"
 end

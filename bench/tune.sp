@@ -32,6 +32,7 @@ let n = 0
 let att_least = 1e9
 let att_most = -1e9
 let shunt_most = 0
+let units_least = 1e9
 let runs = 0
 foreach name 0p7 1p5 2p5 5 10
   setplot const
@@ -59,11 +60,17 @@ foreach name 0p7 1p5 2p5 5 10
   if shunt > shunt_most
     let shunt_most = shunt
   end
+  * the sink current of the code in units at R = 1, G x 2^-R
+  let units = code_g * 2 ^ (-code_r)
+  if units < units_least
+    let units_least = units
+  end
   let n = n + 1
 end
 echo "att3x_least = $&att_least"
 echo "att3x_most = $&att_most"
 echo "shunt_pct = $&shunt_most"
+echo "units_least = $&units_least"
 echo "runs = $&runs"
 .endc
 .end

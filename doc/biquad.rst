@@ -18,7 +18,7 @@ Ports
      - Differential input current into the nodes A+ and A-, which sit at about 0.30 V DC. The driver must be DC-free (AC coupling, for example). From 0.1 to 3 times each cutoff, its admittance per side must have a real part of at most 1 uS and a capacitance of at most 50 fF (Input driver). A passive mixer cannot drive these inputs directly.
    * - OUTP, OUTN
      - out
-     - Differential output current. The load must be low impedance between OUTP and OUTN, must leave the common mode free and must present at most 1 pF from each output to VSS. The 1 pF limit is provisional (Common-mode load).
+     - Differential output current. The load must present at most 1 kOhm between OUTP and OUTN from DC to three times the cutoff, must leave the common mode free and must present at most 1 pF from each output to VSS. At 1 kOhm the coupling capacitors of the common-mode loop lower the 10 MHz cutoff by 0.16% at tt, against 0.09% with the former loop, and at 5 kOhm by 2.2% (AC runs of the netlist). The 1 pF limit is provisional (Common-mode load).
    * - IREF
      - in
      - 10 uA bias reference current.
@@ -181,7 +181,7 @@ The statement of the plan that a C2 switch that fails to close shows as peaking 
 Common-mode feedback and bias
 -----------------------------
 
-The output common mode is sensed with MOS devices only, by a difference-difference amplifier that compares OUTP and OUTN with VOCM (below). The amplifier drives the common gate line of the active IS slices. VOCM is about 0.23 to 0.35 V over the corners. The output window runs from the saturation of the sink to node B less the saturation voltage of M2. The sizing derives it from the gm/ID tables at every corner and selected code (*Sizing*, Corners), and an output common mode of 0.27 V lies at least 37 mV inside it (*Sizing*, Checks). The gate-line capacitance grows with G while the output resistance falls, so the two poles of the loop move in opposite directions and the worst margin lies at interior codes. A fixed compensation capacitance on the gate line dominates the gate capacitance of all 127 slices and holds the amplifier's pole in place. The compensation capacitance enters the floorplan estimate at five times the gate capacitance of the IS units, an estimate and not a derived value (*Sizing*, Floorplan estimate).
+The output common mode is sensed with MOS devices only, by a difference-difference amplifier that compares OUTP and OUTN with VOCM (below). The amplifier drives the common gate line VCM of the active IS slices, and two MIM capacitors Cc of 26 um by 26 um (about 1.0 pF each) couple OUTP and OUTN to VCM. VOCM is about 0.23 to 0.35 V over the corners. The output window runs from the saturation of the sink to node B less the saturation voltage of M2. The sizing derives it from the gm/ID tables at every corner and selected code (*Sizing*, Corners), and an output common mode of 0.27 V lies at least 37 mV inside it (*Sizing*, Checks).
 
 A bias block turns the reference current IREF (10 uA into the block) into the gate lines of the I0, IF and IS slices, scaled by the range code R, and into the gate bias of M2. IREF enters a diode-connected NMOS bank of 10 bias units (4 um by 4 um each), whose gate sets 24 bias units that draw the IF reference current from a diode-connected bank of 16 IF units (the IF gate line). Eight IF units on that line feed the I0 reference, a diode-connected bank of 16 I0 units (the I0 gate line), so the I0 line follows the IF line at half its unit current. The unit current is therefore 0.75 uA at R = 1 (24 uA over 16 IF units, which carry twice the unit), set by whole ratios of units. The R code switches the gates of the 24 bias units in groups of 12, 6, 3 and 3 between the master's gate and VSS, so that the IF reference carries 24, 12, 6 or 3 uA for R = 1, 1/2, 1/4 and 1/8 (R[1:0] = 0 to 3); no switch is in series with a mirror device. One more bias unit feeds a diode-connected PMOS bias unit whose gate (VBP) sets the sources that do not scale with R.
 
@@ -189,7 +189,62 @@ The slices of I0, IF and IS are single devices of the sized unit without a casco
 
 Node A is held at VA by a loop and not by a replica. A replica of scaled copies of I0, M1, IF and M2 at one current density cannot follow the gate-source voltages of M1 and M2, which change with the code. The loop senses the common mode of A+ and A- on the gates of two PMOS devices, compares it with VA on two more that share their tail (a difference-difference input), and drives the gate line of M2, which carries a capacitance for the loop's dominant pole. VA follows the room that an I0 unit needs: it is the gate-source voltage of a diode-connected I0 unit fed 1 uA, less that of a wide NMOS source follower (80 um by 1 um) at 1 uA. An operating point of the netlist gives VA = 0.299 V at tt, 0.351 V at slow and 0.240 V at fast, and probes of the two devices alone give 0.24 to 0.35 V over the crossing corners, 73 to 108 mV above the saturation voltage of an I0 unit at every corner. The sizing's band of 0.30 +-50 mV for node A therefore holds at tt and slow and not at fast, where node A sits 60 mV low (*Design review*, Review of the biquad's bias, B1). The gate of M2 must leave the output device of the loop's amplifier 0.15 V. The bias block and the loop of node A together draw at most 40 uA. The bench feeds IREF from VDD, so the reference current is counted in the supply current.
 
-VOCM is VA: the room that an IS unit needs lies within 6 mV of that of an I0 unit at every corner, so one reference serves both loops. The common-mode amplifier is a difference-difference input of four PMOS devices on one tail, which compares OUTP and OUTN with VOCM and draws at most 20 uA.
+VOCM is VA: the room that an IS unit needs lies within 6 mV of that of an I0 unit at every corner, so one reference serves both loops. The common-mode amplifier is a difference-difference input of four PMOS devices on one tail, which compares OUTP and OUTN with VOCM and draws at most 20 uA (1 uA in the netlist).
+
+Common-mode loop
+~~~~~~~~~~~~~~~~
+
+The IS slices and the capacitors Cc form the second stage of a two-stage loop, with the amplifier as the first. Above the amplifier's zero (about 1.3 MHz) the capacitors carry the output common mode onto VCM with the ratio alpha = 2 Cc / (2 Cc + C_line), where C_line is the gate capacitance of the active slices, so the slices act as a diode of transconductance alpha gm_IS at the outputs and the output node is the only pole of the loop there. Below the zero, the output resistance of the amplifier is the DC path of VCM. With both halves counted together, Gs = 2 gm_IS, C = 2 Cc, Go and Co the conductance and capacitance of the output nodes (load included), gX and Cl those of VCM, and Gm the transconductance of the amplifier, the loop gain at the drains of the IS slices is
+
+.. code-block:: text
+
+   T(s) = Gs (Gm + s C) / [ (Go + s (Co + C)) (gX + s (Cl + C)) - s C (Gm + s C) ]
+
+The last term is a local loop from the outputs through the amplifier, VCM and Cc back to the outputs. It is positive feedback, so at the codes of least current T has two poles in the right half-plane, its phase rises from 0 to about +260 degrees, and the loop is stable only while |T| stays above 1 where that phase passes 180 degrees. The closed loop is
+
+.. code-block:: text
+
+   s^2 [Co Cl + C (Co + Cl)] + s [(Gs - Gm) C + Go (Cl + C) + gX (Co + C)] + Go gX + Gs Gm = 0
+
+which is stable while Gs > Gm, about 2 gm_IS > Gm. The DC loop gain is the amplifier's gain times the intrinsic gain of the slices, 65.1 to 67.5 dB, and the unity-gain frequency is alpha gm_IS / (2 pi (C_out + Cc (1 - alpha))) with C_out the capacitance of one output. The margin grows with gm_IS, so the least margins lie at the codes of least sink current.
+
+The amplifier's tail is one VBP bias unit (1 uA), which puts the zero at about 1.3 MHz, the four input devices are 4 um by 1 um, and the mirror devices are 2 um by 6 um. With the former tail of 8 units and the same Cc the overshoot is 40% at the 0.7 MHz code at fast, so Gm must stay below a third of Gs at the least code. The long mirror devices hold the systematic offset of the output common mode against VOCM within 2.9 mV at every corner (6.3 mV with 2 um devices), because the drain voltages of the mirror (CX, 0.25 to 0.29 V) and of its output (VCM, up to 0.44 V) differ. The loop needs a sink current of at least 1.25 units, G x 2^-R >= 1.25 (G of at least 10 at R = 1/8): at R = 1/8, G of 3 or less is unstable and G = 6 overshoots by 36% with 1 pF. The row cm_code_floor holds the selected codes above this floor; the least is G = 24 at R = 1/8 (3.0 units) at fast. The codes are set before operation: a change from the 0.7 MHz to the 10 MHz table code moves the output common mode by up to +130 mV, and it settles within 1 mV in 1 us at tt and 1.7 us at slow. No capacitor lies between VCM and VSS; with all G bits at 0 the amplifier holds VCM at 0 V. Each Cc has its bottom plate (Metal5) on the output, where its parasitic adds to the load, and not on VCM, where it would lower alpha.
+
+An AC analysis of the loop broken at the drains of the IS slices (double injection, both halves in common) gives the figures below at the 0.7 MHz code at fast (ff, 1.32 V, -40 C). The candidates ran in probe decks from 1 kHz to 1 GHz with 2 um mirror devices, and the chosen loop's row comes from the cmloop bench of the sign-off.
+
+.. list-table:: Candidate loops at the 0.7 MHz code at fast (G = 24, R = 1/8)
+   :header-rows: 1
+
+   * - loop
+     - phase margin, 1 pF and no load (degrees)
+     - unity-gain frequency, 1 pF (MHz)
+     - DC loop gain (dB)
+   * - the former loop, 6 pF from VCM to VSS, tail of 8 units
+     - 1.9 and 11.3
+     - 3.8
+     - 61.6
+   * - the amplifier's output current into a diode of 16 IS units at VCM, fed 16 units from the IF line
+     - 57.8 and 4.5
+     - 11.6
+     - 36.6
+   * - the same with a diode of 32 units
+     - 78.7 and 26.0
+     - 6.5
+     - 30.8
+   * - a trim group of 8 IS units a half on VCM, the 7-bit slices on a fixed line (a diode of 24 IS units fed 8 IF units)
+     - 5.5 and unstable
+     - 19.6
+     - 51.4
+   * - the same with 16 units a half
+     - 2.0 and unstable
+     - 17.5
+     - 52.5
+   * - the chosen loop, Cc from each output to VCM, tail of one unit, mirror devices 2 um by 6 um (cmloop)
+     - 73.4 and 85.0
+     - 6.4
+     - 67.5
+
+The diode keeps VCM at low impedance, but the gain from the amplifier to the slices must then stay low at every code, which costs 25 to 30 dB of DC loop gain, and the diode's pole on the gate line falls below the unity-gain frequency without load. A trim group leaves the amplifier's high output resistance driving the trim line, so its pole and the output pole remain a pair of low poles. The chosen loop keeps the DC gain of the former loop, saves 7 uA and about 2,800 um2 (the 6 pF capacitor and seven tail devices), and adds Cc (1 - alpha) to each output node. For a differential signal the currents of the two capacitors cancel at VCM, so each output sees Cc to an AC ground. This matters only through the load's differential resistance (Ports).
 
 Common-mode settling
 ~~~~~~~~~~~~~~~~~~~~
@@ -204,16 +259,18 @@ The final value is the output common mode of a DC operating point with the stepp
 
 With d1 of a few millivolts, d2 at the limit is below 1 mV, which the default tolerance of ngspice does not resolve well. The cmfb bench therefore runs with reltol = 1e-5 and, at the 10 MHz code, also with half the step, to show that halving the step moves the figure by less than one percentage point.
 
+Each transient ends after 2,000 steps, and a settling run takes about 480, so that a ringing loop costs no more time than a settling one. A run that stops there is read on the record that it has: the overshoot is then d2 / d1 up to the last step, and the run fails unless the response has crossed its final value after its first peak, because in a decaying ring the first swing past the final value is the largest.
+
 This figure needs no reference level. For a second-order loop it equals the classic overshoot exp(-pi zeta / sqrt(1 - zeta^2)) for a reference step and for a current step alike. The study deck cm_overshoot.cir gives 37.2% for both at zeta = 0.3, the value of the formula. The change of the final value cannot serve as the reference, because the loop returns the common mode close to where it started. On the same loop it gave 3915%, and a figure taken against VOCM gave 6.1%, which would pass a loop that overshoots by 37%.
 
 Common-mode load
 ~~~~~~~~~~~~~~~~
 
-The load may present at most 1 pF from each output to VSS (Ports). The cmfb bench runs each selected code twice, with no load capacitance and with 1 pF from each output to VSS, and reports the worse of the two. The compensation capacitance on the gate line is sized so that both pass.
+The load may present at most 1 pF from each output to VSS (Ports). The cmfb bench runs each selected code twice, with no load capacitance and with 1 pF from each output to VSS, and reports the worse of the two. The capacitors Cc are sized so that both loads leave at least 60 degrees of phase margin at every selected code and corner (Common-mode loop).
 
-Load capacitance lowers the output pole of the loop, so a loop compensated without it can ring. In the two-pole loop of the study deck cm_load.cir, a 10x lower output pole raised the overshoot of a loop compensated for no load from 9.5% to 52.4%. A 6.9x larger gate-line capacitance held both loads, at 0% and 16.3%. How far 1 pF moves the pole depends on the capacitance of the output node itself, which is known once the netlist exists.
+Load capacitance lowers the unity-gain frequency of the loop towards its zero, so the margin falls with load: at the 0.7 MHz code at fast, from 85.0 degrees without load to 73.4 degrees with 1 pF (Common-mode loop).
 
-The limit of 1 pF is provisional. The natural load is the input of a second biquad, which contains the drains of 127 sink slices, the sources of M1 and the bottom plates of the C1 sections and may come near 1 pF. The limit is derived from the extracted input of the biquad plus its wiring once that exists, and a larger limit needs a new cmfb run and a larger compensation capacitance in the floorplan estimate.
+The limit of 1 pF is provisional. The natural load is the input of a second biquad, which contains the drains of 127 sink slices, the sources of M1 and the bottom plates of the C1 sections and may come near 1 pF. The limit is derived from the extracted input of the biquad plus its wiring once that exists, and a larger limit needs a new cmfb run and loop analysis and may need larger capacitors Cc in the floorplan estimate.
 
 Planted faults
 --------------
@@ -233,9 +290,9 @@ The following faults are added to those of *KAKTIL architecture* (Verification, 
    * - the 0.5x section of C2 left open, in the layout source and the netlist alike
      - the bench that steps C at fixed G and R (Capacitor switches), while the peaking and attenuation rows pass at 0.7 MHz
      - netlist: caught by capstep; layout source: waits for the layout
-   * - the gate-line compensation capacitance cut to 1/6.9
-     - the cmfb run with 1 pF on each output, and no other run
-     - ``biquad:faults:compensation_cut``
+   * - both capacitors Cc of the common-mode loop shrunk to 5 um by 5 um
+     - cm_settling, with and without load at every corner
+     - netlist: caught by cm_settling
 
 The shifts of the tt table codes for the open 1x section of C1 are those that the review of the sizing found for the sizing that it reviewed, and they supersede the -5.6% of *Design review* (Review of the changed plan, case C8). For the MSB capacitor section tiled as an LSB, the same review gave +12 to +16% by hand calculation, which superseded the +22 to +50% of *KAKTIL architecture* (Verification, Planted faults); on the netlist the MSB section of C1 alone moves the 1.5 MHz code by +1.9%, because Q falls with C1 (Netlist and benches), so neither hand figure holds for that fault. The sizing code must predict the shifts of each capacitor fault when the fault is planted, as it predicts -19.7% for one M1 at a quarter of its width (*Sizing*, Second simulation).
 
@@ -262,7 +319,7 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
    * - slow
      - 3 3 50: +0.50
      - 2 3 98: +0.23
-     - 2 2 96: -0.39
+     - 2 2 97: +0.57
      - 0 2 102: -0.23
      - 0 0 71: -0.25
    * - fast
@@ -306,9 +363,9 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
      - 39
      - bounded
    * - supply at the 10 MHz code (uA)
-     - 207
-     - 268
-     - 230
+     - 200
+     - 261
+     - 222
      - at most 400
    * - capstep, largest deviation of a cutoff ratio (%)
      - +6.2
@@ -321,7 +378,7 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
      - +0.33
      - -1 to +1
    * - dynamic range at the 10 MHz code (dB)
-     - 58.15
+     - 58.14
      - 59.74
      - 59.17
      - at least 55 (stretch 60)
@@ -343,7 +400,7 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
 
 The dynamic range is the output at 1% THD (rms) over the integrated output noise (rms); at tt it matches the sizing's study bench (58.1 dB), and the netlist's noise power at tt is 1.024 times the closed form's. The reference design's IIP3 of 13 dBm belongs to its voltage-mode filter in another node; twotone prints the current-mode figure above and, only to set it beside that number, its power in 50 Ohm (-30.2 dBm at tt). Over 40 mismatch samples at tt (mc), the cutoff of the 10 MHz table code has a mean of 10.279 MHz and a sigma/mean of 0.31% against the specification's 2%; the bias block's references set it (0.33% with mismatch on the bias references alone, 0.08% on the slices alone, in side runs of 100 samples). Two biquads (iq) differ by at most 0.0047 dB at 1 MHz over the same samples, against the stretch row's 0.1 dB. `make mc` runs 300 samples (doc/mc_report.rst).
 
-The table's codes at tt give +5.21, +5.61, +5.90, +4.19 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; the wiring capacitance of the layout lowers these errors.
+The table's codes at tt give +5.21, +5.60, +5.89, +4.18 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; the wiring capacitance of the layout lowers these errors.
 
 .. list-table:: Planted faults on the netlist
    :header-rows: 1
@@ -363,9 +420,9 @@ The table's codes at tt give +5.21, +5.61, +5.90, +4.19 and +2.92% for 0.7, 1.5,
    * - C2's 0.5x section open
      - capstep
      - +40.1 to +43.6% (+5.9 to +6.9%), by hand +44% at C = 1 (+22% from the capacitance and Q rising to 0.87)
-   * - the compensation on the IS gate line cut to 1/6.9
+   * - both capacitors Cc shrunk to 5 um by 5 um
      - cm_settling
-     - not caught: the loop oscillates with the fault, with and without load, and cm_settling fails without the fault (below); the patch is kept, and its [[fault]] entry leaves signoff/biquad.toml until the loop is mended
+     - 40.0 to 67.1% without load and 91.5 to 2186% with 1 pF (slow, tt, fast; 0.00 and up to 1.19%); the runs that ring past 2,000 steps are read on their record
 
 .. list-table:: Overshoot of the output common mode (cmfb), worse direction, no load and 1 pF on each output (%)
    :header-rows: 1
@@ -377,25 +434,25 @@ The table's codes at tt give +5.21, +5.61, +5.90, +4.19 and +2.92% for 0.7, 1.5,
      - 5 MHz
      - 10 MHz
    * - tt
-     - 71.1 and 93.7
-     - 66.3 and 91.2
-     - 59.2 and 88.5
-     - 58.9 and 88.1
-     - 45.2 and 82.3
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
    * - slow
-     - 67.6 and 91.4
-     - 59.0 and 87.1
-     - 50.6 and 83.5
-     - 49.5 and 82.7
-     - 39.0 and 76.5
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
    * - fast
-     - 73.3 and 95.3
-     - 71.1 and 94.5
-     - 59.1 and 90.7
-     - 66.3 and 92.7
-     - 42.9 and 81.8
+     - 0.00 and 1.19
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
+     - 0.00 and 0.00
 
-The common-mode loop misses the specification's 20% at every code and corner (*Design review*, Review of the biquad's bias, B13). Its step responses have d1 of 7.5 to 174 mV, not a few millivolts, and halving the step moves the figure by up to 4.7 points at the 10 MHz code, so the statements of Common-mode settling about d1 and the half step do not hold for this netlist. The 6.9 times larger gate-line capacitance that held both loads in the study deck cm_load.cir does not hold them here.
+The common-mode loop meets the specification's 20% at every code and corner. The first peaks d1 are 3.4 to 15.4 mV, and halving the step at the 10 MHz code moves the figure by at most 3.1e-5 points. After its first peak the common mode returns to its final value without crossing it, except at the 0.7 MHz code at fast with 1 pF. The least phase margin of the loop (cmloop) is 81.0 degrees at tt, 72.5 degrees at slow (10 MHz code, no load) and 73.4 degrees at fast (0.7 MHz code, 1 pF), with unity-gain frequencies of 6.4 to 197 MHz, DC loop gains of 65.1 to 67.5 dB and gain margins below the crossing of 14.0 to 30.1 dB. At the 0.7 MHz code at tt with 1 pF, the unity-gain frequency by hand from the operating point, alpha gm_IS / (2 pi C_out), lies within a factor of 1.4 of the AC figure, which tests/test_cm_loop.tcl checks (8.38 against 7.64 MHz in the helper's run with 2 um mirror devices).
 
 The MSB fault of C1 alone moves the 1.5 MHz code by only +1.9%, because Q falls with C1 and lowers the -3 dB frequency against f0; it fails the table row on the schematic only because that row already stands at +5.6%. The row capstep_att holds the attenuation over the C steps within 1 dB, which this fault moves by 1.8 dB.
 
@@ -469,36 +526,52 @@ Status
      - ``biquad:spec:cutoff_spread`` (layout)
    * - overshoot as d2 / d1, after a step of G x 0.75 uA x R / 10 in both directions
      - cmfb
-     - built; not met on the schematic
-     - ``biquad:spec:cm_settling``
+     - met on the schematic
+     - ``biquad:spec:cm_settling`` (layout)
+   * - each transient ends after 2,000 steps; a stopped run is read on its record and fails unless it crossed its final value after its peak
+     - cmfb, and its tests on the stand-in
+     - built
+     - none
+   * - phase margin of the loop broken at the IS drains at least 60 degrees at every selected code, with no load and with 1 pF
+     - cmloop, row cm_phase_margin
+     - met on the schematic
+     - ``biquad:spec:cm_phase_margin`` (layout)
+   * - sink current of the selected codes G x 2^-R at least 1.25
+     - tune, row cm_code_floor
+     - met on the schematic
+     - ``biquad:spec:cm_code_floor`` (layout)
+   * - differential load of at most 1 kOhm up to three times the cutoff
+     - AC runs of the netlist (Ports)
+     - stated; no bench drives a resistive load
+     - none
    * - final value from a DC operating point, fixed stop time, failure if the end lies more than 1% of d1 from it
      - cmfb, and its tests on ideal loops with and without a slow tail
      - built
      - ``biquad:spec:cm_settling``
    * - reltol = 1e-5, halving the step moves the figure by less than one point
      - cmfb
-     - built; not met on the schematic
-     - ``biquad:spec:cm_settling``
-   * - common-mode load of at most 1 pF per output (provisional), cmfb run with none and with 1 pF
-     - cmfb
-     - built; not met on the schematic
-     - ``biquad:spec:cm_settling``
+     - met on the schematic at the 10 MHz code
+     - ``biquad:spec:cm_settling`` (layout)
+   * - common-mode load of at most 1 pF per output (provisional), cmfb and cmloop run with none and with 1 pF
+     - cmfb and cmloop
+     - met on the schematic
+     - ``biquad:spec:cm_settling`` (layout)
    * - load limit derived from the extracted biquad input plus wiring
      - extraction of the biquad
      - not built yet
-     - ``biquad:spec:cm_settling``
-   * - compensation capacitance in the floorplan estimate
+     - ``biquad:spec:cm_settling`` (layout)
+   * - the capacitors Cc in the floorplan estimate
      - the sizing code
-     - estimated at five times the gate capacitance of the IS units, not derived
-     - ``biquad:spec:cm_settling``
+     - counted at their side of 26 um plus the MIM gap
+     - ``biquad:spec:area``
    * - open 1x section of C1 fails the attenuation rows and passes the table rows
      - the fault entry c1_section_open
      - caught by att3x_min on the schematic
      - none
-   * - compensation cut to 1/6.9 fails only the loaded cmfb run
+   * - both Cc shrunk to 5 um by 5 um fail cm_settling
      - the fault entry compensation_cut
-     - planted as a patch; the loop oscillates with it with and without load, and cm_settling fails without it, so it is not caught and not listed in the sign-off
-     - ``biquad:faults:compensation_cut``
+     - caught by cm_settling on the schematic
+     - none
    * - open 0.5x section of C2 fails the bench that steps C
      - the fault entry c2_half_open
      - caught by capstep on the schematic

@@ -474,8 +474,71 @@ The cmfb bench, written after the review, found a further fault of the netlist (
    * - B13
      - The output common-mode loop rings: after a step of 10% of the IS current, the overshoot is 82 to 95% with 1 pF on each output and 39 to 73% without, at every selected code and corner, against the specification's 20%; the worst is the 0.7 MHz code at fast. The loop has two low poles: the IS gate line with its 6 pF (about 30 kHz at tt) and the output node, whose resistance is that of the IS slices and the cascode M2 (150 to 200 kHz with 1 pF at the 0.7 MHz code, about 1 MHz without), so the phase margin is 1 to 6 degrees with 1 pF and 9 to 22 without. The d1 of the step response is 7.5 to 174 mV, and halving the step moves the figure by up to 4.7 points. The compensation cut to 1/6.9 makes the loop oscillate with and without load.
      - serious
-     - Open. Three runs of the loop: a gate-line capacitance of 6.9 times the area (40.9 pF) gives 5 to 32 degrees with 1 pF; longer sense devices on one tail unit with that capacitance give 13.7 to 40.3% on the bench; 1 to 5 nF, which no area holds, would give 35 to 88 degrees. The loop must change its structure: the output node made the dominant pole with a low-impedance gate line (the amplifier's output current into a diode of IS units that the slices mirror, with the gain from the sense devices to the slices held low at every code), or the common mode of the outputs fed to the IS gate line through capacitors with a high-resistance DC path. Either is a change of the plan and needs a review first.
-     - The cmfb bench (not met on the schematic).
-     - ``biquad:spec:cm_settling`` (which also names the compensation cut, kept as a patch and not listed in the sign-off until the loop is mended)
+     - Fixed by a change of structure: Cc from each output to the IS gate line and a tail of one bias unit (Review of the common-mode loop). Before it, three runs of the loop did not fix it: a gate-line capacitance of 6.9 times the area (40.9 pF) gave 5 to 32 degrees with 1 pF; longer sense devices on one tail unit with that capacitance gave 13.7 to 40.3% on the bench; 1 to 5 nF, which no area holds, would give 35 to 88 degrees.
+     - The cmfb bench and the row cm_phase_margin (met on the schematic, Review of the common-mode loop).
+     - ``biquad:spec:cm_settling`` and ``biquad:spec:cm_phase_margin`` (layout)
 
 The reviewer found sound the whole mirror ratios, the effect of 0.75 against 0.76 uA (about -1.1% of the cutoff at a fixed code), the input range of the PMOS sense devices at 0.3 V, the differential swing at node A, the interaction of the two common-mode loops, the noise of the bias and of the loop of node A, the fold source's room and the supply current.
+
+Review of the common-mode loop
+------------------------------
+
+Three structures for the output common-mode loop were compared by an AC analysis of the loop broken at the drains of the IS slices, at the 0.7 MHz code at fast (*Biquad*, Common-mode loop): the amplifier's current into a diode of IS units, a trim group of IS units on a gate line of its own, and capacitors Cc from the outputs to the IS gate line. The last was chosen and netlisted, and a fresh reviewer then read the specification and the changed *Biquad* with the netlist change, with its own ngspice decks (double injection at VCM, transients, operating points, noise and resistive loads). Its findings, L1 to L9, and the fixes follow. L1 was also found by the AC bench of the loop (bench/cm_loop.tcl).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+   * - L1
+     - The plan's loop gain left out the local loop from the outputs through the amplifier, VCM and Cc back to the outputs, which is positive feedback. At every R = 1/8 code T has two poles in the right half-plane and its phase rises from 0 to about +260 degrees; the least gain margin below the crossing is 19.4 dB at the 0.7 MHz code at fast with 1 pF. The phase margin alone does not show stability.
+     - moderate
+     - The formula of T and of the closed loop replaced in *Biquad* (Common-mode loop), with the condition 2 gm_IS > Gm. The AC bench reads the margin as the distance of T from -1 at the crossing, flags a phase lag of 180 degrees where abs(T) > 1, and prints the gain margin of each code.
+     - cmloop (row cm_phase_margin, 60 degrees) prints gm per code; the cmfb transients settle at every selected code. No row gates the gain margin.
+   * - L2
+     - Low codes are unstable: G of 3 or less at R = 1/8 at tt, slow and fast, G of 2 or less at R = 1/4 at slow; G = 2 at R = 1/8 at tt cycles between 0.17 and 0.43 V at 0.45 MHz; G = 6 at R = 1/8 with 1 pF overshoots by 36%. The least selected code, G = 24 at R = 1/8, lies above.
+     - moderate
+     - A floor of G x 2^-R >= 1.25 (G of at least 10 at R = 1/8), stated in *Biquad* and gated on the codes that tune selects.
+     - Row cm_code_floor on tune.units_least (3.0 at fast); the test of tune's least pick in both orders.
+   * - L3
+     - The amplifier budget of 20 uA admits an unstable loop: the former tail of 8 units with the new Cc overshoots by 40.4% at the 0.7 MHz code at fast, 22.7% at tt.
+     - moderate
+     - *Biquad* states that Gm must stay below a third of Gs at the least code; the tail is one unit.
+     - cmfb and cmloop at every corner.
+   * - L4
+     - Cc adds about 1 pF from each output to AC ground for the differential signal, and the rule of Ports gave no number for the load's impedance. Into 5 kOhm between the outputs the 10 MHz cutoff falls by 2.2% at tt (0.47% with the former loop, AC runs of the netlist; the reviewer's decks gave 5.8% and 2.1%).
+     - moderate
+     - Ports limits the load to 1 kOhm between the outputs up to three times the cutoff, where the shift is 0.16% at tt (0.09% before).
+     - The AC runs of the netlist named in Ports; no bench drives a resistive load.
+   * - L5
+     - The systematic offset of the output common mode against VOCM grew to +4.7, +6.3 and +3.1 mV at the 10 MHz codes (tt, slow, fast), because the tail of 1 uA dropped the mirror node CX to 0.25 V against VCM at up to 0.44 V. The window margin of 37 mV falls to 30.7 mV against the 30 mV rule before the random offset.
+     - moderate
+     - Mirror devices of 2 um by 6 um in place of 2 um by 2 um: +2.2, +2.9 and +1.5 mV, with the phase margin unchanged (operating points and loop probes).
+     - Operating points of the netlist. The sizing's window check does not include the loop's offset (open, see Misses of the closing note).
+   * - L6
+     - Planted faults, Status and the cmfb table of *Biquad* still described the former loop.
+     - moderate
+     - Rewritten with the new figures. The planted fault shrinks both Cc to 5 um by 5 um. One Cc open gives only 6.4% overshoot and is not caught by cm_settling.
+     - Fault compensation_cut, caught by cm_settling.
+   * - L7
+     - Statements slightly off: the capacitor path dominates above the zero (about 1.3 MHz), not above a few hundred kilohertz; the least margin also lies at slow, 10 MHz code, without load; the saved area counts seven tail devices too; the DC gain is 60.5 to 63.5 dB.
+     - minor
+     - Corrected in *Biquad*.
+     - None needed.
+   * - L8
+     - The netlist comment still named a tail of 8 units, and the plan did not say which plate of Cc faces VCM.
+     - minor
+     - Comment corrected; the bottom plate faces the output, where its parasitic adds to the load and not to C_line.
+     - Extraction of the layout (issue of the layout).
+   * - L9
+     - A code change moves the output common mode by up to +130 mV and -351 mV (off to the 10 MHz code at slow) and settles in 1 to 1.7 us.
+     - minor
+     - *Biquad* states that the codes are set before operation, with these settling times.
+     - The reviewer's transients; no bench.
+
+The reviewer found sound cm_settling at every selected code, corner and load (at most 0.099%, d1 of 3.3 to 15.2 mV, and halving the step moves the figure by less than 1e-4 points), the phase margin of at least 72.6 degrees, the zero and unity-gain formulas, the differential path with the 0 V load, the noise and dynamic range (58.14, 59.74 and 59.17 dB), the supply (7.1 uA less), VCM at G = 0, start-up with VDD and IREF ramps of 1 and 10 us, and common-mode steps of 50 and 100% of the IS current. It did not run mc and iq.
+

@@ -263,20 +263,16 @@ XAO VG2 AY VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XCG2 VG2 VSS cap_cmim w=36.5u l=36.5u
 
 * common-mode feedback: OUTP and OUTN against VOCM (VA) on four PMOS
-* devices on one tail of 8 bias units; CY drives the IS gate line
+* devices on one tail of one bias unit, driving the IS gate line VCM;
+* XCCP and XCCN couple the outputs onto VCM, which makes the output node
+* the loop's pole above the amplifier's zero
 XCT0 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-XCT1 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-XCT2 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-XCT3 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-XCT4 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-XCT5 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-XCT6 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-XCT7 CT VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=1
 XCA CX OUTP CT VDD sg13_lv_pmos w=4u l=1u ng=1
 XCC CX OUTN CT VDD sg13_lv_pmos w=4u l=1u ng=1
 XCB VCM VA CT VDD sg13_lv_pmos w=4u l=1u ng=1
 XCD VCM VA CT VDD sg13_lv_pmos w=4u l=1u ng=1
-XCL CX CX VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XCO VCM CX VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XCCM VCM VSS cap_cmim w=63u l=63u
+XCL CX CX VSS VSS sg13_lv_nmos w=2u l=6u ng=1
+XCO VCM CX VSS VSS sg13_lv_nmos w=2u l=6u ng=1
+XCCP OUTP VCM cap_cmim w=26u l=26u
+XCCN OUTN VCM cap_cmim w=26u l=26u
 .ends

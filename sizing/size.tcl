@@ -48,6 +48,7 @@ namespace eval kaktil::sizing {
         unit_cap_max 0.35e-12
         mim_area 1.5e-3
         mim_perimeter 0.04e-3
+        coupling_side 26
         step_max 0.05
         slow_top_code 110
         slow_code_most 120
@@ -706,9 +707,8 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
         set switches [expr {$switches + 2 * $fingers * (3 * [param switch_l] + $finger_length) * ($width / $fingers + $finger_height)}]
     }
 
-    # gate-line compensation: five times the gate capacitance of 2 x 127 IS units
-    set gate [expr {2 * 127 * $ws * $ls * 8e-15}]
-    set compensation [expr {5 * $gate / ([param mim_area] * 1e-12)}]
+    # the two capacitors of the common-mode loop, each with the MIM gap around it
+    set compensation [expr {2 * ([param coupling_side] + $mim_gap) ** 2}]
 
     # a substrate ring around the slices and an n-well ring around the fold sources
     set side [expr {sqrt($array + $slices)}]
@@ -1258,7 +1258,7 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. The tiler's cascoded 7-bit mirror with a 16-unit reference in its guard ring gives the tiled figure a unit (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts; the netlist's slices are single devices without the cascode (*Biquad*, Common-mode feedback and bias), so the tiled figure is an upper bound. The compensation capacitance on the IS gate line is five times the gate capacitance of the 254 IS units. The bias, the loop of node A and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled]]
+    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. The tiler's cascoded 7-bit mirror with a 16-unit reference in its guard ring gives the tiled figure a unit (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts; the netlist's slices are single devices without the cascode (*Biquad*, Common-mode feedback and bias), so the tiled figure is an upper bound. The two capacitors that couple the outputs to the IS gate line (*Biquad*, Common-mode loop) count at their side of %s um plus the MIM gap. The bias, the loop of node A and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled] [param coupling_side]]
     set rows {}
     foreach {source figures} [dict get $area slice_units] {
         lassign $figures estimate tiled
@@ -1266,7 +1266,7 @@ proc kaktil::sizing::report {result} {
     }
     append text [table_rst {source {estimate a unit (um2)} {tiled a unit (um2)}} $rows] \n
     set rows {}
-    foreach {key what} {array "capacitor array with dummy ring" slices "current-source slices" core "M1, M2 and capacitor switches" compensation "gate-line compensation" rings "guard rings" rest "bias, loop of node A, common-mode amplifier" total total} {
+    foreach {key what} {array "capacitor array with dummy ring" slices "current-source slices" core "M1, M2 and capacitor switches" compensation "capacitors of the common-mode loop" rings "guard rings" rest "bias, loop of node A, common-mode amplifier" total total} {
         lappend rows [list $what [format %.0f [dict get $area $key]]]
     }
     append text [table_rst {part {area (um2)}} $rows] \n

@@ -585,6 +585,33 @@ check "biquad benches: tune.sp takes the least and the greatest attenuation and 
     }
 }
 
+# units_least is the least G x 2^-R over the printed codes; the target
+# "least" (G 60 at R 3) sets it, last and then first
+check "biquad benches: units_least of tune.sp is the least G x 2^-R over its codes, first and last" {
+    set changes {standin_qstep3 1.05}
+    set cases {
+        {atc3 9e6 3 0 100}
+        {atc0 10e6 0 0 50}
+        {atc2 2.5e6 2 2 72}
+        {atr3 1.5e6 2 3 74}
+        {least 1e6 1 3 60}
+    }
+    set positions {}
+    foreach folder {tune_forward tune_reverse} {
+        set log [biquad_log tune $folder [list parameters $changes edits [code_edits tune $cases]]]
+        set values {}
+        foreach item $cases {
+            lassign [printed_code $log [lindex $item 0]] c r g
+            lappend values [expr {$g * 2.0 ** (-$r)}]
+        }
+        set index [lindex [lsort -real -increasing -indices $values] 0]
+        near [printed $log units_least] [lindex $values $index] 1e-9 "units_least in $folder"
+        lappend positions [expr {$index == 0 ? "first" : $index == [llength $values] - 1 ? "last" : "inner"}]
+        set cases [lreverse $cases]
+    }
+    expect {"first" in $positions && "last" in $positions} "units_least was set by the targets '$positions'"
+}
+
 # capstep.sp by hand at the G and R of its deck with the shunt: each step's
 # cutoff ratio against 1 / (1 + 0.5 C), and the attenuation against C 0
 proc capstep_hand {parameters} {
@@ -672,7 +699,7 @@ check "biquad benches: supply.sp gives the stand-in's VDD current at the searche
 # the figures that each bench prints, as patterns of their names
 variable bench_figures {
     table {(err|peak|att3x_lo|att3x_hi|q)_\w+}
-    tune {(code|err|peak|att3x_lo|att3x_hi|q)_\w+|att3x_least|att3x_most|shunt_pct|runs}
+    tune {(code|err|peak|att3x_lo|att3x_hi|q)_\w+|att3x_least|att3x_most|shunt_pct|units_least|runs}
     supply {code_10|idd_ua}
     capstep {step_\d|dev_pct|att_dev_db}
 }
@@ -717,7 +744,7 @@ check "biquad benches: a target below the stand-in's range fails the run, first 
     set ten {ten 10e6 0 0 50}
     biquad_fails tune below_first [list edits [code_edits tune [list $below $ten]]] [list [dict get $bench_figures tune]]
     biquad_fails tune below_last [list edits [code_edits tune [list $ten $below]]] \
-        {(code|err|peak|att3x_lo|att3x_hi|q)_below att3x_least att3x_most shunt_pct runs}
+        {(code|err|peak|att3x_lo|att3x_hi|q)_below att3x_least att3x_most shunt_pct units_least runs}
     foreach folder {below_first below_last} {
         set log [slurp [file join $root build tests biquad_benches $folder tune.out]]
         expect {[string first "the sweep starts above 0.1 x f3db" $log] >= 0} "$folder failed for another reason: [string range $log end-600 end]"

@@ -234,11 +234,12 @@ check "cmfb measure: an end 0.9% of d1 from the DC value passes, 1.1% fails" {
         "the common mode at the stop time lies"
 }
 
-check "cmfb measure: a deck without cm or cm_dc, a garbled cm, a transient that ends before the step and a flat response fail" {
+check "cmfb measure: a deck without cm, cm_dc or cm_stopped, a garbled cm, a transient that ends before the step and a flat response fail" {
     foreach {folder edits message} {
-        no_cm {"let cm = (v(outp) + v(outn)) / 2" ""} "no cm, cm_dc or cm_t0"
-        no_dc {"let cm_dc = {$op_plot}.cm_here" ""} "no cm, cm_dc or cm_t0"
-        garbled {"let cm = (v(outp) + v(outn)) / 2" "let cm = (v(outp) + v(outn) / 2"} "no cm, cm_dc or cm_t0"
+        no_cm {"let cm = (v(outp) + v(outn)) / 2" ""} "no cm, cm_dc, cm_t0 or cm_stopped"
+        no_dc {"let cm_dc = {$op_plot}.cm_here" ""} "no cm, cm_dc, cm_t0 or cm_stopped"
+        no_stopped {"let cm_stopped = 0" ""} "no cm, cm_dc, cm_t0 or cm_stopped"
+        garbled {"let cm = (v(outp) + v(outn)) / 2" "let cm = (v(outp) + v(outn) / 2"} "no cm, cm_dc, cm_t0 or cm_stopped"
         before_step {"let stop = 7.3u" "let stop = 90n"} "fewer than 3 points after the step"
         flat {"istep=0.43u" "istep=0" "itail=2.3u" "itail=0"} "no response to the step"
     } {
@@ -491,4 +492,22 @@ check "cmfb bench: without the cell, or with a garbled stand-in, the bench fails
         set log [slurp [file join $root build tests cmfb_bench $folder cmfb.out]]
         expect {![regexp -line "^\\s*(?:$cmfb_figures)\\s*=" $log]} "bench/cmfb.sp in $folder failed but printed a figure"
     }
+}
+
+# the stand-in's runs take at most 709 steps and ring past 53%: a limit of
+# 700 stops the largest after its first swing, and one of 80 stops a run
+# before that swing; a sense of 300 uS makes the loop ring past 2000 steps
+check "cmfb bench: a run stopped at its step limit is read on its record, and fails if it never crossed its final value" {
+    variable root
+    set full [printed [cmfb_bench_log cmfb standin] overshoot_pct]
+    set log [cmfb_bench_run cmfb limit_700 {edits {{let step_limit = 2000} {let step_limit = 700}}}]
+    expect {[string first "the run stopped at its step count" $log] >= 0} "the run at a limit of 700 printed no note"
+    near [printed $log overshoot_pct] $full 0.1 "overshoot_pct at a limit of 700"
+    set log [cmfb_bench_run cmfb ringing {parameters {cmfb_gsense 300u}}]
+    expect {[string first "the run stopped at its step count" $log] >= 0} "the ringing loop printed no note"
+    expect {[printed $log overshoot_pct] > 80} "the ringing loop read [printed $log overshoot_pct] %"
+    expect {[catch {cmfb_bench_run cmfb limit_80 {edits {{let step_limit = 2000} {let step_limit = 80}}}}]} "bench/cmfb.sp at a limit of 80 passed"
+    set log [slurp [file join $root build tests cmfb_bench limit_80 cmfb.out]]
+    expect {[string first "stopped at its step count before it crossed" $log] >= 0} "the run at a limit of 80 failed otherwise: [string range $log end-300 end]"
+    expect {![regexp -line {^\s*overshoot_(no)?(load_)?pct\s*=} $log]} "the run at a limit of 80 printed a worst overshoot"
 }

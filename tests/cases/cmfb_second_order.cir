@@ -33,6 +33,7 @@ foreach zset 0.3 0.5 0.7 1.5
   setplot const
   let cm_dc = {$op_plot}.cm_here
   let cm_t0 = 100n
+  let cm_stopped = 0
   destroy $op_plot
   alter vstep dc = 0
   tran 2n 20u

@@ -36,6 +36,7 @@ set op_plot = $curplot
 setplot const
 let cm_dc = {$op_plot}.cm_here
 let cm_t0 = 100n
+let cm_stopped = 0
 destroy $op_plot
 alter vstep dc = 0
 tran 2n $&stop
