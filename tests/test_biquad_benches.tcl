@@ -553,19 +553,24 @@ check "biquad benches: shunt_pct of tune.sp is the change of the cutoff between 
     expect {![llength $misfits]} [join $misfits "; "]
 }
 
+# targets of the checks of tune's least and greatest figures, each
+# {name tgt C R G}
+variable tune_order_cases {
+    {atc3 9e6 3 0 100}
+    {atc0 10e6 0 0 50}
+    {atc2 2.5e6 2 2 72}
+    {atr3 1.5e6 2 3 74}
+    {least 1e6 1 3 60}
+}
+
 # with Q raised by 5 % at C 3, the target that ends at C 3 sets
 # att3x_most, and the one of the least g (G 61 at R 3) att3x_least and
 # shunt_pct; the targets run in both orders
 check "biquad benches: tune.sp takes the least and the greatest attenuation and the largest shunt change over its targets, first and last" {
     set changes {standin_qstep3 1.05}
     set parameters [standin_parameters $changes]
-    set cases {
-        {atc3 9e6 3 0 100}
-        {atc0 10e6 0 0 50}
-        {atc2 2.5e6 2 2 72}
-        {atr3 1.5e6 2 3 74}
-        {least 1e6 1 3 60}
-    }
+    variable tune_order_cases
+    set cases $tune_order_cases
     set seen [dict create]
     set misfits {}
     foreach folder {tune_forward tune_reverse} {
@@ -589,13 +594,8 @@ check "biquad benches: tune.sp takes the least and the greatest attenuation and 
 # "least" (G 60 at R 3) sets it, last and then first
 check "biquad benches: units_least of tune.sp is the least G x 2^-R over its codes, first and last" {
     set changes {standin_qstep3 1.05}
-    set cases {
-        {atc3 9e6 3 0 100}
-        {atc0 10e6 0 0 50}
-        {atc2 2.5e6 2 2 72}
-        {atr3 1.5e6 2 3 74}
-        {least 1e6 1 3 60}
-    }
+    variable tune_order_cases
+    set cases $tune_order_cases
     set positions {}
     foreach folder {tune_forward tune_reverse} {
         set log [biquad_log tune $folder [list parameters $changes edits [code_edits tune $cases]]]
