@@ -217,6 +217,7 @@ proc kaktil::cm_loop::report {dir log names} {
     set notes {}
     set margins {}
     set crossings {}
+    set gains {}
     foreach name $names {
         set codes [regexp -all -inline -line "^\\s*code_$name\\s*=\\s*(\\d+) (\\d+) (\\d+)\\s*$" $log]
         if {[llength $codes] != 4} {
@@ -234,6 +235,7 @@ proc kaktil::cm_loop::report {dir log names} {
             lappend lines [format "pm_%s_%s = %.3f" $load $name $pm]
             if {[dict exists $result gm]} {
                 lappend lines [format "gm_%s_%s = %.3f" $load $name $gm]
+                lappend gains $gm
             }
             if {$lag >= 180} {
                 lappend notes [format "cm_loop: conditionally stable at %s, %s: the phase lags %.1f degrees from DC at %.4g Hz, where |T| > 1" $name $load $lag $at]
@@ -245,6 +247,12 @@ proc kaktil::cm_loop::report {dir log names} {
     lappend lines {*}$notes
     lappend lines [format "pm_least = %.3f" [tcl::mathfunc::min {*}$margins]]
     lappend lines [format "fu_least = %.5e" [tcl::mathfunc::min {*}$crossings]]
+    # a loop whose phase never passes 180 degrees has no gain margin to print
+    if {[llength $gains]} {
+        lappend lines [format "gm_least = %.3f" [tcl::mathfunc::min {*}$gains]]
+    } else {
+        lappend lines "cm_loop: the phase passes 180 degrees at no code and load, so gm_least is not printed"
+    }
     return $lines
 }
 

@@ -452,7 +452,7 @@ The table's codes at tt give +5.21, +5.60, +5.89, +4.18 and +2.92% for 0.7, 1.5,
      - 0.00 and 0.00
      - 0.00 and 0.00
 
-The common-mode loop meets the specification's 20% at every code and corner. The first peaks d1 are 3.4 to 15.4 mV, and halving the step at the 10 MHz code moves the figure by at most 3.1e-5 points. After its first peak the common mode returns to its final value without crossing it, except at the 0.7 MHz code at fast with 1 pF. The least phase margin of the loop (cmloop) is 81.0 degrees at tt, 72.5 degrees at slow (10 MHz code, no load) and 73.4 degrees at fast (0.7 MHz code, 1 pF), with unity-gain frequencies of 6.4 to 197 MHz, DC loop gains of 65.1 to 67.5 dB and gain margins below the crossing of 14.0 to 30.1 dB. At the 0.7 MHz code at tt with 1 pF, the unity-gain frequency by hand from the operating point, alpha gm_IS / (2 pi C_out), lies within a factor of 1.4 of the AC figure, which tests/test_cm_loop.tcl checks (8.38 against 7.64 MHz in the helper's run with 2 um mirror devices).
+The common-mode loop meets the specification's 20% at every code and corner. The first peaks d1 are 3.4 to 15.4 mV, and halving the step at the 10 MHz code moves the figure by at most 3.1e-5 points. After its first peak the common mode returns to its final value without crossing it, except at the 0.7 MHz code at fast with 1 pF. The least phase margin of the loop (cmloop) is 81.0 degrees at tt, 72.5 degrees at slow (10 MHz code, no load) and 73.4 degrees at fast (0.7 MHz code, 1 pF), with unity-gain frequencies of 6.4 to 197 MHz, DC loop gains of 65.1 to 67.5 dB and gain margins where the phase passes 180 degrees of 14.0 to 30.1 dB (row cm_gain_margin, at least 10 dB). At the 0.7 MHz code at tt with 1 pF, the unity-gain frequency by hand from the operating point, alpha gm_IS / (2 pi C_out), lies within a factor of 1.4 of the AC figure, which tests/test_cm_loop.tcl checks (8.38 against 7.64 MHz in the helper's run with 2 um mirror devices).
 
 The MSB fault of C1 alone moves the 1.5 MHz code by only +1.9%, because Q falls with C1 and lowers the -3 dB frequency against f0; it fails the table row on the schematic only because that row already stands at +5.6%. The row capstep_att holds the attenuation over the C steps within 1 dB, which this fault moves by 1.8 dB.
 
@@ -536,6 +536,10 @@ Status
      - cmloop, row cm_phase_margin
      - met on the schematic
      - ``biquad:spec:cm_phase_margin`` (layout)
+   * - gain margin of the loop where its phase passes 180 degrees at least 10 dB at every selected code, with no load and with 1 pF
+     - cmloop, row cm_gain_margin
+     - met on the schematic (least 14.2, 14.1 and 14.0 dB at tt, slow and fast)
+     - ``biquad:spec:cm_gain_margin`` (layout)
    * - sink current of the selected codes G x 2^-R at least 1.25
      - tune, row cm_code_floor
      - met on the schematic

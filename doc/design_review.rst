@@ -497,8 +497,8 @@ Three structures for the output common-mode loop were compared by an AC analysis
    * - L1
      - The plan's loop gain left out the local loop from the outputs through the amplifier, VCM and Cc back to the outputs, which is positive feedback. At every R = 1/8 code T has two poles in the right half-plane and its phase rises from 0 to about +260 degrees; the least gain margin below the crossing is 19.4 dB at the 0.7 MHz code at fast with 1 pF. The phase margin alone does not show stability.
      - moderate
-     - The formula of T and of the closed loop replaced in *Biquad* (Common-mode loop), with the condition 2 gm_IS > Gm. The AC bench reads the margin as the distance of T from -1 at the crossing, flags a phase lag of 180 degrees where abs(T) > 1, and prints the gain margin of each code.
-     - cmloop (row cm_phase_margin, 60 degrees) prints gm per code; the cmfb transients settle at every selected code. No row gates the gain margin.
+     - The formula of T and of the closed loop replaced in *Biquad* (Common-mode loop), with the condition 2 gm_IS > Gm. The AC bench reads the margin as the distance of T from -1 at the crossing, flags a phase lag of 180 degrees where abs(T) > 1, and prints the gain margin of each code and the least of them.
+     - cmloop: rows cm_phase_margin (at least 60 degrees) and cm_gain_margin (at least 10 dB; 14.0 dB at fast), and the cmfb transients settle at every selected code.
    * - L2
      - Low codes are unstable: G of 3 or less at R = 1/8 at tt, slow and fast, G of 2 or less at R = 1/4 at slow; G = 2 at R = 1/8 at tt cycles between 0.17 and 0.43 V at 0.45 MHz; G = 6 at R = 1/8 with 1 pF overshoots by 36%. The least selected code, G = 24 at R = 1/8, lies above.
      - moderate

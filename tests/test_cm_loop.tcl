@@ -374,16 +374,16 @@ check "cm loop figures: a phase that leads past 180 degrees is wrapped against t
                 set high $w
             }
         }
-        set at($what) $w
+        set bisected($what) $w
     }
-    set lead [{*}$phase $w0 $z $p $at(crossing)]
+    set lead [{*}$phase $w0 $z $p $bisected(crossing)]
     set pm [expr {180 + $lead - 360}]
-    set gm [expr {20 * log10([{*}$size $w0 $z $p $at(turn)])}]
+    set gm [expr {20 * log10([{*}$size $w0 $z $p $bisected(turn)])}]
     puts [format "      lead %.2f deg at %.4g MHz: pm %.3f (hand %.3f), gm %.3f dB (hand %.3f)" \
-        $lead [expr {$at(crossing) / 2 / $pi / 1e6}] [dict get $figures pm] $pm [dict get $figures gm] $gm]
+        $lead [expr {$bisected(crossing) / 2 / $pi / 1e6}] [dict get $figures pm] $pm [dict get $figures gm] $gm]
     expect {$lead > 180} "the hand phase at the crossing leads only $lead degrees"
     near [dict get $figures pm] $pm 0.05 pm
-    near [expr {[dict get $figures fu] / ($at(crossing) / 2 / $pi) - 1}] 0 1e-3 "fu over the hand crossing, less one"
+    near [expr {[dict get $figures fu] / ($bisected(crossing) / 2 / $pi) - 1}] 0 1e-3 "fu over the hand crossing, less one"
     near [dict get $figures dc] 60 1e-6 dc
     near [dict get $figures gm] $gm 0.05 gm
     expect {[dict get $figures lag] < 180} "the lead was taken for a lag of [dict get $figures lag] degrees"
@@ -546,4 +546,62 @@ check "cm loop bench: fu at tt, the 0.7 MHz code and 1 pF on the biquad's netlis
     expect {[cm_loop_within $ratio]} "fu_load_$name = $fu Hz lies a factor $ratio from the hand $hand Hz"
     expect {![cm_loop_within [expr {2 * $ratio}]] && ![cm_loop_within [expr {$ratio / 2}]]} "a factor of 2 passes the comparison"
     expect {$pole < $fu / 10} "the output pole $pole Hz lies within a decade of fu"
+}
+
+# two poles in the right half-plane and a zero, as at the biquad's low
+# codes, where |T| lies above 1 as the phase passes 180 degrees: T scaled
+# by 0.8 at one code and 0.9 at another lowers that margin by 20 log10 of
+# the scale; the lesser scale gives gm_least, at the first code and then at
+# the last
+check "cm loop bench: gm_least takes the least gain margin over codes and loads, in both orders" {
+    variable cm_loop_names
+    set pi [expr {acos(-1)}]
+    set base [cm_loop_sampled 1000 [list [expr {2 * $pi * 100e3}]] [list [list [expr {2 * $pi * 30e3}] -0.5] [expr {2 * $pi * 1e9}]]]
+    set gm [dict get [kaktil::cm_loop::figures $base] gm]
+    foreach {folder first last} {forward 0.8 0.9 reverse 0.9 0.8} {
+        set dir [scratch cm_loop/gm_$folder]
+        set log {}
+        foreach name $cm_loop_names {
+            append log "code_$name = 0 0 50\n"
+            foreach load {noload load} {
+                set scale 1.0
+                if {$name eq [lindex $cm_loop_names 0] && $load eq "load"} {
+                    set scale $first
+                }
+                if {$name eq [lindex $cm_loop_names end] && $load eq "noload"} {
+                    set scale $last
+                }
+                set lines [list "frequency t_re t_im"]
+                foreach point $base {
+                    lassign $point f re im
+                    lappend lines [format "%.10e %.10e %.10e" $f [expr {$scale * $re}] [expr {$scale * $im}]]
+                }
+                write_text [file join $dir cm_loop_${name}_$load.dat] [join $lines \n]
+            }
+        }
+        set printed [join [kaktil::cm_loop::report $dir $log $cm_loop_names] \n]
+        set hand [expr {$gm + 20 * log10(0.8)}]
+        near [printed $printed gm_least] $hand 0.01 "gm_least in $folder"
+        near [printed $printed gm_[expr {$folder eq "forward" ? "noload_[lindex $cm_loop_names end]" : "load_[lindex $cm_loop_names 0]"}]] [expr {$gm + 20 * log10(0.9)}] 0.01 "the margin scaled by 0.9 in $folder"
+    }
+}
+
+check "cm loop bench: without a phase past 180 degrees at any code, gm_least is not printed" {
+    variable cm_loop_names
+    set dir [scratch cm_loop/gm_none]
+    set base [cm_loop_sampled 1000 {} [list [expr {2 * acos(-1) * 1e3}]]]
+    set log {}
+    foreach name $cm_loop_names {
+        append log "code_$name = 0 0 50\n"
+        foreach load {noload load} {
+            set lines [list "frequency t_re t_im"]
+            foreach point $base {
+                lappend lines [format "%.10e %.10e %.10e" {*}$point]
+            }
+            write_text [file join $dir cm_loop_${name}_$load.dat] [join $lines \n]
+        }
+    }
+    set printed [join [kaktil::cm_loop::report $dir $log $cm_loop_names] \n]
+    expect {![regexp -line {^gm_least\s*=} $printed]} "gm_least was printed for a loop without a phase past 180 degrees"
+    expect {[string first "gm_least is not printed" $printed] >= 0} "no note of the missing gain margin"
 }
