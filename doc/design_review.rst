@@ -540,5 +540,5 @@ Three structures for the output common-mode loop were compared by an AC analysis
      - *Biquad* states that the codes are set before operation, with these settling times.
      - The reviewer's transients; no bench.
 
-The reviewer found sound cm_settling at every selected code, corner and load (at most 0.099%, d1 of 3.3 to 15.2 mV, and halving the step moves the figure by less than 1e-4 points), the phase margin of at least 72.6 degrees, the zero and unity-gain formulas, the differential path with the 0 V load, the noise and dynamic range (58.14, 59.74 and 59.17 dB), the supply (7.1 uA less), VCM at G = 0, start-up with VDD and IREF ramps of 1 and 10 us, and common-mode steps of 50 and 100% of the IS current. It did not run mc and iq.
+The reviewer found sound, on the netlist that it reviewed (mirror devices of 2 um by 2 um), cm_settling at every selected code, corner and load (at most 0.099%, d1 of 3.3 to 15.2 mV, and halving the step moves the figure by less than 1e-4 points), the phase margin of at least 72.6 degrees, the zero and unity-gain formulas, the differential path with the 0 V load, the noise and dynamic range (58.14, 59.74 and 59.17 dB), the supply (7.1 uA less), VCM at G = 0, start-up with VDD and IREF ramps of 1 and 10 us, and common-mode steps of 50 and 100% of the IS current. It did not run mc and iq.
 
