@@ -3,7 +3,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAF := $(wildcard layout/leaf/*.tcl layout/tiler/*.tcl) layout/rules.tcl layout/make_cell.tcl layout/variants.tcl
 NETLISTS := $(wildcard netlist/*.spice)
 
-.PHONY: all layout netlist test signoff sweep sizing gmid levers mc clean
+.PHONY: all layout netlist test signoff sweep sizing gmid levers mc cmfloor clean
 
 all: layout netlist
 
@@ -42,7 +42,7 @@ sizing: gmid
 levers:
 	tclsh sizing/levers.tcl
 
-# the cutoff spread over 300 mismatch samples at tt, outside CI (about 3
+# the cutoff spread over 300 mismatch samples at tt, outside CI (about 4
 # minutes on 4 cores), and its report doc/mc_report.rst; the report is
 # written once every sample has its figure, and the target still fails
 # where signoff failed a run or the row
@@ -53,6 +53,26 @@ mc: all
 	signoff sim signoff/biquad.toml mc --samples $(MC_SAMPLES) -j $(MC_CORES); \
 	status=$$?; \
 	tclsh bench/mc_report.tcl signoff/biquad.toml build/signoff/biquad.sim.mc $(MC_SAMPLES) doc/mc_report.rst && exit $$status
+
+# the least G of each R code that the common-mode loop holds (bench/cm_floor.inc)
+# and the G below it, at tt, slow and fast and at the crossings ss at -40 C
+# and ff at 85 C and 1.08 V, outside CI, and its report doc/cm_floor_report.rst.
+# signoff sim exits 1 where a row misses, and cm_floor_below misses by design
+# away from the crossing that sets the floors, so the report's reading of
+# every printed figure is the verdict: it fails where a floor overshoots 20%,
+# a code below stays under 20% everywhere, or a run printed no figures
+CMFLOOR_CONFIG ?= signoff/biquad.toml
+CMFLOOR_CORES ?= 4
+
+cmfloor:
+	mkdir -p build
+	: >build/cmfloor.out
+	for run in "tt 27 1.2" "slow 85 1.08" "fast -40 1.32" "slow -40 1.08" "fast 85 1.08"; do \
+		set -- $$run; \
+		signoff sim $(CMFLOOR_CONFIG) cmfloor --corner $$1 --at temp=$$2 --at vdd=$$3 --at code_r=0,1,2,3 -j $(CMFLOOR_CORES) >>build/cmfloor.out 2>&1; \
+	done; \
+	cat build/cmfloor.out
+	tclsh bench/cm_floor_report.tcl $(CMFLOOR_CONFIG) build/cmfloor.out doc/cm_floor_report.rst
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 * control lines for the biquad benches: sets the code sources from code_g,
 * code_r and code_c (vectors of the const plot), runs one AC sweep with the
 * input driver as it stands (rs), measures it with filter_measure.inc and
-* leaves f3db, peak_db, att3x_db and q_fit of that sweep in const as ac_f,
-* ac_peak, ac_att and ac_q; the sweep's plot is destroyed. The deck holds
+* leaves f3db, peak_db, att3x_db, q_fit and the gain at the first point
+* of that sweep in const as ac_f, ac_peak, ac_att, ac_q and ac_dc; the
+* sweep's plot is destroyed. The deck holds
 * the sources vg0 to vg6, vr0, vr1, vc0 and vc1, vin and vout, and vdd in
 * const (.csparam).
 setplot const
@@ -44,4 +45,5 @@ let ac_f = {$ac_plot}.f3db
 let ac_peak = {$ac_plot}.peak_db
 let ac_att = {$ac_plot}.att3x_db
 let ac_q = {$ac_plot}.q_fit
+let ac_dc = {$ac_plot}.filter_dc
 destroy $ac_plot

@@ -4,7 +4,8 @@
 * cutoff error in %, the larger in magnitude, with both_err1 and both_err2
 * those of the shunt and the open inputs), both_peak (the larger),
 * both_att_lo and both_att_hi (the lesser and the greater attenuation at
-* three times the cutoff) and both_q (the Q fit farther from 0.7071)
+* three times the cutoff), both_q (the Q fit farther from 0.7071) and
+* both_dc (the gain at 10 kHz with the shunt)
 alter rs = 2e6
 .include biquad_ac.inc
 let both_err = 100 * (ac_f / tgt - 1)
@@ -13,6 +14,7 @@ let both_peak = ac_peak
 let both_att_lo = ac_att
 let both_att_hi = ac_att
 let both_q = ac_q
+let both_dc = ac_dc
 alter rs = 1e15
 .include biquad_ac.inc
 let both_err2 = 100 * (ac_f / tgt - 1)

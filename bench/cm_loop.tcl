@@ -5,50 +5,84 @@ namespace eval kaktil::cm_loop {
     variable loads {noload load}
 }
 
-proc kaktil::cm_loop::slurp {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
+# the statements of lines first to last, continuations joined and comments
+# left out, as {tokens places}: each place is {line left right}, the line
+# of a token and its columns, so that a token can be replaced where it
+# stands
+proc kaktil::cm_loop::statements {lines first last} {
+    set statements {}
+    set tokens {}
+    set places {}
+    for {set index $first} {$index <= $last} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp {^\s*(\*|$)} $line]} {
+            continue
+        }
+        if {[regexp {^\s*\+} $line]} {
+            set from [expr {[string first + $line] + 1}]
+        } else {
+            if {[llength $tokens]} {
+                lappend statements [list $tokens $places]
+            }
+            set tokens {}
+            set places {}
+            set from 0
+        }
+        foreach span [regexp -all -inline -indices -start $from {\S+} $line] {
+            lassign $span left right
+            lappend tokens [string range $line $left $right]
+            lappend places [list $index $left $right]
+        }
+    }
+    if {[llength $tokens]} {
+        lappend statements [list $tokens $places]
+    }
+    return $statements
+}
+
+# the nodes and the model of an element line: the tokens after its name up
+# to the first parameter, the last of them the model
+proc kaktil::cm_loop::terminals {tokens} {
+    set nodes {}
+    foreach token [lrange $tokens 1 end] {
+        if {[string first = $token] >= 0 || [string equal -nocase $token params:]} {
+            break
+        }
+        lappend nodes [string tolower $token]
+    }
+    return [list [lrange $nodes 0 end-1] [string tolower [lindex $nodes end]]]
 }
 
 # the netlist with the kaktil_biquad subcircuit broken at the IS drains:
-# each XISP<k> on OUTP drains into the new port OUTPX, each XISN<k> on OUTN
-# into OUTNX, both added at the end of the port list
+# the drain of each IS slice on OUTP moves to the new port OUTPX, and on
+# OUTN to OUTNX, both added at the end of the port list. The slices are
+# found by their nets, because an extracted netlist renumbers devices:
+# VCM is the net that one cap_cmim couples to OUTP and another to OUTN
+# (Cc), the IS gate lines are the nets that the channel of an
+# sg13_lv_nmos joins to VCM (the switches), and an IS slice is an
+# sg13_lv_nmos with its gate on a gate line and its drain on an output.
+# Drain and source are taken in either order, as extraction may swap them.
 proc kaktil::cm_loop::broken {text} {
     set lines [split $text \n]
     set found 0
-    set inside 0
     set header -1
-    set count [dict create P 0 N 0]
+    set first -1
+    set last -1
     for {set index 0} {$index < [llength $lines]} {incr index} {
         set line [lindex $lines $index]
         if {[regexp -nocase {^\s*\.subckt\s+kaktil_biquad(\s|$)} $line]} {
             incr found
-            set inside 1
             set header $index
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {$header == $index - 1 && [regexp {^\s*\+} $line]} {
-            set header $index
-            continue
-        }
-        if {[regexp -nocase {^\s*\.ends\M} $line]} {
-            set inside 0
-            continue
-        }
-        if {[regexp -nocase {\mOUT[PN]X\M} $line]} {
-            error "kaktil_biquad already has a node OUTPX or OUTNX: $line"
-        }
-        if {[regexp -nocase {^(\s*XIS([PN])\d+\s+)(\S+)(.*)$} $line -> head side drain rest]} {
-            set side [string toupper $side]
-            if {[string equal -nocase $drain OUT$side]} {
-                lset lines $index "${head}OUT${side}X$rest"
-                dict incr count $side
+            set first -1
+            set last -1
+            while {[regexp {^\s*\+} [lindex $lines $index+1]]} {
+                incr index
             }
+            set first [expr {$index + 1}]
+            continue
+        }
+        if {$first >= 0 && $last < 0 && [regexp -nocase {^\s*\.ends\M} $line]} {
+            set last [expr {$index - 1}]
         }
     }
     if {$found == 0} {
@@ -57,12 +91,106 @@ proc kaktil::cm_loop::broken {text} {
     if {$found > 1} {
         error "the netlist defines kaktil_biquad $found times"
     }
-    if {$inside} {
+    if {$last < 0} {
         error "the subcircuit kaktil_biquad has no .ends"
+    }
+
+    # ports
+    set ports {}
+    set words [lindex [statements $lines $header [expr {$first - 1}]] 0 0]
+    foreach word [lrange $words 2 end] {
+        if {[string first = $word] >= 0 || [string equal -nocase $word params:]} {
+            break
+        }
+        lappend ports [string tolower $word]
+    }
+    foreach port {outp outn} {
+        if {$port ni $ports} {
+            error "kaktil_biquad has no port [string toupper $port]"
+        }
+    }
+
+    # elements
+    set devices {}
+    foreach statement [statements $lines $first $last] {
+        lassign $statement tokens places
+        foreach token $tokens {
+            if {[regexp -nocase {^OUT[PN]X$} $token]} {
+                error "kaktil_biquad already has a node OUTPX or OUTNX: [join $tokens]"
+            }
+        }
+        lappend devices [list [lindex $tokens 0] {*}[terminals $tokens] $places]
+    }
+
+    # VCM
+    set coupled [dict create outp {} outn {}]
+    foreach device $devices {
+        lassign $device name nodes model
+        if {$model eq "cap_cmim" && [llength $nodes] >= 2} {
+            foreach {output other} [list {*}[lrange $nodes 0 1] {*}[lreverse [lrange $nodes 0 1]]] {
+                if {[dict exists $coupled $output] && $other ni $ports} {
+                    dict lappend coupled $output $other
+                }
+            }
+        }
+    }
+    set middles {}
+    foreach net [dict get $coupled outp] {
+        if {$net in [dict get $coupled outn] && $net ni $middles} {
+            lappend middles $net
+        }
+    }
+    if {[llength $middles] == 0} {
+        error "kaktil_biquad has no net that one cap_cmim couples to OUTP and another to OUTN (VCM)"
+    }
+    if {[llength $middles] > 1} {
+        error "kaktil_biquad has [llength $middles] nets that cap_cmim couple to OUTP and OUTN: [join $middles {, }]"
+    }
+    set middle [lindex $middles 0]
+
+    # gate lines
+    set gates {}
+    foreach device $devices {
+        lassign $device name nodes model
+        if {$model eq "sg13_lv_nmos" && [llength $nodes] == 4} {
+            lassign $nodes drain gate source
+            foreach {near far} [list $drain $source $source $drain] {
+                if {$near eq $middle && $far ne $middle && $far ni $ports && $far ni $gates} {
+                    lappend gates $far
+                }
+            }
+        }
+    }
+    if {![llength $gates]} {
+        error "no sg13_lv_nmos of kaktil_biquad joins VCM ($middle) to a gate line"
+    }
+
+    # slices
+    set count [dict create P 0 N 0]
+    foreach device $devices {
+        lassign $device name nodes model places
+        if {$model ne "sg13_lv_nmos" || [llength $nodes] != 4 || [lindex $nodes 1] ni $gates} {
+            continue
+        }
+        set moved 0
+        foreach position {0 2} {
+            set node [lindex $nodes $position]
+            if {$node ni {outp outn}} {
+                continue
+            }
+            if {$moved} {
+                error "the IS slice $name has its drain and source on the outputs"
+            }
+            set side [string toupper [string index $node end]]
+            lassign [lindex $places $position+1] index left right
+            lset lines $index [string replace [lindex $lines $index] $left $right OUT${side}X]
+            dict incr count $side
+            incr moved
+        }
     }
     foreach side {P N} {
         if {[dict get $count $side] == 0} {
-            error "kaktil_biquad has no IS slice (XIS$side<k>) with its drain on OUT$side"
+            error "kaktil_biquad has no IS slice, an sg13_lv_nmos with its gate on a gate line ([join [lsort $gates] {, }]) and its drain on OUT$side"
         }
     }
     if {[dict get $count P] != [dict get $count N]} {
@@ -70,14 +198,15 @@ proc kaktil::cm_loop::broken {text} {
     }
 
     # the new ports go before any parameters of the header
-    set line [lindex $lines $header]
+    set index [expr {$first - 1}]
+    set line [lindex $lines $index]
     if {[regexp -nocase -indices {\s(params:|\w+\s*=)} $line place]} {
         set cut [lindex $place 0]
         set line "[string range $line 0 $cut-1] OUTPX OUTNX[string range $line $cut end]"
     } else {
         set line "[string trimright $line] OUTPX OUTNX"
     }
-    lset lines $header $line
+    lset lines $index $line
     return [join $lines \n]
 }
 
@@ -87,7 +216,7 @@ proc kaktil::cm_loop::points {path} {
     if {![file isfile $path]} {
         error "no loop data [file tail $path]"
     }
-    set lines [split [string trim [slurp $path]] \n]
+    set lines [split [string trim [kaktil::core_bench::slurp $path]] \n]
     if {[lindex $lines 0 0] ne "frequency" || [llength [lindex $lines 0]] != 3} {
         error "[file tail $path] does not start with the names frequency, t_re and t_im"
     }
@@ -265,7 +394,7 @@ proc kaktil::cm_loop::run {template netlist header dir} {
             error "no file $path"
         }
     }
-    set cells [broken [slurp $netlist]]
+    set cells [broken [kaktil::core_bench::slurp $netlist]]
     set out [open [file join $dir cm_loop_cells.spice] w]
     puts $out $cells
     close $out
@@ -279,7 +408,7 @@ proc kaktil::cm_loop::run {template netlist header dir} {
     if {![info exists ::env(SPICE_USERINIT_DIR)]} {
         kaktil::core_bench::spiceinit $dir
     }
-    set lines [split [slurp $template] \n]
+    set lines [split [kaktil::core_bench::slurp $template] \n]
     set head [list [lindex $lines 0] ".include \"[file normalize $header]\"" ".include cm_loop_cells.spice"]
     set log [kaktil::core_bench::run_deck $dir cm_loop [join [concat $head [lrange $lines 1 end]] \n]]
     foreach pattern {{no such vector} {unable to open} {not a valid} {aborted} {undefined parameter} {fatal}} {
@@ -305,7 +434,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
         }
         set log [kaktil::cm_loop::run $template $env(SIGNOFF_NETLIST) $env(SIGNOFF_HEADER) $env(SIGNOFF_DIR)]
-        set lines [kaktil::cm_loop::report $env(SIGNOFF_DIR) $log [kaktil::cm_loop::names [kaktil::cm_loop::slurp $template]]]
+        set lines [kaktil::cm_loop::report $env(SIGNOFF_DIR) $log [kaktil::cm_loop::names [kaktil::core_bench::slurp $template]]]
     } problem]} {
         puts stderr "cm_loop: $problem"
         exit 1

@@ -1,4 +1,4 @@
-biquad cmfb: at this corner, the overshoot of the output common mode after a common-mode current step at each code that tune selects, with no load and with 1 pF from each output to VSS
+biquad cmfb: at this corner, the overshoot of the output common mode after a common-mode current step at each code that tune selects, with no load and with 1 pF from each output to VSS, and the offset of the output common mode from VOCM
 Xdut inp inn outp outn iref g0 g1 g2 g3 g4 g5 g6 r0 r1 c0 c1 vdd 0 kaktil_biquad
 Vdd vdd 0 {vdd}
 * the 10 uA reference from VDD, the differential input current across the
@@ -41,7 +41,8 @@ let worst = -1
 let worst_noload = -1
 let worst_load = -1
 let shift_most = 0
-let step_limit = 2000
+let offset_most = 0
+compose cmfb_caps values 0 1e-12
 foreach name 0p7 1p5 2p5 5 10
   setplot const
   let tgt = targets[n]
@@ -60,93 +61,29 @@ foreach name 0p7 1p5 2p5 5 10
   let step_ua = 1e6 * step_a
   echo "code_$name = $&code_c $&code_r $&code_g"
   echo "step_ua_$name = $&step_ua"
-  * trtol 0.1 holds the figure within 0.05 points of a run in 0.1 ns steps,
-  * where the default of 7 reads it 0.3 points high
-  option reltol=1e-5 trtol=0.1
-  let code_worst = -1
-  let code_shift = 0
-  let load_index = 0
-  foreach load noload load
-    setplot const
-    let load_cap = 1e-12 * load_index
-    alter cloadp = $&load_cap
-    alter cloadn = $&load_cap
-    let load_worst = -1
-    let way_index = 0
-    foreach way in out
-      let part_index = 0
-      foreach part full half
-        * the half step runs at the 10 MHz code (the last) alone, to show
-        * that halving the step leaves the figure in place
-        setplot const
-        let run_part = 1
-        if part_index = 1
-          if n < 4
-            let run_part = 0
-          end
-        end
-        if run_part = 1
-          setplot const
-          echo "cmfb run: cutoff $name, step {$way}, {$load}, {$part} step"
-          let amount = (1 - 2 * way_index) * step_a / (1 + part_index)
-          alter gstepp gain = $&amount
-          alter gstepn gain = $&amount
-          alter vstep dc = 1
-          op
-          let cm_here = (v(outp) + v(outn)) / 2
-          set op_plot = $curplot
-          setplot const
-          let cm_dc = {$op_plot}.cm_here
-          let cm_t0 = 10n
-          destroy $op_plot
-          alter vstep dc = 0
-          * a ringing loop needs more steps than a settling one (about 480),
-          * so the run ends after a count of steps
-          delete all
-          stop after $&step_limit
-          tran 50n 20u
-          delete all
-          let cm_stopped = time[length(time) - 1] lt 19.999u
-          let cm = (v(outp) + v(outn)) / 2
-          .include cmfb_measure.inc
-          set tran_plot = $curplot
-          setplot const
-          let figure = {$tran_plot}.cm_overshoot
-          let peak_mv = 1000 * {$tran_plot}.cm_d1
-          destroy $tran_plot
-          if part_index = 0
-            let full = figure
-            echo "overshoot_{$way}_{$load}_$name = $&figure"
-            echo "peak_mv_{$way}_{$load}_$name = $&peak_mv"
-          else
-            echo "overshoot_half_{$way}_{$load}_$name = $&figure"
-            let shift = abs(figure - full)
-            if shift > code_shift
-              let code_shift = shift
-            end
-          end
-        end
-        let part_index = part_index + 1
-      end
-      if full > load_worst
-        let load_worst = full
-      end
-      let way_index = way_index + 1
-    end
-    echo "overshoot_{$load}_$name = $&load_worst"
-    if load_worst > code_worst
-      let code_worst = load_worst
-    end
-    if load_index = 0
-      if load_worst > worst_noload
-        let worst_noload = load_worst
-      end
-    else
-      if load_worst > worst_load
-        let worst_load = load_worst
-      end
-    end
-    let load_index = load_index + 1
+  * the half step runs at the 10 MHz code (the last) alone, to show that
+  * halving the step leaves the figure in place
+  setplot const
+  let cmfb_half = n eq 4
+  .include cmfb_code.inc
+  * the output common mode against VOCM without the step, at the tolerances
+  * of the transients
+  alter vstep dc = 0
+  op
+  let offset_here = 1000 * ((v(outp) + v(outn)) / 2 - v(xdut.va))
+  set op_plot = $curplot
+  setplot const
+  let offset_mv = {$op_plot}.offset_here
+  destroy $op_plot
+  echo "offset_mv_$name = $&offset_mv"
+  if abs(offset_mv) > abs(offset_most)
+    let offset_most = offset_mv
+  end
+  if code_worst_noload > worst_noload
+    let worst_noload = code_worst_noload
+  end
+  if code_worst_load > worst_load
+    let worst_load = code_worst_load
   end
   echo "overshoot_$name = $&code_worst"
   echo "halfstep_$name = $&code_shift"
@@ -162,5 +99,6 @@ echo "overshoot_noload_pct = $&worst_noload"
 echo "overshoot_load_pct = $&worst_load"
 echo "overshoot_pct = $&worst"
 echo "halfstep_pts = $&shift_most"
+echo "offset_most_mv = $&offset_most"
 .endc
 .end

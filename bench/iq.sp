@@ -1,4 +1,4 @@
-biquad iq: passband gain difference at 1 MHz between two biquads at the 10 MHz table code, one mismatch sample
+biquad iq: gain difference between two biquads at 1 MHz and over 0.1 to 1 times the cutoff, 10 MHz and 0.7 MHz table codes, one mismatch sample
 Xi inpi inni outpi outni irefi g0 g1 g2 g3 g4 g5 g6 r0 r1 c0 c1 vdd 0 kaktil_biquad
 Xq inpq innq outpq outnq irefq g0 g1 g2 g3 g4 g5 g6 r0 r1 c0 c1 vdd 0 kaktil_biquad
 Vdd vdd 0 {vdd}
@@ -43,13 +43,44 @@ Vc1 c1 0 0
 .control
 set num_threads=1
 setplot const
-* the 10 MHz row of sizing/code_table.csv; the sweep of biquad_ac.inc sets
-* the code and gives the cutoff of the I biquad
+* the 10 MHz and then the 0.7 MHz row of sizing/code_table.csv; the sweep
+* of biquad_ac.inc sets the code and gives the cutoff of the I biquad. The
+* alias keeps the sweep's plot, which biquad_ac.inc would destroy, so that
+* the band comes from the same sweep, which saves an operating point of
+* about 2 s for each code.
 let code_c = 0
 let code_r = 0
 let code_g = 50
+alias destroy echo
 .include biquad_ac.inc
+unalias destroy
 let fc_i_mhz = ac_f / 1e6
+
+* band: the points of the sweep from 0.1 to 1 times the I cutoff, 40 a
+* decade, and both ends, interpolated in dB against log frequency. Over 40
+* samples at tt the figures lie within 6e-5 dB of a 400-point-a-decade
+* sweep of the band; a difference that peaks inside the band reads about
+* 0.2% low (7e-4 dB of 0.315 dB on the test stand-in).
+setplot $ac_plot
+let band_f = real(frequency)
+let band_d = db(i(vout)) - db(i(voutq))
+let band_count = length(band_f)
+let band_low = 0.1 * const.ac_f
+let band_high = const.ac_f
+let band_inside = (band_f ge band_low) and (band_f le band_high)
+let band_most = vecmax(band_inside * abs(band_d))
+foreach band_end band_low band_high
+  let band_j = floor(mean(band_f le $band_end) * band_count + 0.5) - 1
+  let band_part = log10($band_end / band_f[band_j]) / log10(band_f[band_j + 1] / band_f[band_j])
+  let band_edge = abs(band_d[band_j] + band_part * (band_d[band_j + 1] - band_d[band_j]))
+  if band_edge gt band_most
+    let band_most = band_edge
+  end
+end
+
+setplot const
+let band_10_db = {$ac_plot}.band_most
+destroy $ac_plot
 
 ac lin 1 1meg 1meg
 let gain_i_db = db(mag(i(vout)))
@@ -59,5 +90,41 @@ echo "fc_i_mhz = $&const.fc_i_mhz"
 echo "gain_i_db = $&gain_i_db"
 echo "gain_q_db = $&gain_q_db"
 echo "mismatch_db = $&mismatch_db"
+echo "band_10_db = $&const.band_10_db"
+
+setplot const
+let code_c = 3
+let code_r = 3
+let code_g = 38
+alias destroy echo
+.include biquad_ac.inc
+unalias destroy
+let fc0p7_i_mhz = ac_f / 1e6
+
+* band, as at 10 MHz
+setplot $ac_plot
+let band_f = real(frequency)
+let band_d = db(i(vout)) - db(i(voutq))
+let band_count = length(band_f)
+let band_low = 0.1 * const.ac_f
+let band_high = const.ac_f
+let band_inside = (band_f ge band_low) and (band_f le band_high)
+let band_most = vecmax(band_inside * abs(band_d))
+foreach band_end band_low band_high
+  let band_j = floor(mean(band_f le $band_end) * band_count + 0.5) - 1
+  let band_part = log10($band_end / band_f[band_j]) / log10(band_f[band_j + 1] / band_f[band_j])
+  let band_edge = abs(band_d[band_j] + band_part * (band_d[band_j + 1] - band_d[band_j]))
+  if band_edge gt band_most
+    let band_most = band_edge
+  end
+end
+echo "fc0p7_i_mhz = $&const.fc0p7_i_mhz"
+echo "band_0p7_db = $&band_most"
+let band_db = band_most
+if const.band_10_db gt band_db
+  let band_db = const.band_10_db
+end
+echo "band_db = $&band_db"
+destroy $ac_plot
 .endc
 .end

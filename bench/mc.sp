@@ -1,4 +1,4 @@
-biquad mc: the cutoff of the 10 MHz table code at one mismatch sample, bias block included
+biquad mc: the cutoffs of the 10 MHz and 0.7 MHz table codes and the output common-mode offset at one mismatch sample, bias block included
 Xdut inp inn outp outn iref g0 g1 g2 g3 g4 g5 g6 r0 r1 c0 c1 vdd 0 kaktil_biquad
 Vdd vdd 0 {vdd}
 * the 10 uA reference from VDD, the differential input current across the
@@ -33,13 +33,30 @@ Vc1 c1 0 0
 
 .control
 set num_threads=1
+* the AC sweeps keep their operating points as plots (op1 is the first),
+* which saves a separate operating point of about 0.7 s for the offset
+option keepopinfo
 setplot const
-* the 10 MHz row of sizing/code_table.csv
+* the 10 MHz and then the 0.7 MHz row of sizing/code_table.csv
 let code_c = 0
 let code_r = 0
 let code_g = 50
 .include biquad_ac.inc
 let fc_mhz = ac_f / 1e6
 echo "fc_mhz = $&fc_mhz"
+
+* output common mode against VOCM (VA) at the operating point of the
+* 10 MHz sweep, the deck's first analysis; the 0 V load ties OUTP to OUTN
+setplot op1
+let offset_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(xdut.va))
+echo "offset_mv = $&offset_mv"
+
+setplot const
+let code_c = 3
+let code_r = 3
+let code_g = 38
+.include biquad_ac.inc
+let fc0p7_mhz = ac_f / 1e6
+echo "fc0p7_mhz = $&fc0p7_mhz"
 .endc
 .end

@@ -41,6 +41,7 @@ foreach name 0p7 1p5 2p5 5 10
   echo "att3x_lo_$name = $&both_att_lo"
   echo "att3x_hi_$name = $&both_att_hi"
   echo "q_$name = $&both_q"
+  echo "gain_dc_$name = $&both_dc"
   let n = n + 1
 end
 .endc

@@ -33,6 +33,8 @@ let att_least = 1e9
 let att_most = -1e9
 let shunt_most = 0
 let units_least = 1e9
+let floor_ratio_least = 1e9
+.include cm_floor.inc
 let runs = 0
 foreach name 0p7 1p5 2p5 5 10
   setplot const
@@ -65,12 +67,18 @@ foreach name 0p7 1p5 2p5 5 10
   if units < units_least
     let units_least = units
   end
+  * G against the least G that the common-mode loop holds at this R
+  let floor_ratio = code_g / floor_g[code_r]
+  if floor_ratio < floor_ratio_least
+    let floor_ratio_least = floor_ratio
+  end
   let n = n + 1
 end
 echo "att3x_least = $&att_least"
 echo "att3x_most = $&att_most"
 echo "shunt_pct = $&shunt_most"
 echo "units_least = $&units_least"
+echo "floor_ratio_least = $&floor_ratio_least"
 echo "runs = $&runs"
 .endc
 .end

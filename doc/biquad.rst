@@ -18,13 +18,13 @@ Ports
      - Differential input current into the nodes A+ and A-, which sit at about 0.30 V DC. The driver must be DC-free (AC coupling, for example). From 0.1 to 3 times each cutoff, its admittance per side must have a real part of at most 1 uS and a capacitance of at most 50 fF (Input driver). A passive mixer cannot drive these inputs directly.
    * - OUTP, OUTN
      - out
-     - Differential output current. The load must present at most 1 kOhm between OUTP and OUTN from DC to three times the cutoff, must leave the common mode free and must present at most 1 pF from each output to VSS. At 1 kOhm the coupling capacitors of the common-mode loop lower the 10 MHz cutoff by 0.16% at tt, against 0.09% with the former loop, and at 5 kOhm by 2.2% (AC runs of the netlist). The 1 pF limit is provisional (Common-mode load).
+     - Differential output current. The load must present at most 1 kOhm between OUTP and OUTN from DC to three times the cutoff, must leave the common mode free and must present at most 1 pF from each output to VSS. With 1 kOhm between the outputs and 1 pF on each, the 10 MHz cutoff falls by 0.36 to 0.40% and the 0.7 MHz cutoff by 0.01% (Common-mode load). The 1 pF limit is provisional.
    * - IREF
      - in
      - 10 uA bias reference current.
    * - G[6:0]
      - in
-     - Transconductance code, CMOS levels.
+     - Transconductance code, CMOS levels. The legal codes are G >= 4, 6, 10 and 16 at R[1:0] = 0, 1, 2 and 3, below which the common-mode loop rings or is unstable (Legal codes).
    * - R[1:0]
      - in
      - Range code of the unit current, CMOS levels.
@@ -35,7 +35,7 @@ Ports
      - supply
      - 1.2 V +-10%.
 
-The output current equals the input current at DC. The benchmark load is a 0 V source between OUTP and OUTN, which measures the differential current and leaves the common mode to the block. The benchmark driver is a current source with a 2 MOhm resistor between INP and INN, which is the admittance limit of 1 uS per side. Every bench that drives the inputs (tune, table, dr, twotone, mc and iq) includes that resistor, and tune and table also run with the inputs open (Input driver). The resistor draws no DC current, because both inputs sit at the same DC level. The closed-form equations of the sizing code must include the same shunt.
+The output current follows the input current at DC with a gain slightly below one (Input driver). The benchmark load is a 0 V source between OUTP and OUTN, which measures the differential current and leaves the common mode to the block. The benchmark driver is a current source with a 2 MOhm resistor between INP and INN, which is the admittance limit of 1 uS per side. Every bench that drives the inputs (tune, table, dr, twotone, mc and iq) includes that resistor, and tune and table also run with the inputs open (Input driver). The resistor draws no DC current, because both inputs sit at the same DC level. The closed-form equations of the sizing code must include the same shunt.
 
 Input driver
 ------------
@@ -46,7 +46,38 @@ A driver shunt Rs per side at node A takes part of the signal current that the s
 
    D(s) = C1 C2 s^2 + C2 (g + 1/Rs) s + g^2
 
-so omega0 = g / sqrt(C1 C2) does not move and Q falls to sqrt(C1 / C2) g Rs / (1 + g Rs). The DC gain stays one, because M1 and M2 hold node A at zero signal at DC. With the body effect of M1 and the shunt together, the DC gain falls by about 0.3% (hand calculation). Near omega0 the input impedance of node A is about 1/g (*Design of a Baseband Section for LTE-Advanced Mobile Communication*, section 3.3.2 C, equation 3.24), so the shunt matters unless it is large against 1/g. Near Q = 0.707 the -3 dB frequency falls by the same fraction as Q, to first order.
+so omega0 = g / sqrt(C1 C2) does not move and Q falls to sqrt(C1 / C2) g Rs / (1 + g Rs). Near omega0 the input impedance of node A is about 1/g (*Design of a Baseband Section for LTE-Advanced Mobile Communication*, section 3.3.2 C, equation 3.24), so the shunt matters unless it is large against 1/g. Near Q = 0.707 the -3 dB frequency falls by the same fraction as Q, to first order.
+
+The DC gain lies below one by the output conductances of the sources. With gA the conductance at node A (the I0 slices and half the driver shunt), gB that at node B (the IF slices), g1 = gm1 + gmb1 and g2 = gm2 + gds2, one half in differential mode gives
+
+.. code-block:: text
+
+   vA / vB = (gB + g2 - gm1 + gds1) / (g1 + gds1)
+   H(0)    = g2 / (gA vA / vB + gB + g2)
+
+Node A carries signal at DC because M2 is stronger than M1 at the same current (g2 = 759 uS against gm1 = 470 uS at the 10 MHz code at tt), so gA costs gain as well as gB. The loss is largest at the high-current codes, where the slices' output conductances are largest.
+
+.. list-table:: DC gain at the 10 MHz code, hand figure from the operating point of the netlist against the AC gain at 10 kHz
+   :header-rows: 1
+
+   * - corner (code C R G)
+     - gA, gB (uS)
+     - hand figure
+     - AC
+   * - tt (0 0 50)
+     - 11.3, 4.7
+     - 0.9854
+     - 0.9854
+   * - slow (0 0 71)
+     - 13.2, 14.8
+     - 0.9722
+     - 0.9722
+   * - fast (1 0 53)
+     - 14.7, 4.3
+     - 0.9868
+     - 0.9868
+
+tests/test_dc_gain.tcl repeats the tt row on the committed netlist against gain_dc_10 of the table bench and requires the two losses to agree within a factor of 1.2. The slow and fast rows come from the same operating-point deck run at those corners outside CI.
 
 The smallest g is that of the 0.7 MHz setting, 375 uS x 0.07 x 2.5 = 65.6 uS at tt (*KAKTIL architecture*, Sizing budget at the 10 MHz setting). With the MIM capacitance 10% low at the fast corner it is about 59 uS. Q loses the fraction 1 / (1 + g Rs), so a loss below 2% needs g Rs >= 49, which is Rs >= 0.83 MOhm at 59 uS. The limit of 1 MOhm per side moves Q and the -3 dB frequency by 1.5% at tt (driver_rs.cir) and by 1.7% at 59 uS.
 
@@ -181,7 +212,7 @@ The statement of the plan that a C2 switch that fails to close shows as peaking 
 Common-mode feedback and bias
 -----------------------------
 
-The output common mode is sensed with MOS devices only, by a difference-difference amplifier that compares OUTP and OUTN with VOCM (below). The amplifier drives the common gate line VCM of the active IS slices, and two MIM capacitors Cc of 26 um by 26 um (about 1.0 pF each) couple OUTP and OUTN to VCM. VOCM is about 0.23 to 0.35 V over the corners. The output window runs from the saturation of the sink to node B less the saturation voltage of M2. The sizing derives it from the gm/ID tables at every corner and selected code (*Sizing*, Corners), and an output common mode of 0.27 V lies at least 37 mV inside it (*Sizing*, Checks).
+The output common mode is sensed with MOS devices only, by a difference-difference amplifier that compares OUTP and OUTN with VOCM (below). The amplifier drives the common gate line VCM of the active IS slices, and two MIM capacitors Cc of 26 um by 26 um (about 1.0 pF each) couple OUTP and OUTN to VCM. VOCM is about 0.23 to 0.35 V over the corners. The output window runs from the saturation of the sink to node B less the saturation voltage of M2. The sizing derives it from the gm/ID tables at every corner and selected code (*Sizing*, Corners), and an output common mode of 0.27 V lies at least 37 mV inside it, and at least 30.4 mV with the offset of the common-mode loop (*Sizing*, Checks).
 
 A bias block turns the reference current IREF (10 uA into the block) into the gate lines of the I0, IF and IS slices, scaled by the range code R, and into the gate bias of M2. IREF enters a diode-connected NMOS bank of 10 bias units (4 um by 4 um each), whose gate sets 24 bias units that draw the IF reference current from a diode-connected bank of 16 IF units (the IF gate line). Eight IF units on that line feed the I0 reference, a diode-connected bank of 16 I0 units (the I0 gate line), so the I0 line follows the IF line at half its unit current. The unit current is therefore 0.75 uA at R = 1 (24 uA over 16 IF units, which carry twice the unit), set by whole ratios of units. The R code switches the gates of the 24 bias units in groups of 12, 6, 3 and 3 between the master's gate and VSS, so that the IF reference carries 24, 12, 6 or 3 uA for R = 1, 1/2, 1/4 and 1/8 (R[1:0] = 0 to 3); no switch is in series with a mirror device. One more bias unit feeds a diode-connected PMOS bias unit whose gate (VBP) sets the sources that do not scale with R.
 
@@ -208,7 +239,7 @@ The last term is a local loop from the outputs through the amplifier, VCM and Cc
 
 which is stable while Gs > Gm, about 2 gm_IS > Gm. The DC loop gain is the amplifier's gain times the intrinsic gain of the slices, 65.1 to 67.5 dB, and the unity-gain frequency is alpha gm_IS / (2 pi (C_out + Cc (1 - alpha))) with C_out the capacitance of one output. The margin grows with gm_IS, so the least margins lie at the codes of least sink current.
 
-The amplifier's tail is one VBP bias unit (1 uA), which puts the zero at about 1.3 MHz, the four input devices are 4 um by 1 um, and the mirror devices are 2 um by 6 um. With the former tail of 8 units and the same Cc the overshoot is 40% at the 0.7 MHz code at fast, so Gm must stay below a third of Gs at the least code. The long mirror devices hold the systematic offset of the output common mode against VOCM within 2.9 mV at every corner (6.3 mV with 2 um devices), because the drain voltages of the mirror (CX, 0.25 to 0.29 V) and of its output (VCM, up to 0.44 V) differ. The loop needs a sink current of at least 1.25 units, G x 2^-R >= 1.25 (G of at least 10 at R = 1/8): at R = 1/8, G of 3 or less is unstable and G = 6 overshoots by 36% with 1 pF. The row cm_code_floor holds the selected codes above this floor; the least is G = 24 at R = 1/8 (3.0 units) at fast. The codes are set before operation: a change from the 0.7 MHz to the 10 MHz table code moves the output common mode by up to +130 mV, and it settles within 1 mV in 1 us at tt and 1.7 us at slow. No capacitor lies between VCM and VSS; with all G bits at 0 the amplifier holds VCM at 0 V. Each Cc has its bottom plate (Metal5) on the output, where its parasitic adds to the load, and not on VCM, where it would lower alpha.
+The amplifier's tail is one VBP bias unit (1 uA), which puts the zero at about 1.3 MHz, the four input devices are 4 um by 1 um, and the mirror devices are 2 um by 6 um. With the former tail of 8 units and the same Cc the overshoot is 40% at the 0.7 MHz code at fast, so Gm must stay below a third of Gs at the least code. The long mirror devices hold the systematic offset of the output common mode against VOCM small (6.3 mV with 2 um devices), because the drain voltages of the mirror (CX, 0.25 to 0.29 V) and of its output (VCM, up to 0.44 V) differ. The loop is stable only above a least sink current, which differs between the R codes (Legal codes). The codes are set before operation: a change from the 0.7 MHz to the 10 MHz table code moves the output common mode by up to +130 mV, and it settles within 1 mV in 1 us at tt and 1.7 us at slow. No capacitor lies between VCM and VSS; with all G bits at 0 the amplifier holds VCM at 0 V. Each Cc has its bottom plate (Metal5) on the output, where its parasitic adds to the load, and not on VCM, where it would lower alpha.
 
 An AC analysis of the loop broken at the drains of the IS slices (double injection, both halves in common) gives the figures below at the 0.7 MHz code at fast (ff, 1.32 V, -40 C). The candidates ran in probe decks from 1 kHz to 1 GHz with 2 um mirror devices, and the chosen loop's row comes from the cmloop bench of the sign-off.
 
@@ -246,6 +277,49 @@ An AC analysis of the loop broken at the drains of the IS slices (double injecti
 
 The diode keeps VCM at low impedance, but the gain from the amplifier to the slices must then stay low at every code, which costs 25 to 30 dB of DC loop gain, and the diode's pole on the gate line falls below the unity-gain frequency without load. A trim group leaves the amplifier's high output resistance driving the trim line, so its pole and the output pole remain a pair of low poles. The chosen loop keeps the DC gain of the former loop, saves 7 uA and about 2,800 um2 (the 6 pF capacitor and seven tail devices), and adds Cc (1 - alpha) to each output node. For a differential signal the currents of the two capacitors cancel at VCM, so each output sees Cc to an AC ground. This matters only through the load's differential resistance (Ports).
 
+Legal codes
+~~~~~~~~~~~
+
+The sink's transconductance must exceed the amplifier's with margin (Common-mode loop). At the same sink current in units a code of higher R code spreads it over more slices at a lower current density, whose gm/ID is higher, so the least stable current in units falls as R falls, and each R code has its own least G. The cmfloor bench applies the least G of an R code (bench/cm_floor.inc) and the G below it, steps the common-mode current as cmfb does (below) into and out of the outputs with no load and with 1 pF, and prints the worse overshoot of each code. The floor of every R code is set by the crossing ff at 85 C and 1.08 V with the fast corner's MIM, where the sink's gm/ID is least against the amplifier's.
+
+.. list-table:: Least legal G of each R code, worst overshoot (%), from make cmfloor (*Common-mode code floor*)
+   :header-rows: 1
+
+   * - R[1:0]
+     - least G
+     - units (G x 2^-R)
+     - at the floor, tt / slow / fast
+     - at the floor, ss at -40 C / ff at 85 C
+     - G below, at ff at 85 C
+   * - 0
+     - 4
+     - 4.0
+     - 5.2 / 4.0 / 7.4
+     - 4.1 / 11.2
+     - 24.5
+   * - 1
+     - 6
+     - 3.0
+     - 6.0 / 4.8 / 8.3
+     - 4.7 / 15.2
+     - 24.9
+   * - 2
+     - 10
+     - 2.5
+     - 5.3 / 4.2 / 7.2
+     - 3.7 / 16.1
+     - 21.6
+   * - 3
+     - 16
+     - 2.0
+     - 6.4 / 5.4 / 8.0
+     - 4.1 / 16.7
+     - 20.04
+
+Every G from the former floors (3, 5, 7 and 12) to four above them and a spread of larger G up to 127, the table's codes included, stay under 20% at tt, slow and fast (probe runs of the same transients). At ff at 85 C and 1.08 V the overshoot falls as G rises from the former floor to 28 at R[1:0] = 3, to 20 at 2, to 12 at 1 and to 8 at 0. With typical MIM, the floors, and the G below them at R[1:0] = 2 and 3, reach at most 18.9% at sf, fs and tt at -40 and 85 C and at ff at 85 C, each at 1.08 and 1.32 V (R[1:0] = 2, G = 9, ff at 85 C and 1.08 V), in copies of the signoff decks run outside signoff. The former rule of 1.25 units passed codes that ring: G = 2 at R[1:0] = 0 overshoots by 32 to 35% and G = 10 at R[1:0] = 3 by 22.5 to 23.8% at tt, slow and fast.
+
+The row cm_code_floor holds the least G / floor over the codes that the tune search selects at each corner at 1 or more (1.5 at fast, G = 24 at R[1:0] = 3), and the code table's codes lie at 2.4 times their floors or more. CI runs R[1:0] = 3, whose floor has the least margin, at tt, slow, fast and the hot crossing (rows cm_floor and cm_floor_hot) and its code below at the crossing (row cm_floor_below, which shows that the floor is the least legal code); ``make cmfloor`` runs every R code at the three corners and the crossings ss at -40 C and ff at 85 C, both at 1.08 V. Nothing in the block holds a code above its floor: a code below it is outside the legal range, and the system that sets the codes must not apply it, not even during a search.
+
 Common-mode settling
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -269,6 +343,26 @@ Common-mode load
 The load may present at most 1 pF from each output to VSS (Ports). The cmfb bench runs each selected code twice, with no load capacitance and with 1 pF from each output to VSS, and reports the worse of the two. The capacitors Cc are sized so that both loads leave at least 60 degrees of phase margin at every selected code and corner (Common-mode loop).
 
 Load capacitance lowers the unity-gain frequency of the loop towards its zero, so the margin falls with load: at the 0.7 MHz code at fast, from 85.0 degrees without load to 73.4 degrees with 1 pF (Common-mode loop).
+
+A resistive load R_L between the outputs adds a pole to the differential path. For the differential signal the currents of the two Cc cancel at VCM, so each output sees all of Cc to an AC ground, besides its own capacitance and the load's 1 pF. With C_each that sum, the current divides between R_L and the capacitances with a pole at 1 / (pi R_L C_each), about 150 MHz at 1 kOhm, and the output conductance of the active slices and M2 takes a small part as well. The load bench drives 1 kOhm between the outputs with 1 pF from each output to VSS at the 0.7 and 10 MHz codes that the search selects, and prints the cutoff against the 0 V load and the common-mode overshoot with the load in place.
+
+.. list-table:: The load bench, 1 kOhm between the outputs and 1 pF on each
+   :header-rows: 1
+
+   * - corner
+     - cutoff shift at 0.7 MHz and at 10 MHz (%)
+     - overshoot at 0.7 MHz and at 10 MHz (%)
+   * - tt
+     - -0.008, -0.363
+     - 0.0002, 0.0000
+   * - slow
+     - -0.010, -0.389
+     - 0.0001, 0.0000
+   * - fast
+     - -0.006, -0.404
+     - 1.19, 0.0001
+
+The row load_shift holds the shift within 1%, which leaves 5 of the 6 points of the cutoff window to the rest, and load_settling holds the overshoot at the specification's 20% of cm_settling. The resistor carries no common-mode current, so the overshoot equals that of cmfb with 1 pF. By hand at the 10 MHz code at tt (Cc = 1018 fF, C_each = 2128 fF, the rise of the output conductance from 5.6 to 6.4 uS through M2 included), a second-order low-pass at Q = 0.707 with that pole moves by -0.30%, against -0.36% on the bench; tests/test_load_bench.tcl holds the two within a factor of 1.4. At 1% THD the output current of 23.2 uA peak per half (slow) moves each output by 11.6 mV about its common mode in 1 kOhm.
 
 The limit of 1 pF is provisional. The natural load is the input of a second biquad, which contains the drains of 127 sink slices, the sources of M1 and the bottom plates of the C1 sections and may come near 1 pF. The limit is derived from the extracted input of the biquad plus its wiring once that exists, and a larger limit needs a new cmfb run and loop analysis and may need larger capacitors Cc in the floorplan estimate.
 
@@ -398,7 +492,7 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
      - 228
      - printed only
 
-The dynamic range is the output at 1% THD (rms) over the integrated output noise (rms); at tt it matches the sizing's study bench (58.1 dB), and the netlist's noise power at tt is 1.024 times the closed form's. The reference design's IIP3 of 13 dBm belongs to its voltage-mode filter in another node; twotone prints the current-mode figure above and, only to set it beside that number, its power in 50 Ohm (-30.2 dBm at tt). Over 40 mismatch samples at tt (mc), the cutoff of the 10 MHz table code has a mean of 10.279 MHz and a sigma/mean of 0.31% against the specification's 2%; the bias block's references set it (0.33% with mismatch on the bias references alone, 0.08% on the slices alone, in side runs of 100 samples). Two biquads (iq) differ by at most 0.0047 dB at 1 MHz over the same samples, against the stretch row's 0.1 dB. `make mc` runs 300 samples (doc/mc_report.rst).
+The dynamic range is the output at 1% THD (rms) over the integrated output noise (rms); at tt it matches the sizing's study bench (58.1 dB), and the netlist's noise power at tt is 1.024 times the closed form's. The reference design's IIP3 of 13 dBm belongs to its voltage-mode filter in another node; twotone prints the current-mode figure above and, only to set it beside that number, its power in 50 Ohm (-30.2 dBm at tt). Over 40 mismatch samples at tt (mc), the cutoff of the 10 MHz table code has a mean of 10.279 MHz and a sigma/mean of 0.31% against the specification's 2%; the bias block's references set it (0.33% with mismatch on the bias references alone, 0.08% on the slices alone, in side runs of 100 samples). Two biquads (iq) differ by at most 0.0037 dB at 1 MHz over the same samples, against the stretch row's 0.1 dB. At 1 MHz, a tenth of the 10 MHz cutoff, that row measures mostly the match of the DC gains. Over 0.1 to 1 times the cutoff the two differ by up to 0.082 dB at the 10 MHz table code and 0.338 dB at the 0.7 MHz table code (sample 6; 13 of 40 samples exceed 0.1 dB), because the spread of the cutoff moves the gain near the band edge: the 0.7 MHz cutoff spreads by 0.90% (sigma/mean over the same samples, row cutoff_spread_0p7, at most 2%), and two Butterworth responses 1% apart differ by 0.086 dB at the cutoff. The project's stretch row iq_band (0.1 dB, the largest over the samples and both codes) is missed on the schematic. The output common mode lies +2.05 mV from VOCM on average, with a sigma of 1.48 mV and at most +4.81 mV over the samples (mc). Its systematic offset over the selected codes (cmfb, without mismatch) runs from -0.53 to +2.16 mV at tt, -0.33 to +2.85 mV at slow, -0.73 to +1.47 mV at fast and -1.22 to +3.28 mV at ff, 85 C and 1.08 V, largest at the 10 MHz code; the sizing's window check takes -1.22 to +3.28 mV plus three times 1.23 sigma (*Sizing*, Design inputs). `make mc` runs 300 samples (doc/mc_report.rst).
 
 The table's codes at tt give +5.21, +5.60, +5.89, +4.18 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; the wiring capacitance of the layout lowers these errors.
 
@@ -452,7 +546,7 @@ The table's codes at tt give +5.21, +5.60, +5.89, +4.18 and +2.92% for 0.7, 1.5,
      - 0.00 and 0.00
      - 0.00 and 0.00
 
-The common-mode loop meets the specification's 20% at every code and corner. The first peaks d1 are 3.4 to 15.4 mV, and halving the step at the 10 MHz code moves the figure by at most 3.1e-5 points. After its first peak the common mode returns to its final value without crossing it, except at the 0.7 MHz code at fast with 1 pF. The least phase margin of the loop (cmloop) is 81.0 degrees at tt, 72.5 degrees at slow (10 MHz code, no load) and 73.4 degrees at fast (0.7 MHz code, 1 pF), with unity-gain frequencies of 6.4 to 197 MHz, DC loop gains of 65.1 to 67.5 dB and gain margins where the phase passes 180 degrees of 14.0 to 30.1 dB (row cm_gain_margin, at least 10 dB). At the 0.7 MHz code at tt with 1 pF, the unity-gain frequency by hand from the operating point, alpha gm_IS / (2 pi C_out), lies within a factor of 1.4 of the AC figure, which tests/test_cm_loop.tcl checks (8.38 against 7.64 MHz in the helper's run with 2 um mirror devices).
+The common-mode loop meets the specification's 20% at every code and corner. The first peaks d1 are 3.4 to 15.4 mV, and halving the step at the 10 MHz code moves the figure by at most 3.1e-5 points. After its first peak the common mode returns to its final value without crossing it, except at the 0.7 MHz code at fast with 1 pF. The least phase margin of the loop (cmloop) is 81.0 degrees at tt, 72.5 degrees at slow (10 MHz code, no load) and 73.4 degrees at fast (0.7 MHz code, 1 pF), with unity-gain frequencies of 6.4 to 197 MHz, DC loop gains of 65.1 to 67.5 dB and gain margins where the phase passes 180 degrees of 14.0 to 30.1 dB (row cm_gain_margin, at least 10 dB). At the 0.7 MHz code at tt with 1 pF, the unity-gain frequency by hand from the operating point, alpha gm_IS / (2 pi C_out), lies within a factor of 1.4 of the AC figure, which tests/test_cm_loop.tcl checks (8.38 MHz by hand against 7.30 MHz on the committed netlist).
 
 The MSB fault of C1 alone moves the 1.5 MHz code by only +1.9%, because Q falls with C1 and lowers the -3 dB frequency against f0; it fails the table row on the schematic only because that row already stands at +5.6%. The row capstep_att holds the attenuation over the C steps within 1 dB, which this fault moves by 1.8 dB.
 
@@ -512,9 +606,9 @@ Status
      - capstep, rows capstep and capstep_att
      - met on the schematic
      - ``biquad:spec:capstep`` (layout)
-   * - output window at every corner and selected code, VOCM at least 30 mV inside it
+   * - output window at every corner and selected code, VOCM at least 30 mV inside it with the loop's offset
      - the sizing test
-     - met (37 mV)
+     - met (30.4 mV)
      - none
    * - M2 gate leaves the output device of the amplifier of node A at least 0.15 V
      - the sizing test (with node A at 0.30 +-50 mV, not with VA per corner, *Design review*, B1)
@@ -540,13 +634,29 @@ Status
      - cmloop, row cm_gain_margin
      - met on the schematic (least 14.2, 14.1 and 14.0 dB at tt, slow and fast)
      - ``biquad:spec:cm_gain_margin`` (layout)
-   * - sink current of the selected codes G x 2^-R at least 1.25
-     - tune, row cm_code_floor
-     - met on the schematic
+   * - selected codes at or above the least legal G of their R code (4, 6, 10 and 16)
+     - tune, row cm_code_floor; the table's codes in tests/test_cmfb_bench.tcl and make cmfloor
+     - met on the schematic (least 1.5 times the floor, at fast)
      - ``biquad:spec:cm_code_floor`` (layout)
-   * - differential load of at most 1 kOhm up to three times the cutoff
-     - AC runs of the netlist (Ports)
-     - stated; no bench drives a resistive load
+   * - the least legal G of each R code under 20% and the G below it not, at the corners and the crossings ss at -40 C and ff at 85 C
+     - make cmfloor for every R code; rows cm_floor, cm_floor_hot and cm_floor_below for R[1:0] = 3 in CI
+     - met on the schematic (16.7% at the floor, 20.04% below it, at ff at 85 C)
+     - ``biquad:spec:cm_floor``, ``biquad:spec:cm_floor_hot``, ``biquad:spec:cm_floor_below`` (layout)
+   * - differential load of at most 1 kOhm up to three times the cutoff, with 1 pF on each output
+     - load bench, rows load_shift (within 1%) and load_settling (at most 20%)
+     - met on the schematic (-0.40% and 1.19% at worst)
+     - ``biquad:spec:load_shift``, ``biquad:spec:load_settling`` (layout)
+   * - cutoff spread of the 0.7 MHz table code, sigma/mean at most 2% over 40 samples
+     - mc, row cutoff_spread_0p7
+     - met on the schematic (0.90%)
+     - ``biquad:spec:cutoff_spread_0p7`` (layout)
+   * - gain difference of two biquads over 0.1 to 1 times the cutoff at most 0.1 dB (stretch)
+     - iq, row iq_band
+     - missed on the schematic (0.338 dB at 0.7 MHz); a stretch row gates nothing
+     - none
+   * - DC gain against the hand figure from the operating point
+     - table prints gain_dc of each code; tests/test_dc_gain.tcl at tt
+     - met (0.9854 against 0.9854)
      - none
    * - final value from a DC operating point, fixed stop time, failure if the end lies more than 1% of d1 from it
      - cmfb, and its tests on ideal loops with and without a slow tail

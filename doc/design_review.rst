@@ -542,3 +542,80 @@ Three structures for the output common-mode loop were compared by an AC analysis
 
 The reviewer found sound, on the netlist that it reviewed (mirror devices of 2 um by 2 um), cm_settling at every selected code, corner and load (at most 0.099%, d1 of 3.3 to 15.2 mV, and halving the step moves the figure by less than 1e-4 points), the phase margin of at least 72.6 degrees, the zero and unity-gain formulas, the differential path with the 0 V load, the noise and dynamic range (58.14, 59.74 and 59.17 dB), the supply (7.1 uA less), VCM at G = 0, start-up with VDD and IREF ramps of 1 and 10 us, and common-mode steps of 50 and 100% of the IS current. It did not run mc and iq.
 
+
+Review of the legal codes, offset, load and I/Q band
+----------------------------------------------------
+
+A second simulation of the netlist found that the floor of 1.25 units does not hold at R = 1/4, that the common-mode offset exceeded its statement, that no bench drove the 1 kOhm load and that the I/Q figure covers 1 MHz only. The plan was changed without a change of the circuit: the legal codes are stated per R code, the offset enters the sizing's window check, a load bench and its rows are added, and the I/Q band and the 0.7 MHz cutoff spread get rows. A fresh reviewer then read the specification, the plan's common-mode loop and ports, the netlist of the loop and the change, and worked by hand calculation without circuit simulation. Its findings, F1 to F12, and the fixes follow. A tail that scales with R was rejected, because it changes the loop at every selected code and slows the settling of VCM after a code change by up to 8 times at R = 1/8, and so was logic that clamps G, because it changes the cutoff of a code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+   * - F1
+     - The floors were to be measured at tt, slow and fast only. Fast is the only cold corner there, and the reviewer's estimate put sf at -40 C about 6% lower in the ratio of sink to amplifier transconductance, enough to fail R = 1/4 at G = 6.
+     - serious
+     - The floors were measured at the crossings as well. The crossing ff at 85 C and 1.08 V with the fast corner's MIM sets every floor, and the floors rose from 3, 5, 7 and 12 (tt, slow and fast) to 4, 6, 10 and 16. ss at -40 C holds them with more margin, and sf, fs and tt at -40 and 85 C at 1.08 and 1.32 V with typical MIM reach at most 18.9% at the G below the floors.
+     - make cmfloor at the three corners and at ss, -40 C and ff, 85 C (*Common-mode code floor*); rows cm_floor, cm_floor_hot and cm_floor_below in CI at R = 1/8. The sf and fs runs are decks outside signoff, which cannot set a process apart from a corner.
+   * - F2
+     - A loop that latches or runs away without overshoot would read near 0% and pass.
+     - serious
+     - None needed: the cmfb measurement fails a run whose common mode ends more than 1% of d1 from the DC operating point, and a stopped run that never crossed its final value. The floor probe failed G = 1 at R = 1 at slow this way.
+     - The cmfb measurement tests (end 0.9% and 1.1% of d1 from the DC value, a stopped run that never crossed).
+   * - F3
+     - Overshoot need not rise monotonically as G falls, so a failing code below the floor says nothing of the codes above it, and the check is undefined for a floor of G = 1.
+     - moderate
+     - The probe ran every G from the former floors to four above them and a spread up to 127 at tt, slow and fast; at ff at 85 C each G from the former floor up to 28, 20, 12 and 8 falls with G. No floor is G = 1; the bench prints no figure below a floor of 1.
+     - The probe table of the closing note; make cmfloor.
+   * - F4
+     - A code may sit at the floor with 1.6 points of margin; mismatch and extraction can take that.
+     - moderate
+     - Not fixed. The floor is the legal limit, and the selected codes lie at 1.5 times their floor or more (G = 24 at R = 1/8 at fast). The floors are measured again on the extracted netlist.
+     - Open: no mismatch run at the floors; the extracted runs belong to the layout.
+   * - F5
+     - cm_code_floor covers only the codes that the search selects, so a committed table code below its floor would pass.
+     - moderate
+     - The committed table's codes are checked against the floors (least 2.375 times, 0.7 MHz).
+     - tests/test_cmfb_bench.tcl (a table code at floor - 1 in the first and in the last row fails) and make cmfloor.
+   * - F6
+     - Nothing keeps the search from visiting codes below the floor, and recovery from a latched loop is never tested.
+     - moderate
+     - The benches' search runs AC analyses only, which a latch does not reach. *Biquad* states that the system must not apply a code below its floor, not even during a search.
+     - Open: no recovery transient.
+   * - F7
+     - The stated reason for the R dependence was judged to contradict the data.
+     - moderate
+     - Not a fault: at equal units a higher R code spreads the sink current over more slices at a lower density and a higher gm/ID, so the floor in units falls as the R code rises (4, 3, 2.5 and 2 units), as stated. CI runs the R code with the least margin.
+     - make cmfloor.
+   * - F8
+     - The floor bench did not state its C code.
+     - minor
+     - It takes the C of the code table for its R (C 0 at R = 1/2). C moves the figure by at most 0.10 points (C 0 against 3 at fast, R = 1/8 and 1/4).
+     - bench/cm_floor.inc; the probe.
+   * - F9
+     - The shift bound was not chosen, the overshoot row with the resistor adds nothing because a resistor between the outputs carries no common-mode current, and the output levels at full signal into 1 kOhm are not checked.
+     - moderate
+     - load_shift within 1% (the schematic gives 0.36 to 0.40%; 1% leaves 5 of the 6 points of the cutoff window and room for the output capacitance to grow by about 58% after extraction). load_settling is kept at 20% and equals cmfb's figure with 1 pF, as expected. At 1% THD the output current of 23.2 uA peak per half (slow) moves each output by 11.6 mV in 1 kOhm, inside the window margin of 30 mV (hand calculation).
+     - load bench at tt, slow and fast; tests/test_load_bench.tcl (the shift by hand within a factor of 1.4 at tt).
+   * - F10
+     - Three sigma from 40 samples understates the random offset: the 95% upper bound of sigma is 1.23 times the estimate.
+     - minor
+     - The window check takes three times 1.23 sigma, and the systematic range over every selected code at tt, slow, fast and ff at 85 C and 1.08 V (-1.22 to +3.28 mV).
+     - The sizing check of the VOCM margin.
+   * - F11
+     - The statistic of iq_band was not defined, and the cutoff spread rows allow far more band mismatch than 0.1 dB.
+     - minor
+     - iq_band is the largest difference over the 40 samples and a stretch row. It reads 0.338 dB at the 0.7 MHz code (0.082 dB at 10 MHz), which the cutoff spread of 0.90% at 0.7 MHz explains.
+     - iq; the stretch row is printed and unmet.
+   * - F12
+     - A coarse grid that stops short of the cutoff reads the band low; the 0.7 MHz spread ran at tt only.
+     - minor
+     - The band uses the sweep's 40 points a decade with both ends at 0.1 and 1 times the measured cutoff interpolated; it lies within 6e-5 dB of a sweep at 400 points a decade over the 40 samples. Signoff runs mismatch samples at the typical corner, as for the locked cutoff_spread row.
+     - tests/test_mc_bench.tcl (two Butterworth responses 1% apart against the closed form).
+
+The reviewer found sound the rejection of a tail that scales with R and of a clamp on G, one floor per R code tested in both directions with and without load, the ratio figure of cm_code_floor, the 1 kOhm limit, the DC gain figures and their cause, and the locked iq_mismatch row, which at 1 MHz and the 10 MHz code measures mostly the match of the DC gains.

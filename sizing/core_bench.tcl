@@ -10,6 +10,13 @@ proc kaktil::core_bench::spiceinit {dir} {
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
 }
 
+proc kaktil::core_bench::slurp {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
 proc kaktil::core_bench::run_deck {dir name text} {
     set deck [file join $dir $name.cir]
     set out [open $deck w]

@@ -71,6 +71,10 @@ namespace eval kaktil::sizing {
         dr_stretch 60
         leak_mismatch 0.01
         bias_current 70e-6
+        offset_low -1.22e-3
+        offset_high 3.28e-3
+        offset_sigma 1.481e-3
+        offset_sigma_bound 1.23
     }
 
     variable tables [dict create]
@@ -641,7 +645,7 @@ proc kaktil::sizing::tiled_areas {{whole 0}} {
     variable folder
     set path [file join $folder tiled_areas.csv]
     set areas [dict create]
-    foreach line [split [string trim [slurp $path]] \n] {
+    foreach line [split [string trim [kaktil::core_bench::slurp $path]] \n] {
         if {[string match #* $line] || [string match source,* $line]} {
             continue
         }
@@ -727,13 +731,6 @@ proc kaktil::sizing::mhz {f} {
 
 proc kaktil::sizing::pct {x} {
     return [format %+.2f [expr {100 * $x}]]
-}
-
-proc kaktil::sizing::slurp {path} {
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
 }
 
 # the fields of a CSV line, with double quotes around a field that holds commas
@@ -1002,6 +999,21 @@ proc kaktil::sizing::sizes_csv {result} {
     return $text
 }
 
+# the output common mode lies at VOCM plus the loop's offset: the
+# systematic offset over the corners and selected codes, and three sigma of
+# the random offset at the 95% upper bound of a sigma from 40 samples
+proc kaktil::sizing::offset_random {} {
+    expr {3 * [param offset_sigma_bound] * [param offset_sigma]}
+}
+
+proc kaktil::sizing::offset_least {} {
+    expr {[param offset_low] - [offset_random]}
+}
+
+proc kaktil::sizing::offset_most {} {
+    expr {[param offset_high] + [offset_random]}
+}
+
 # the checks that the sizing must pass, each {name value limit ok}
 proc kaktil::sizing::checks {result} {
     set checks {}
@@ -1018,7 +1030,7 @@ proc kaktil::sizing::checks {result} {
         set least_att [expr {min($least_att, $att_low)}]
         set most_att [expr {max($most_att, $att_high)}]
         set worst_step [expr {max($worst_step, $step)}]
-        set window_margin [expr {min($window_margin, [param vocm] - $window_low, $window_high - [param vocm])}]
+        set window_margin [expr {min($window_margin, [param vocm] + [offset_least] - $window_low, $window_high - [param vocm] - [offset_most])}]
         set worst_fold [expr {min($worst_fold, $fold_room)}]
         set least_vg2 [expr {min($least_vg2, $vg2)}]
     }
@@ -1057,7 +1069,7 @@ proc kaktil::sizing::checks {result} {
     set band_high [expr {[param attenuation_high] - [param attenuation_margin]}]
     lappend checks [list "attenuation at three times the cutoff, every selected code" "[format %.2f $least_att] to [format %.2f $most_att] dB" "$band_low to $band_high dB" [expr {$least_att >= $band_low && $most_att <= $band_high}]]
     lappend checks [list "I0 room at node A, node A 50 mV low" "[format %.3f $least_sink] V" ">= 0" [expr {$least_sink >= 0}]]
-    lappend checks [list "VOCM margin inside the output window" "[format %.3f $window_margin] V" ">= 0.03 V" [expr {$window_margin >= 0.03}]]
+    lappend checks [list "VOCM margin inside the output window, the loop's offset included" "[format %.4f $window_margin] V" ">= 0.03 V" [expr {$window_margin >= 0.03}]]
     lappend checks [list "least g times the driver shunt" [format %.1f [expr {[dict get $result least_g] * [param driver_shunt]}]] ">= [param driver_product]" [expr {[dict get $result least_g] * [param driver_shunt] >= [param driver_product]}]]
     lappend checks [list "supply current at the 10 MHz code, worst corner" "[format %.0f [expr {[dict get $result supply] * 1e6}]] uA" "<= 400 uA" [expr {[dict get $result supply] <= 400e-6}]]
     lappend checks [list "floorplan area estimate" "[format %.0f [dict get $result area total]] um2" "<= 60000 um2" [expr {[dict get $result area total] <= 60000}]]
@@ -1104,10 +1116,15 @@ proc kaktil::sizing::report {result} {
         code_least "least G code of the tune search before it raises C" {}
         code_band "fraction of that code from which the sizing analyses both C codes" {}
         thd_guess "amplitude of the first tone as a fraction of the bias current" {}
+        offset_low "least systematic offset of the output common mode against VOCM" V
+        offset_high "largest systematic offset of the output common mode against VOCM" V
+        offset_sigma "sigma of the random offset of the output common mode, 40 samples at tt" V
+        offset_sigma_bound "95% upper bound of a sigma from 40 samples, as a multiple of it" x
     } {
         lappend rows [list $what [param $name] $unit]
     }
     append text [table_rst {input value unit} $rows] \n
+    append text [format "The output common mode lies at VOCM plus the offset of the common-mode loop. The systematic offset comes from the cmfb bench at every selected code at tt, slow and fast and from its run at ff, 85 C and 1.08 V, and the random offset from the mc bench at the 10 MHz table code over 40 samples at tt (*Biquad*, Netlist and benches). The window check takes the output common mode from %+.2f mV to %+.2f mV about VOCM, the systematic range widened by three times the upper bound of sigma (%.2f mV).\n\n" [expr {1e3 * [offset_least]}] [expr {1e3 * [offset_most]}] [expr {1e3 * [offset_random]}]]
     append text "The output at 1% THD is measured at every corner on the study bench (*Dynamic range*), so the plan's fraction of the bias current serves only as the amplitude of the first tone.\n\n"
 
     append text "Devices\n-------\n\n"
@@ -1223,7 +1240,7 @@ proc kaktil::sizing::report {result} {
 
     append text "Levers\n~~~~~~\n\n"
     set rows {}
-    foreach line [lrange [split [string trim [slurp sizing/levers.csv]] \n] 2 end] {
+    foreach line [lrange [split [string trim [kaktil::core_bench::slurp sizing/levers.csv]] \n] 2 end] {
         set fields [kaktil::sizing::csv_fields $line]
         if {[llength $fields] != 8} {
             error "sizing/levers.csv: a row of [llength $fields] fields: $line"

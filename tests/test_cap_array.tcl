@@ -106,3 +106,23 @@ check "cap array: the C1 array's box by hand" {
     set top [expr {8 * 12925 + 9085 + 600 + 300}]
     near [expr {$y2 - $y1}] [expr {$top - $bottom}] 1 "height"
 }
+
+# 31 x 8 + 9 = 257 units with one half, 2 x (31 x 4 + 5) = 258 with two:
+# the least counts past 256 that each number of halves makes
+check "cap array: 257 and 258 units stop with bits, multiplier, base, halves, the count and the limit" {
+    foreach {bits multiplier base halves units} {5 8 9 1 257 5 4 5 2 258} {
+        expect {[catch {kaktil::tiler::cap_params 2 2 $bits $multiplier $base $halves} message]} "$units units passed"
+        foreach words [list "$units units are above the most of 256" "bits = $bits," "multiplier = $multiplier," \
+            "base = $base " "halves = $halves)" "halves x (multiplier x (2^bits - 1) + base)"] {
+            expect {[string first $words $message] >= 0} "no '$words' in: $message"
+        }
+    }
+}
+
+check "cap array: 256 units build with one half and pass the parameter check with two" {
+    expect {![catch {kaktil::tiler::cap_params 2 2 5 4 4 2} message]} "2 x (31 x 4 + 4) units stopped: $message"
+    set dir [scratch cap_array_limit]
+    lassign [build_cell {cap_array 2 2 5 8 8 1} $dir] code output
+    expect {$code == 0} "31 x 8 + 8 units did not build: [string range $output end-600 end]"
+    expect {[file exists [file join $dir kaktil_caparray_w2_l2_b5_m8_f8_h1.mag]]} "no kaktil_caparray_w2_l2_b5_m8_f8_h1.mag"
+}

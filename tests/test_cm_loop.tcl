@@ -13,11 +13,25 @@ namespace eval :: [list source [file join $root bench cm_loop.tcl]]
 
 variable cm_loop_names {0p7 1p5 2p5 5 10}
 
+# the stand-in's slices as the bench finds them: ideal sg13_lv_nmos and
+# cap_cmim of its own, the slices' gates on a gate line that a switch of
+# 1 Ohm joins to VCM, and VCM coupled to each output by 1e-21 F, which
+# leave the hand figures as they are
+variable cm_loop_structure {
+    ".subckt cm_loop_sink D G S gm=1u\nGsink D S G S {gm}\n.ends"
+    ".subckt sg13_lv_nmos D G S B gm=0 r=1e15\nGsink D S G S {gm}\nRchannel D S {r}\n.ends\n.subckt cap_cmim A B w=1u l=1u\nCplate A B 1e-21\n.ends"
+    "VSS cm_loop_sink gm=" "VSS VSS sg13_lv_nmos gm="
+    "XISN1 OUTN line VSS VSS sg13_lv_nmos gm={cm_gsink}\n.ends"
+    "XISN1 OUTN line VSS VSS sg13_lv_nmos gm={cm_gsink}\nXSIS0 VCM VDD line VSS sg13_lv_nmos r=1\nXCCP OUTP VCM cap_cmim\nXCCN OUTN VCM cap_cmim\n.ends"
+}
+
 # the stand-in netlist in dir: cmfb_standin.spice as cm_loop_core with its
-# own loop off, then cm_loop_standin.spice with changed .params and edits
+# own loop off, then cm_loop_standin.spice in that structure with changed
+# .params and edits
 proc cm_loop_netlist {dir {parameters {}} {garble {}}} {
+    variable cm_loop_structure
     set core [standin_copy $dir cmfb_standin {cmfb_gsense 0} {".subckt kaktil_biquad " ".subckt cm_loop_core "}]
-    set loop [standin_copy $dir cm_loop_standin $parameters $garble]
+    set loop [standin_copy $dir cm_loop_standin $parameters [concat $cm_loop_structure $garble]]
     return [write_text [file join $dir cells.spice] "[slurp $core]\n[slurp $loop]"]
 }
 
@@ -171,11 +185,122 @@ check "cm loop bench: the break moves the 7 IS slices of each output of the biqu
     expect {[regexp -all -line {^XISP\d+ OUTPX } $broken] == 7 && [regexp -all -line {^XISN\d+ OUTNX } $broken] == 7} "not 7 slices a side"
 }
 
-check "cm loop bench: the new ports go after a continued port list and before params" {
-    set text ".subckt kaktil_biquad INP INN\n+ OUTP OUTN VSS params: unit=1\nXISP0 outp g VSS VSS n\nXISN0 OUTN g VSS VSS n\n.ends"
-    set broken [kaktil::cm_loop::broken $text]
-    expect {[lindex [split $broken \n] 1] eq "+ OUTP OUTN VSS OUTPX OUTNX params: unit=1"} "header: [lindex [split $broken \n] 1]"
-    expect {[lindex [split $broken \n] 2] eq "XISP0 OUTPX g VSS VSS n"} "slice: [lindex [split $broken \n] 2]"
+check "cm loop bench: the new ports go after a continued port list and before params, and a continued slice breaks in place" {
+    set text [join {
+        ".subckt kaktil_biquad INP INN"
+        "+ OUTP OUTN VSS params: unit=1"
+        "XA outp g VSS VSS sg13_lv_nmos w=1u"
+        "XB VSS"
+        "* between the lines"
+        "+ g OUTN VSS SG13_LV_NMOS"
+        "XC m G0 g VSS sg13_lv_nmos"
+        "XD OUTP m cap_cmim w=1u l=1u"
+        "XE m OUTN cap_cmim w=1u l=1u"
+        ".ends"} \n]
+    set broken [split [kaktil::cm_loop::broken $text] \n]
+    expect {[lindex $broken 1] eq "+ OUTP OUTN VSS OUTPX OUTNX params: unit=1"} "header: [lindex $broken 1]"
+    expect {[lindex $broken 2] eq "XA OUTPX g VSS VSS sg13_lv_nmos w=1u"} "slice: [lindex $broken 2]"
+    expect {[lindex $broken 5] eq "+ g OUTNX VSS SG13_LV_NMOS"} "continued slice: [lindex $broken 5]"
+    expect {[lrange $broken 6 end] eq [lrange [split $text \n] 6 end]} "the switch or the capacitors changed"
+}
+
+# the kaktil_biquad of a netlist as an extraction may write it: the body
+# without comments and in reverse order, the elements named X0, X1 and so
+# on, every net that is no port renamed by nets (a dict), and drain and
+# source swapped on the MOS devices at places 0 and 1 modulo 4 of the
+# reversed body
+proc cm_loop_renumbered {text nets} {
+    set lines [split $text \n]
+    set header [lsearch -regexp $lines {^\.subckt kaktil_biquad }]
+    set end [expr {$header + [lsearch -exact [lrange $lines $header end] .ends]}]
+    set body [lreverse [lsearch -all -inline -not -regexp [lrange $lines $header+1 $end-1] {^\*}]]
+    set count 0
+    for {set index 0} {$index < [llength $body]} {incr index} {
+        set line [lindex $body $index]
+        if {![regexp {^X} $line]} {
+            continue
+        }
+        set words [lrange $line 1 end]
+        set cut [lsearch -regexp $words =]
+        set nodes [lrange $words 0 [expr {$cut < 0 ? "end-1" : $cut - 2}]]
+        set rest [lrange $words [llength $nodes] end]
+        set nodes [lmap node $nodes {expr {[dict exists $nets $node] ? [dict get $nets $node] : $node}}]
+        if {[lindex $rest 0] in {sg13_lv_nmos sg13_lv_pmos} && $index % 4 < 2} {
+            set nodes [lreplace $nodes 0 2 [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0]]
+        }
+        lset body $index [join [list X$count {*}$nodes {*}$rest]]
+        incr count
+    }
+    return [join [concat [lrange $lines 0 $header] $body [lrange $lines $end end]] \n]
+}
+
+# the nets of kaktil_biquad that are no port, each as n<k>
+proc cm_loop_nets {text} {
+    set lines [split $text \n]
+    set header [lsearch -inline -regexp $lines {^\.subckt kaktil_biquad }]
+    set ports [lrange $header 2 end]
+    set nets [dict create]
+    set inside 0
+    foreach line $lines {
+        if {$line eq $header} {
+            set inside 1
+        } elseif {$line eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp {^X} $line]} {
+            set words [lrange $line 1 end]
+            set cut [lsearch -regexp $words =]
+            foreach node [lrange $words 0 [expr {$cut < 0 ? "end-1" : $cut - 2}]] {
+                if {$node ni $ports && ![dict exists $nets $node]} {
+                    dict set nets $node n[dict size $nets]
+                }
+            }
+        }
+    }
+    return $nets
+}
+
+check "cm loop bench: the biquad's netlist renumbered, its nets renamed and its drains and sources swapped breaks as the netlist does" {
+    variable root
+    set text [slurp [file join $root netlist kaktil_biquad.spice]]
+    set nets [cm_loop_nets $text]
+    foreach net {VCM LIS0 LIS6} {
+        expect {[dict exists $nets $net]} "$net is not among the nets renamed"
+    }
+    set copy [cm_loop_renumbered $text $nets]
+    expect {![regexp {\m(XIS[PN]\d|XSIS\d|XCC[PN]|LIS\d|VCM)\M} $copy]} "the copy still has the names of the slices, switches, capacitors or lines"
+    set lines [split $copy \n]
+    foreach pattern {{^X\d+ OUTP n\d+ VSS VSS sg13_lv_nmos } {^X\d+ VSS n\d+ OUTP VSS sg13_lv_nmos }
+        {^X\d+ OUTN n\d+ VSS VSS sg13_lv_nmos } {^X\d+ VSS n\d+ OUTN VSS sg13_lv_nmos }} {
+        expect {[llength [lsearch -all -regexp $lines $pattern]] >= 3} "fewer than 3 lines of '$pattern' in the copy"
+    }
+    set broken [kaktil::cm_loop::broken $copy]
+    set expected [cm_loop_renumbered [kaktil::cm_loop::broken $text] $nets]
+    set differing {}
+    foreach got [split $broken \n] want [split $expected \n] {
+        if {$got ne $want} {
+            lappend differing "'$got' for '$want'"
+        }
+    }
+    expect {![llength $differing]} "the copy broke otherwise: [join $differing {; }]"
+    expect {[regexp -all -line {^X\d+ (OUTPX \S+ VSS|VSS \S+ OUTPX) VSS sg13_lv_nmos } $broken] == 7} "not 7 slices on OUTPX"
+    expect {[regexp -all -line {^X\d+ (OUTNX \S+ VSS|VSS \S+ OUTNX) VSS sg13_lv_nmos } $broken] == 7} "not 7 slices on OUTNX"
+}
+
+check "cm loop bench: the renumbered netlist without its slices, switches or one capacitor Cc fails with the part that it lacks" {
+    variable root
+    set text [slurp [file join $root netlist kaktil_biquad.spice]]
+    set nets [cm_loop_nets $text]
+    foreach {pattern message} {
+        {^XIS[PN]\d } "kaktil_biquad has no IS slice, an sg13_lv_nmos with its gate on a gate line (n"
+        {^XISP\d } "and its drain on OUTP"
+        {^XSIS\d } "no sg13_lv_nmos of kaktil_biquad joins VCM (n"
+        {^XCCN } "no net that one cap_cmim couples to OUTP and another to OUTN (VCM)"
+    } {
+        set lines [lsearch -all -inline -not -regexp [split $text \n] $pattern]
+        set copy [cm_loop_renumbered [join $lines \n] $nets]
+        expect {[catch {kaktil::cm_loop::broken $copy} problem]} "the copy without $pattern broke"
+        expect {[string first $message $problem] >= 0} "the copy without $pattern failed without '$message': $problem"
+    }
 }
 
 check "cm loop bench: a single-pole loop on the stand-in gives T0, fu and PM by hand within 1% and 2 degrees, and the codes of tune.sp" {
@@ -265,14 +390,10 @@ check "cm loop bench: a missing netlist, no kaktil_biquad, no IS slice, unequal 
     set dir [scratch cm_loop/missing]
     write_text [file join $dir header.spice] ".param vdd=1.2"
     cm_loop_failed [cm_loop_run $dir [file join $dir none.spice] [file join $dir header.spice]] "no file"
-    set slices {}
-    foreach name {XISP0 XISP1 XISN0 XISN1} {
-        lappend slices "$name OUT" "X[string range $name 3 end] OUT"
-    }
     foreach {folder garble message} [list \
         no_subcircuit {".subckt kaktil_biquad " ".subckt kaktil_filter "} "no subcircuit kaktil_biquad" \
-        no_slices $slices "no IS slice (XISP<k>) with its drain on OUTP" \
-        unequal {"XISN1 OUTN line VSS cm_loop_sink gm=\{cm_gsink\}\n" ""} "2 IS slices on OUTP and 1 on OUTN" \
+        no_slices {"XISP0 OUTP" "XISP0 INP" "XISP1 OUTP" "XISP1 INP"} "no IS slice, an sg13_lv_nmos with its gate on a gate line (line) and its drain on OUTP" \
+        unequal {"XISN1 OUTN line VSS VSS sg13_lv_nmos gm=\{cm_gsink\}\n" ""} "2 IS slices on OUTP and 1 on OUTN" \
         garbled {"((V(OUTP,VSS) + V(OUTN,VSS)) / 2" "((V(OUTP,VSS) + V(OUTN,VSS) / 2"} "ngspice failed"] {
         cm_loop_failed [cm_loop_standin_run $folder [list garble $garble]] $message
     }

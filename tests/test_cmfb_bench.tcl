@@ -247,15 +247,30 @@ check "cmfb measure: a deck without cm, cm_dc or cm_stopped, a garbled cm, a tra
     }
 }
 
-# bench/cmfb.sp and tune.sp on the stand-in, in a scratch folder with the
-# control-line files beside them. options: parameters (changed .params of
-# the stand-in), edits (old and new text of the deck), garble (old and new
-# text of the stand-in), cell 0 (no stand-in). Returns the log.
+# the stand-in's VOCM: a node VA that lies a + b x G x 2^-R mV below the
+# level ocm that its loop holds, so that the outputs sit that far above VA
+proc cmfb_va_edit {offset} {
+    lassign $offset a b
+    return [list "Vocm ocm VSS 0.27\n" \
+        "Vocm ocm VSS 0.27\nBva VA VSS V = 0.27 - 1e-3 * ($a + $b * V(current,VSS))\n"]
+}
+
+# bench/cmfb.sp, tune.sp and cmfloor.sp on the stand-in, in a scratch
+# folder with the control-line files beside them. options: parameters
+# (changed .params of the stand-in), offset ({a b} of VA, -3 0.1 unless
+# given), edits (old and new text of the deck), inline (a dict of include
+# files of the deck, each pasted in with its old and new text), garble (old
+# and new text of the stand-in), cell 0 (no stand-in). Returns the log.
 proc cmfb_bench_run {bench folder {options {}}} {
     variable root
     set dir [scratch cmfb_bench/$folder]
-    set standin [standin_copy $dir cmfb_standin [option $options parameters {}] [option $options garble {}]]
+    set garble [concat [cmfb_va_edit [option $options offset {-3 0.1}]] [option $options garble {}]]
+    set standin [standin_copy $dir cmfb_standin [option $options parameters {}] $garble]
     set text [edited [slurp [file join $root bench $bench.sp]] [option $options edits {}] bench/$bench.sp]
+    dict for {name edits} [option $options inline {}] {
+        set block [edited [slurp [file join $root bench $name]] $edits bench/$name]
+        set text [edited $text [list ".include $name" [string trimright $block]] bench/$bench.sp]
+    }
     return [standin_bench $dir $bench $text $standin [option $options cell 1]]
 }
 
@@ -382,10 +397,14 @@ check "cmfb bench: transients at reltol 1e-5 after a search at the default toler
     set text [slurp [file join $root bench cmfb.sp]]
     set search [string first ".include biquad_search.inc" $text]
     set loose [string first "option reltol=1e-3" $text]
-    set tight [string first "option reltol=1e-5" $text]
-    set tran [string first "tran " $text]
-    expect {$loose >= 0 && $loose < $search && $search < $tight && $tight < $tran} "the tolerances are not set around the search and the transients"
-    expect {[regexp -all -line {^\s*tran\s+\S+\s+[0-9.]+[a-z]*\s*$} $text] == 1} "the deck does not run one transient to a fixed stop time"
+    set steps [string first ".include cmfb_code.inc" $text]
+    expect {$loose >= 0 && $loose < $search && $search < $steps} "the loose tolerances are not set before the search, or the transients do not follow it"
+    expect {[regexp -all -line {^\s*(tran|option)\s} $text] == 1} "cmfb.sp runs its own transient or sets other tolerances"
+    set block [slurp [file join $root bench cmfb_code.inc]]
+    set tight [string first "option reltol=1e-5" $block]
+    set tran [string first "tran " $block]
+    expect {$tight >= 0 && $tight < $tran} "cmfb_code.inc does not set the tight tolerances before the transients"
+    expect {[regexp -all -line {^\s*tran\s+\S+\s+[0-9.]+[a-z]*\s*$} $block] == 1} "cmfb_code.inc does not run one transient to a fixed stop time"
 }
 
 check "cmfb bench: on the stand-in, the codes of tune.sp and each figure against the loop's zeta by hand" {
@@ -479,7 +498,7 @@ check "cmfb bench: halfstep is the largest change of a figure at half the step, 
     expect {[printed $log halfstep_pts] > 1} "the softened sink moved the figure by [printed $log halfstep_pts] only"
 }
 
-variable cmfb_figures {(code|step_ua|overshoot|overshoot_half|peak_mv|halfstep)_\w+}
+variable cmfb_figures {(code|step_ua|overshoot|overshoot_half|peak_mv|halfstep|offset_mv)_\w+|offset_most_mv}
 
 check "cmfb bench: without the cell, or with a garbled stand-in, the bench fails and prints no figure" {
     variable root
@@ -500,14 +519,360 @@ check "cmfb bench: without the cell, or with a garbled stand-in, the bench fails
 check "cmfb bench: a run stopped at its step limit is read on its record, and fails if it never crossed its final value" {
     variable root
     set full [printed [cmfb_bench_log cmfb standin] overshoot_pct]
-    set log [cmfb_bench_run cmfb limit_700 {edits {{let step_limit = 2000} {let step_limit = 700}}}]
+    set log [cmfb_bench_run cmfb limit_700 {inline {cmfb_code.inc {{let code_limit = 2000} {let code_limit = 700}}}}]
     expect {[string first "the run stopped at its step count" $log] >= 0} "the run at a limit of 700 printed no note"
     near [printed $log overshoot_pct] $full 0.1 "overshoot_pct at a limit of 700"
     set log [cmfb_bench_run cmfb ringing {parameters {cmfb_gsense 300u}}]
     expect {[string first "the run stopped at its step count" $log] >= 0} "the ringing loop printed no note"
     expect {[printed $log overshoot_pct] > 80} "the ringing loop read [printed $log overshoot_pct] %"
-    expect {[catch {cmfb_bench_run cmfb limit_80 {edits {{let step_limit = 2000} {let step_limit = 80}}}}]} "bench/cmfb.sp at a limit of 80 passed"
+    expect {[catch {cmfb_bench_run cmfb limit_80 {inline {cmfb_code.inc {{let code_limit = 2000} {let code_limit = 80}}}}}]} "bench/cmfb.sp at a limit of 80 passed"
     set log [slurp [file join $root build tests cmfb_bench limit_80 cmfb.out]]
     expect {[string first "stopped at its step count before it crossed" $log] >= 0} "the run at a limit of 80 failed otherwise: [string range $log end-300 end]"
     expect {![regexp -line {^\s*overshoot_(no)?(load_)?pct\s*=} $log]} "the run at a limit of 80 printed a worst overshoot"
+}
+
+# the stand-in holds its outputs at ocm, and VA lies a + b x G x 2^-R mV
+# below it: a of -3 puts the offset of largest magnitude at the first code
+# (-2.5 mV, where the greatest is +1.8 mV at the last) and a of -1 at the
+# last (+3.8 mV, where the least is -0.5 mV at the first)
+check "cmfb bench: offset_mv of each code is the output common mode less VA, and offset_most_mv the signed one of largest magnitude, first and last" {
+    variable cmfb_names
+    set places {}
+    set signs {}
+    set cases [cmfb_table_cases]
+    foreach {folder offset} {standin {-3 0.1} codes_reverse {-3 0.1} offset_positive {-1 0.1}} {
+        lassign $offset a b
+        set names [lmap item $cases {lindex $item 0}]
+        if {$folder eq "codes_reverse"} {
+            set names [lreverse $names]
+            set log [cmfb_bench_log cmfb $folder [list edits [cmfb_code_edits [lreverse $cases]]]]
+        } else {
+            set log [cmfb_bench_log cmfb $folder [list offset $offset]]
+        }
+        set values {}
+        foreach name $names {
+            lassign [printed_code $log $name] c r g
+            set hand [expr {$a + $b * $g * 2.0 ** (-$r)}]
+            near [printed $log offset_mv_$name] $hand 1e-3 "offset_mv_$name in $folder"
+            lappend values $hand
+        }
+        set magnitudes [lmap value $values {expr {abs($value)}}]
+        set index [lsearch -exact -real $magnitudes [tcl::mathfunc::max {*}$magnitudes]]
+        puts [format "      %s: %s mV, offset_most_mv %s" $folder [join [lmap value $values {format %.3f $value}] {, }] [printed $log offset_most_mv]]
+        near [printed $log offset_most_mv] [lindex $values $index] 1e-3 "offset_most_mv in $folder"
+        lappend places [expr {$index == 0 ? "first" : $index == [llength $values] - 1 ? "last" : "inner"}]
+        lappend signs [expr {[lindex $values $index] < 0 ? "negative" : "positive"}]
+    }
+    expect {"first" in $places && "last" in $places} "the largest offset stood at the places '$places'"
+    expect {"negative" in $signs && "positive" in $signs} "the largest offsets were '$signs'"
+}
+
+namespace eval :: [list source [file join $root bench cm_floor_report.tcl]]
+
+proc cmfb_floor_table {} {
+    variable root
+    return [::kaktil::cm_floor_report::table [slurp [file join $root bench cm_floor.inc]]]
+}
+
+check "cm floor: the floor table holds a G of 1 to 127 and the code table's C for each R code, C 0 at R code 1" {
+    variable root
+    set table [cmfb_floor_table]
+    set rows [code_table [slurp [file join $root sizing code_table.csv]]]
+    foreach r {0 1 2 3} c [dict get $table floor_c] g [dict get $table floor_g] {
+        set used [lsort -unique [lmap row $rows {if {[lindex $row 2] == $r} {lindex $row 1} else continue}]]
+        if {![llength $used]} {
+            set used 0
+        }
+        expect {$c in $used} "the floor table gives C $c at R code $r, the code table $used"
+        puts "      R code $r: G $g, C $c"
+    }
+}
+
+# the least G over floor_g(R) of tune's codes, with the table's targets
+# forward and reversed
+check "tune bench: floor_ratio_least is the least G / floor_g(R) over the printed codes, first and last" {
+    set table [cmfb_floor_table]
+    set places {}
+    set cases [cmfb_table_cases]
+    foreach folder {tune tune_reverse} {
+        set names [lmap item $cases {lindex $item 0}]
+        set log [cmfb_bench_log tune $folder [list edits [cmfb_code_edits $cases]]]
+        set ratios {}
+        foreach name $names {
+            lassign [printed_code $log $name] c r g
+            lappend ratios [expr {double($g) / [lindex [dict get $table floor_g] $r]}]
+        }
+        set index [lsearch -exact -real $ratios [tcl::mathfunc::min {*}$ratios]]
+        puts [format "      %s: %s, floor_ratio_least %s" $folder [join [lmap ratio $ratios {format %.3f $ratio}] {, }] [printed $log floor_ratio_least]]
+        near [printed $log floor_ratio_least] [lindex $ratios $index] [expr {1e-5 * [lindex $ratios $index]}] "floor_ratio_least in $folder"
+        expect {[printed $log units_least] > 0} "tune in $folder printed no units_least"
+        lappend places [expr {$index == 0 ? "first" : $index == [llength $ratios] - 1 ? "last" : "inner"}]
+        set cases [lreverse $cases]
+    }
+    expect {"first" in $places && "last" in $places} "floor_ratio_least stood at the places '$places'"
+}
+
+check "cm floor: every committed table code lies at or above the floor of its R, and a code below it is found in the first row and in the last" {
+    variable root
+    set table [cmfb_floor_table]
+    set text [slurp [file join $root sizing code_table.csv]]
+    lassign [::kaktil::cm_floor_report::table_ratio $text $table] ratio cutoff
+    puts [format "      least G / floor over the code table %.3f (%s MHz)" $ratio $cutoff]
+    expect {$ratio >= 1} "the table code of $cutoff MHz lies below the floor of its R ($ratio)"
+    set rows [lmap line [split [string trim $text] \n] {expr {[string match #* $line] ? [continue] : $line}}]
+    foreach {which index} {first 1 last end} {
+        set row [split [lindex $rows $index] ,]
+        set r [lindex $row 2]
+        set floor [lindex [dict get $table floor_g] $r]
+        set low [join [lreplace $row 3 3 [expr {$floor - 1}]] ,]
+        set changed [string map [list [lindex $rows $index] $low] $text]
+        lassign [::kaktil::cm_floor_report::table_ratio $changed $table] low_ratio low_cutoff
+        near $low_ratio [expr {($floor - 1.0) / $floor}] 1e-9 "the $which row at G = floor - 1"
+        expect {$low_cutoff eq [lindex $row 0]} "the $which row's cutoff [lindex $row 0] gave $low_cutoff"
+    }
+    foreach {folder changed message} [list \
+        garbled [string map {0.7,3,3,38 0.7,3,x,38} $text] "no R code of 0 to 3" \
+        no_column [string map {cutoff_MHz,C,R,G cutoff_MHz,C,Q,G} $text] "no column R" \
+        empty "# nothing\n" "holds no row" \
+    ] {
+        expect {[catch {::kaktil::cm_floor_report::table_ratio $changed $table} problem]} "$folder passed"
+        expect {[string first $message $problem] >= 0} "$folder failed with '$problem'"
+    }
+}
+
+# the stand-in's sink at 20 uS a unit makes its loop ring at the floor
+# codes, and its unit of 12.566 uS puts their cutoffs above the 100 kHz
+# that the sweep of biquad_ac.inc needs; each R code runs as a deck of its
+# own
+proc cmfb_floor_run {folder r {options {}}} {
+    set edits [list ".csparam code_r=\{code_r\}" ".param code_r=$r\n.csparam code_r=\{code_r\}"]
+    dict set options edits [concat $edits [option $options edits {}]]
+    if {![dict exists $options parameters]} {
+        dict set options parameters {cmfb_gsink 20e-6 cmfb_gunit 12.566e-6}
+    }
+    return [cmfb_bench_run cmfloor $folder $options]
+}
+
+# each figure of one code (floor or below) of cmfloor.sp against the hand
+# values; returns the worst by hand
+proc cmfb_floor_agrees {log parameters tag c r g} {
+    variable cmfb_runs
+    expect {[printed_code $log $tag] eq [list $c $r $g]} "cmfloor ran code_$tag [printed_code $log $tag], not $c $r $g"
+    near [printed $log g_$tag] $g 1e-9 g_$tag
+    set figures {}
+    foreach run $cmfb_runs {
+        lassign $run way load cap
+        lassign [cmfb_standin_hand $parameters $r $g $cap $way] hand peak
+        near [printed $log overshoot_${way}_${load}_$tag] $hand 0.1 "overshoot_${way}_${load}_$tag (R $r G $g)"
+        lappend figures $hand
+    }
+    near [printed $log overshoot_${tag}_pct] [tcl::mathfunc::max {*}$figures] 0.1 overshoot_${tag}_pct
+    return [tcl::mathfunc::max {*}$figures]
+}
+
+check "cmfloor bench: on the stand-in, at each R code the floor of bench/cm_floor.inc and the G below it, each figure against the loop's zeta by hand" {
+    set table [cmfb_floor_table]
+    set parameters [cmfb_standin_parameters {cmfb_gsink 20e-6 cmfb_gunit 12.566e-6}]
+    foreach r {0 1 2 3} {
+        set g [lindex [dict get $table floor_g] $r]
+        set c [lindex [dict get $table floor_c] $r]
+        set log [cmfb_floor_run floor_r$r $r]
+        set floor [cmfb_floor_agrees $log $parameters floor $c $r $g]
+        if {$g > 1} {
+            set below [cmfb_floor_agrees $log $parameters below $c $r [expr {$g - 1}]]
+            puts [format "      R code %d: G %d %.3f %%, G %d %.3f %%" $r $g $floor [expr {$g - 1}] $below]
+        } else {
+            expect {![regexp -line {^\s*\w*below\w*\s*=} $log]} "cmfloor at a floor of G = 1 printed a figure of the code below"
+            puts [format "      R code %d: G %d %.3f %%, no code below" $r $g $floor]
+        }
+    }
+}
+
+# the loads are named by their capacitance and not by their place
+check "cmfloor bench: with 1 pF alone, the floor figure is that of the load, and no run without load is printed" {
+    set parameters [cmfb_standin_parameters {cmfb_gsink 20e-6 cmfb_gunit 12.566e-6}]
+    set table [cmfb_floor_table]
+    set g [lindex [dict get $table floor_g] 2]
+    set log [cmfb_floor_run floor_load_only 2 {edits {{compose cmfb_caps values 0 1e-12} {compose cmfb_caps values 1e-12}}}]
+    set figures {}
+    foreach way {in out} {
+        lassign [cmfb_standin_hand $parameters 2 $g 1e-12 $way] hand
+        near [printed $log overshoot_${way}_load_floor] $hand 0.1 overshoot_${way}_load_floor
+        lappend figures [printed $log overshoot_${way}_load_floor]
+    }
+    near [printed $log overshoot_load_floor] [tcl::mathfunc::max {*}$figures] 1e-9 overshoot_load_floor
+    near [printed $log overshoot_floor_pct] [tcl::mathfunc::max {*}$figures] 1e-9 overshoot_floor_pct
+    expect {![regexp -line {^\s*\w*noload\w*\s*=} $log]} "cmfloor with 1 pF alone printed a run without load"
+}
+
+check "cmfloor bench: a floor of G = 1 runs no code below and prints no figure for it" {
+    set parameters [cmfb_standin_parameters {cmfb_gsink 20e-6 cmfb_gunit 12.566e-6}]
+    set table [cmfb_floor_table]
+    set line "compose floor_g values [join [dict get $table floor_g]]"
+    set ones "compose floor_g values 1 1 1 1"
+    set log [cmfb_floor_run floor_one 2 [list inline [list cm_floor.inc [list $line $ones]]]]
+    set c [lindex [dict get $table floor_c] 2]
+    cmfb_floor_agrees $log $parameters floor $c 2 1
+    expect {![regexp -line {^\s*\w*below\w*\s*=} $log]} "cmfloor at a floor of G = 1 printed a figure of the code below"
+    expect {[string first "cmfb run: cutoff below" $log] < 0} "cmfloor at a floor of G = 1 ran the code below"
+}
+
+check "cmfloor bench: an R code outside 0 to 3 or between codes, or no cell, fails and prints no figure" {
+    variable root
+    foreach {folder r options} {r_four 4 {} r_half 1.5 {} r_negative -1 {} no_cell 2 {cell 0}} {
+        expect {[catch {cmfb_floor_run floor_$folder $r $options}]} "cmfloor at code_r $r in $folder passed"
+        set log [slurp [file join $root build tests cmfb_bench floor_$folder cmfloor.out]]
+        if {$folder ne "no_cell"} {
+            expect {[string first "is not an R code of 0 to 3" $log] >= 0} "cmfloor at code_r $r failed otherwise: [string range $log end-300 end]"
+        }
+        expect {![regexp -line {^\s*(code_\w+|g_\w+|overshoot_\w+|peak_mv_\w+)\s*=} $log]} "cmfloor at code_r $r in $folder printed a figure"
+    }
+}
+
+check "cmfloor bench: without step_a, cmfb_caps, cmfb_half or the name, cmfb_code.inc fails and prints no figure" {
+    variable root
+    foreach {folder old message} {
+        no_step {let step_a = code_g * 0.75e-6 * 2 ^ (-code_r) / 10
+echo "code_floor} "no cmfb_caps, step_a or cmfb_half"
+        no_caps {compose cmfb_caps values 0 1e-12} "no cmfb_caps, step_a or cmfb_half"
+        no_half {let cmfb_half = 0} "no cmfb_caps, step_a or cmfb_half"
+        no_name {set name = floor} "no shell variable name"
+    } {
+        set new [expr {$folder eq "no_step" ? "echo \"code_floor" : ""}]
+        expect {[catch {cmfb_floor_run floor_$folder 2 [list edits [list $old $new]]}]} "cmfloor in $folder passed"
+        set log [slurp [file join $root build tests cmfb_bench floor_$folder cmfloor.out]]
+        expect {[string first $message $log] >= 0} "cmfloor in $folder failed otherwise: [string range $log end-300 end]"
+        expect {![regexp -line {^\s*(overshoot_\w+|peak_mv_\w+)\s*=} $log]} "cmfloor in $folder printed a figure"
+    }
+}
+
+# the reader of bench/cm_floor_report.tcl on tests/cases/cmfloor_printed.txt,
+# a printed output of signoff sim for the floor table of
+# tests/cases/cmfloor_table.inc (floors G 1, 5, 7 and 12), with edits;
+# returns the problems, or raises the error
+proc cmfb_report {folder {edits {}}} {
+    variable root
+    set dir [scratch cmfb_report/$folder]
+    set text [edited [slurp [file join $root tests cases cmfloor_printed.txt]] $edits cmfloor_printed.txt]
+    set printed [write_text [file join $dir printed.txt] $text]
+    return [::kaktil::cm_floor_report::write build/h1.toml $printed [file join $dir report.rst] \
+        [file join $root tests cases cmfloor_table.inc]]
+}
+
+proc cmfb_report_fails {folder edits message} {
+    expect {[catch {cmfb_report $folder $edits} problem]} "the report of $folder passed"
+    expect {[string first $message $problem] >= 0} "the report of $folder failed with '$problem', not '$message'"
+    expect {![file exists [file join $::kaktil::test::root build tests cmfb_report $folder report.rst]]} "the report of $folder was written"
+}
+
+# the case's floors reach 19.99 (R code 1 at fast) and 19.995 (R code 2 at
+# tt, the first corner); its codes below reach the limit only at fast (R
+# code 1, 20) and only at tt (R code 2, 20.001); the crossings ss_cold and
+# ff_hot (the last) stay under both
+check "cm floor report: the case passes, and each figure stands with the run that sets it, first and last" {
+    variable root
+    set problems [cmfb_report passing]
+    expect {![llength $problems]} "the case failed: $problems"
+    set text [slurp [file join $root build tests cmfb_report passing report.rst]]
+    foreach piece {
+        "Generated by bench/cm_floor_report.tcl (make cmfloor)" "The report passes."
+        "- 12 (in, noload)" "- 19.99 (out, load)" "- 19.995 (out, load)" "- 20.001 (in, noload)"
+        "``signoff sim build/h1.toml cmfloor --corner tt --at temp=27 --at vdd=1.2 --at code_r=0,1,2,3``"
+        "``signoff sim build/h1.toml cmfloor --corner fast --at temp=85 --at vdd=1.08 --at code_r=0,1,2,3``"
+    } {
+        expect {[string first $piece $text] >= 0} "the report lacks '$piece'"
+    }
+    expect {[regexp {\* - 0\s+- none} $text]} "the report does not say that R code 0 has no code below"
+}
+
+check "cm floor report: a floor of 20% fails at fast, at the first corner and at the last" {
+    foreach {folder old new where} {
+        floor_crossing {overshoot_out_load_floor=12.0111, peak_mv_out_load_floor=5.25, overshoot_load_floor=12.0111, overshoot_floor_pct=12.0111}
+            {overshoot_out_load_floor=20, peak_mv_out_load_floor=5.25, overshoot_load_floor=20, overshoot_floor_pct=20} "R code 1, G 5 overshoots 20 % at ff_hot (out, load)"
+        floor_last {overshoot_out_load_floor=19.99, peak_mv_out_load_floor=5.25, overshoot_load_floor=19.99, overshoot_floor_pct=19.99}
+            {overshoot_out_load_floor=20, peak_mv_out_load_floor=5.25, overshoot_load_floor=20, overshoot_floor_pct=20} "R code 1, G 5 overshoots 20 % at fast (out, load)"
+        floor_first {overshoot_out_load_floor=19.995, peak_mv_out_load_floor=5.75, overshoot_load_floor=19.995, overshoot_floor_pct=19.995}
+            {overshoot_out_load_floor=20, peak_mv_out_load_floor=5.75, overshoot_load_floor=20, overshoot_floor_pct=20} "R code 2, G 7 overshoots 20 % at tt (out, load)"
+    } {
+        set problems [cmfb_report $folder [list $old $new]]
+        expect {[llength $problems] == 1 && [string first $where [lindex $problems 0]] >= 0} "$folder: '$problems'"
+        set text [slurp [file join $::kaktil::test::root build tests cmfb_report $folder report.rst]]
+        expect {[string first "The report fails: $where" $text] >= 0} "$folder: the report does not record the failure"
+    }
+}
+
+check "cm floor report: a code below that stays under 20% at every corner fails, where it reached 20% at the last corner or at the first" {
+    foreach {folder edits where} {
+        below_last {
+            {overshoot_out_load_below=20, peak_mv_out_load_below=5.25, overshoot_load_below=20, overshoot_below_pct=20}
+            {overshoot_out_load_below=19.999, peak_mv_out_load_below=5.25, overshoot_load_below=19.999, overshoot_below_pct=19.999}
+        } "R code 1, G 4 below the floor overshoots at most 19.999 %"
+        below_first {
+            {overshoot_in_noload_below=20.001, peak_mv_in_noload_below=5, overshoot_out_noload_below=8, peak_mv_out_noload_below=5.25, overshoot_noload_below=20.001}
+            {overshoot_in_noload_below=19.999, peak_mv_in_noload_below=5, overshoot_out_noload_below=8, peak_mv_out_noload_below=5.25, overshoot_noload_below=19.999}
+            overshoot_below_pct=20.001 overshoot_below_pct=19.999
+        } "R code 2, G 6 below the floor overshoots at most 19.999 %"
+    } {
+        set problems [cmfb_report $folder $edits]
+        expect {[llength $problems] == 1 && [string first $where [lindex $problems 0]] >= 0} "$folder: '$problems'"
+    }
+}
+
+check "cm floor report: a missing line, figure or file, and garbled output fail and write no report" {
+    variable root
+    set printed [slurp [file join $root tests cases cmfloor_printed.txt]]
+    regexp -line {^cmfloor slow code_r=3\.0 temp=85\.0 vdd=1\.08: .*$} $printed line
+    foreach {folder edits message} [list \
+        no_line [list "$line\n" ""] "printed no line of cmfloor at slow, code_r 3" \
+        no_g [list "code_floor=2, g_floor=7, " "code_floor=2, "] "printed no g_floor" \
+        no_run [list "overshoot_in_load_floor=5.25, " ""] "printed no overshoot_in_load_floor" \
+        more [list "overshoot_floor_pct=15.5, " "overshoot_floor_pct=15.5 and 12 more, "] "not a figure" \
+        none [list "overshoot_floor_pct=15.5, " "overshoot_floor_pct=none, "] "printed overshoot_floor_pct = 'none'" \
+        failed [list "$line\n" "cmfloor slow code_r=3.0 temp=85.0 vdd=1.08: ngspice exited with 1; see build/signoff/biquad.sim.cmfloor/spec/cmfloor/slow_code_r_3.0/run.log\n"] "not a figure" \
+        worst [list "overshoot_floor_pct=15.5, " "overshoot_floor_pct=15.2, "] "but its worst run gave 15.5" \
+        table_g [list "code_floor=2, g_floor=7, " "code_floor=2, g_floor=8, "] "ran g_floor 8, where the floor table gives 7" \
+        table_c [list "code_floor=2, g_floor=7, " "code_floor=0, g_floor=7, "] "ran code_floor 0, where the floor table gives 2" \
+        below_g [list "code_below=3, g_below=11, overshoot_in_noload_below=7.5, " "code_below=3, g_below=10, overshoot_in_noload_below=7.5, "] "ran g_below 10, not 11" \
+        below_one [list "overshoot_floor_pct=10.5\n" "overshoot_floor_pct=10.5, overshoot_below_pct=30\n"] "a floor of G = 1 has no code below" \
+        code_four [list "cmfloor tt code_r=3.0 temp" "cmfloor tt code_r=4.0 temp"] "not an R code of 0 to 3" \
+        corner [list "cmfloor tt code_r=3.0 temp=27.0" "cmfloor hot code_r=3.0 temp=27.0"] "at the corner hot" \
+        crossing [list "cmfloor tt code_r=3.0 temp=27.0" "cmfloor tt code_r=3.0 temp=85.0"] "at the corner tt temp=85.0 vdd=1.2" \
+        no_vdd [list "cmfloor tt code_r=3.0 temp=27.0 vdd=1.2:" "cmfloor tt code_r=3.0 temp=27.0:"] "at the corner tt temp=27.0" \
+        twice [list "cmfloor tt code_r=3.0 temp=27.0 vdd=1.2:" "cmfloor slow code_r=3.0 temp=85.0 vdd=1.08:"] "signoff printed two lines" \
+        unnamed [list "cmfloor tt code_r=3.0 temp=27.0 vdd=1.2:" "cmfloor tt:"] "does not name its corner and code_r" \
+    ] {
+        cmfb_report_fails $folder $edits $message
+    }
+    foreach {folder call message} {
+        no_printed {::kaktil::cm_floor_report::write build/h1.toml build/tests/cmfb_report/none.txt build/tests/cmfb_report/none.rst tests/cases/cmfloor_table.inc} "no file build/tests/cmfb_report/none.txt"
+        no_table {::kaktil::cm_floor_report::write build/h1.toml tests/cases/cmfloor_printed.txt build/tests/cmfb_report/none.rst tests/cases/none.inc} "no file tests/cases/none.inc"
+        short_table {::kaktil::cm_floor_report::table "compose floor_g values 1 5 7\ncompose floor_c values 0 0 2 3"} "3 values of floor_g, not 4"
+        zero_table {::kaktil::cm_floor_report::table "compose floor_g values 0 5 7 12\ncompose floor_c values 0 0 2 3"} "floor_g '0'"
+        no_c {::kaktil::cm_floor_report::table "compose floor_g values 1 5 7 12"} "sets floor_c 0 times"
+    } {
+        expect {[catch $call problem]} "$folder passed"
+        expect {[string first $message $problem] >= 0} "$folder failed with '$problem', not '$message'"
+    }
+}
+
+check "cm floor report: the script exits 0 on the case, 1 on a failing figure or unreadable output, 2 without its arguments" {
+    variable root
+    set dir [scratch cmfb_report/script]
+    set script [file join $root bench cm_floor_report.tcl]
+    set case [file join $root tests cases cmfloor_printed.txt]
+    set table [file join $root tests cases cmfloor_table.inc]
+    set failing [write_text [file join $dir failing.txt] [edited [slurp $case] {
+        {overshoot_out_load_floor=19.99, peak_mv_out_load_floor=5.25, overshoot_load_floor=19.99, overshoot_floor_pct=19.99}
+        {overshoot_out_load_floor=20, peak_mv_out_load_floor=5.25, overshoot_load_floor=20, overshoot_floor_pct=20}
+    } cmfloor_printed.txt]]
+    foreach {name arguments status} [list \
+        pass [list build/h1.toml $case [file join $dir pass.rst] $table] 0 \
+        fail [list build/h1.toml $failing [file join $dir fail.rst] $table] 1 \
+        missing [list build/h1.toml [file join $dir none.txt] [file join $dir missing.rst] $table] 1 \
+        usage [list build/h1.toml $case] 2 \
+    ] {
+        set code [catch {exec tclsh $script {*}$arguments 2>@1} output options]
+        set got [expr {$code ? [lindex [dict get $options -errorcode] end] : 0}]
+        expect {$got == $status} "the script's $name exited $got, not $status: $output"
+    }
 }

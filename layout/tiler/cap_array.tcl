@@ -309,7 +309,7 @@ proc kaktil::tiler::cap_params {w l bits multiplier base halves} {
     kaktil::choice $cell halves $halves {1 2}
     set units [expr {$halves * ($multiplier * ((1 << $bits) - 1) + $base)}]
     if {$units > $array_units_most} {
-        error "$cell: $units units are above the most of $array_units_most"
+        error "$cell: $units units are above the most of $array_units_most (halves x (multiplier x (2^bits - 1) + base) with bits = $bits, multiplier = $multiplier, base = $base and halves = $halves)"
     }
     return [list $wn $ln]
 }

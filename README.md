@@ -64,21 +64,24 @@ netlist/kaktil_biquad.spice is the biquad's netlist, of kit devices only (sg13_l
 
 | bench | deck | what it prints |
 |---|---|---|
-| tune | bench/tune.sp | at each corner, the code nearest each cutoff, searched from the table's codes, and its cutoff error, peaking, attenuation at three times the cutoff and Q fit, each the worse of the 2 MOhm driver shunt and open inputs |
-| table | bench/table.sp | the same figures at the committed codes of sizing/code_table.csv, at tt |
+| tune | bench/tune.sp | at each corner, the code nearest each cutoff, searched from the table's codes, and its cutoff error, peaking, attenuation at three times the cutoff and Q fit, each the worse of the 2 MOhm driver shunt and open inputs, and the least ratio of a selected G to the least legal G of its R code (bench/cm_floor.inc) |
+| table | bench/table.sp | the same figures at the committed codes of sizing/code_table.csv, at tt, and the DC gain of each code |
 | supply | bench/supply.sp | the VDD current, the 10 uA reference included, at the 10 MHz code that the search finds at that corner |
 | capstep | bench/capstep.sp | the cutoff and the attenuation at three times the cutoff as C steps at the G and R of the 0.7 MHz code |
 | dr | bench/dr.sp, post bench/dr_post.tcl | at the 10 MHz code of the corner, the integrated output noise from 10 kHz to 10 MHz, the output at 1% THD of a 2 MHz tone from at most three transients (FFT by bench/thd.py), and their ratio dr_db |
 | twotone | bench/twotone.sp, post bench/twotone_post.tcl | the in-band IIP3 at the 10 MHz code from tones at 4.75 and 5.25 MHz, for comparison only; no row reads it, so `signoff run` skips it and a test runs it with `signoff sim` at tt |
-| cmfb | bench/cmfb.sp | at every code that the search selects at the corner, the overshoot of the output common mode after a common-mode current step of 10% of the IS current, in both directions, with no load and with 1 pF on each output (measure in bench/cmfb_measure.inc) |
-| mc | bench/mc.sp | the cutoff of the 10 MHz table code, one mismatch sample a run (40 in CI; `make mc` runs 300 and writes doc/mc_report.rst with bench/mc_report.tcl) |
-| iq | bench/iq.sp | two biquads at the 10 MHz table code, each with its own bias block from one reference, and their gain difference at 1 MHz |
+| cmfb | bench/cmfb.sp | at every code that the search selects at the corner, the overshoot of the output common mode after a common-mode current step of 10% of the IS current, in both directions, with no load and with 1 pF on each output (steps in bench/cmfb_code.inc, measure in bench/cmfb_measure.inc), and the offset of the output common mode against VOCM at each code |
+| cmfloor | bench/cmfloor.sp | at the corner and an R code (at-value code_r), the same overshoot at the least legal G of that R code and at the G below it; `make cmfloor` runs every R code at the three corners and at the crossings ss at -40 C and ff at 85 C, both at 1.08 V, and writes doc/cm_floor_report.rst with bench/cm_floor_report.tcl |
+| cmloop | bench/cm_loop.tcl, deck bench/cm_loop.sp | at every code that the search selects at the corner, the phase margin and the gain margin of the output common-mode loop broken at the drains of the IS slices, which it finds by their nets, with no load and with 1 pF on each output |
+| load | bench/load.sp | at the 0.7 and 10 MHz codes that the search selects at the corner, the cutoff shift with 1 kOhm between the outputs and 1 pF from each output to VSS against the 0 V load, and the common-mode overshoot with that load |
+| mc | bench/mc.sp | the cutoff of the 10 MHz and of the 0.7 MHz table codes and the offset of the output common mode against VOCM at the 10 MHz code, one mismatch sample a run (40 in CI; `make mc` runs 300 and writes doc/mc_report.rst with bench/mc_report.tcl) |
+| iq | bench/iq.sp | two biquads, each with its own bias block from one reference, and their gain difference at 1 MHz at the 10 MHz table code, and the largest gain difference over 0.1 to 1 times the cutoff at the 10 MHz and 0.7 MHz table codes |
 
 The decks share control lines: bench/biquad_ac.inc sets the code and runs one AC sweep, bench/biquad_both.inc runs it with the shunt and with open inputs, bench/biquad_search.inc searches G (and raises C while G lies below 46), and bench/filter_measure.inc measures the -3 dB frequency, peaking, attenuation and Q fit. The planted faults of the biquad are patches of the netlist in tests/faults (biquad_*.patch), listed in signoff/biquad.toml.
 
 ## Documents
 
-doc/biquad.rst describes the biquad's ports and the rules that its drivers, loads and benches must meet, doc/sizing.rst is the generated sizing report, doc/mc_report.rst is the generated report of `make mc`, and doc/design_review.rst records every review of the plan with its failing cases, fixes and covering tests.
+doc/biquad.rst describes the biquad's ports and the rules that its drivers, loads and benches must meet, doc/sizing.rst is the generated sizing report, doc/mc_report.rst is the generated report of `make mc`, doc/cm_floor_report.rst is the generated report of `make cmfloor`, and doc/design_review.rst records every review of the plan with its failing cases, fixes and covering tests.
 
 ## Tools
 
@@ -100,7 +103,7 @@ doc/biquad.rst describes the biquad's ports and the rules that its drivers, load
     make          # builds every layout and netlist from source into build/
     make test     # runs the tests and sign-off
 
-`make sweep` signs off the middle values of the parameter grid, outside CI. `make mc` runs the mc bench over 300 mismatch samples at tt, outside CI, and writes doc/mc_report.rst. `make signoff` runs `signoff run signoff/primitives.toml` alone, and `make sizing` regenerates the gm/ID tables, the sizing and its report.
+`make sweep` signs off the middle values of the parameter grid, outside CI. `make mc` runs the mc bench over 300 mismatch samples at tt, outside CI, and writes doc/mc_report.rst. `make cmfloor` measures the least legal G of every R code, outside CI, and writes doc/cm_floor_report.rst. `make signoff` runs `signoff run signoff/primitives.toml` alone, and `make sizing` regenerates the gm/ID tables, the sizing and its report.
 
 The tests live in tests/ (test_*.tcl, with inputs in tests/cases, files from elsewhere in tests/fixtures and planted faults in tests/faults). The runner closes with a line of the form `N passed, N failed`. A check listed in tests/cases/known_misses is a recorded miss that is reported but does not fail the run.
 
