@@ -326,3 +326,41 @@ proc kaktil::test::standin_copy {dir name parameters garble} {
 proc kaktil::test::option {options key default} {
     return [expr {[dict exists $options $key] ? [dict get $options $key] : $default}]
 }
+
+# the biquad's netlist with the capacitor arrays that it instantiates, as
+# cells.spice in dir; returns its path
+proc kaktil::test::biquad_cells {dir} {
+    variable root
+    set text [slurp [file join $root netlist kaktil_biquad.spice]]
+    set parts [list $text]
+    foreach name [lsort -unique [regexp -all -inline {kaktil_caparray_\w+} $text]] {
+        lappend parts [slurp [file join $root netlist $name.spice]]
+    }
+    return [write_text [file join $dir cells.spice] [join $parts \n]]
+}
+
+# the sources of the code inputs for the code {C R G} at 1.2 V
+proc kaktil::test::code_sources {code} {
+    lassign $code c r g
+    set sources {}
+    for {set k 0} {$k < 7} {incr k} {
+        lappend sources "Vg$k g$k 0 [expr {($g >> $k) & 1 ? 1.2 : 0}]"
+    }
+    foreach {name value bit} [list r $r 0 r $r 1 c $c 0 c $c 1] {
+        lappend sources "V$name$bit $name$bit 0 [expr {($value >> $bit) & 1 ? 1.2 : 0}]"
+    }
+    return $sources
+}
+
+# the device values that an op of the biquad printed as
+# @n.xdut.DEVICE.nsg13_lv_Xmos[PART], as a dict by device and part; fails
+# unless count devices printed
+proc kaktil::test::device_values {log count} {
+    set values [dict create]
+    foreach {line device part value} [regexp -all -inline -line {^@n\.xdut\.(\w+)\.nsg13_lv_[np]mos\[(\w+)\]\s*=\s*(\S+)$} $log] {
+        expect {[string is double -strict $value]} "$device $part = '$value'"
+        dict set values $device $part $value
+    }
+    expect {[dict size $values] == $count} "the op printed [dict size $values] devices, not $count"
+    return $values
+}

@@ -571,14 +571,6 @@ check "cm loop figures: no crossing, a loop still above 0 dB at 10 GHz, a negati
 # the op of the biquad's netlist at the code, with 1 pF on each output; the
 # values of the slices, M2P and the sense device XCA as a dict by device
 proc cm_loop_operating {dir header cells code} {
-    lassign $code c r g
-    set sources {}
-    for {set k 0} {$k < 7} {incr k} {
-        lappend sources "Vg$k g$k 0 [expr {($g >> $k) & 1 ? 1.2 : 0}]"
-    }
-    foreach {name value bit} [list r $r 0 r $r 1 c $c 0 c $c 1] {
-        lappend sources "V$name$bit $name$bit 0 [expr {($value >> $bit) & 1 ? 1.2 : 0}]"
-    }
     set prints {}
     for {set k 0} {$k < 7} {incr k} {
         lappend prints "print [join [lmap part {gm gds cgg cdd cjd cgdol} {format @n.xdut.xisp%d.nsg13_lv_nmos\[%s\] $k $part}]]"
@@ -591,16 +583,9 @@ proc cm_loop_operating {dir header cells code} {
         [slurp $header] ".include [file tail $cells]" \
         "Xdut inp inn outp outn iref g0 g1 g2 g3 g4 g5 g6 r0 r1 c0 c1 vdd 0 kaktil_biquad" \
         "Vdd vdd 0 1.2" "Iref vdd iref 10u" "Rs inp inn 2e6" "Vout outp outn 0" \
-        "Cloadp outp 0 1p" "Cloadn outn 0 1p" {*}$sources \
+        "Cloadp outp 0 1p" "Cloadn outn 0 1p" {*}[code_sources $code] \
         ".control" "set num_threads=1" "option reltol=1e-5" "op" {*}$prints ".endc" ".end"] \n]]
-    set log [ngspice $deck $dir]
-    set values [dict create]
-    foreach {line device part value} [regexp -all -inline -line {^@n\.xdut\.(\w+)\.nsg13_lv_[np]mos\[(\w+)\]\s*=\s*(\S+)$} $log] {
-        expect {[string is double -strict $value]} "$device $part = '$value'"
-        dict set values $device $part $value
-    }
-    expect {[dict size $values] == 16} "the op printed [dict size $values] devices"
-    return $values
+    return [device_values [ngspice $deck $dir] 16]
 }
 
 proc cm_loop_within {ratio} {
@@ -616,12 +601,7 @@ check "cm loop bench: fu at tt, the 0.7 MHz code and 1 pF on the biquad's netlis
     variable root
     variable cm_loop_names
     set dir [scratch cm_loop/netlist]
-    set text [slurp [file join $root netlist kaktil_biquad.spice]]
-    set parts [list $text]
-    foreach name [lsort -unique [regexp -all -inline {kaktil_caparray_\w+} $text]] {
-        lappend parts [slurp [file join $root netlist $name.spice]]
-    }
-    set cells [write_text [file join $dir cells.spice] [join $parts \n]]
+    set cells [biquad_cells $dir]
     set header [write_text [file join $dir header.spice] ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2"]
 
     # the bench at the first cutoff alone, which takes the first entry of

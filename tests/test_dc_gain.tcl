@@ -26,12 +26,7 @@ check "dc gain by hand: ideal devices give one, and each conductance lowers it" 
 check "dc gain: the table bench's gain_dc_10 at tt against the hand figure from the operating point, the loss within a factor of 1.2" {
     variable root
     set dir [scratch dc_gain/netlist]
-    set text [slurp [file join $root netlist kaktil_biquad.spice]]
-    set parts [list $text]
-    foreach name [lsort -unique [regexp -all -inline {kaktil_caparray_\w+} $text]] {
-        lappend parts [slurp [file join $root netlist $name.spice]]
-    }
-    set cells [write_text [file join $dir cells.spice] [join $parts \n]]
+    set cells [biquad_cells $dir]
     set header ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n.include [file tail $cells]"
 
     set template [slurp [file join $root bench table.sp]]
@@ -45,10 +40,6 @@ check "dc gain: the table bench's gain_dc_10 at tt against the hand figure from 
     set log [ngspice [write_text [file join $dir table.cir] [join [concat [lrange $lines 0 0] [list $header] [lrange $lines 1 end]] \n]] $dir]
     set bench [printed $log gain_dc_10]
 
-    set sources {}
-    for {set k 0} {$k < 7} {incr k} {
-        lappend sources "Vg$k g$k 0 [expr {(50 >> $k) & 1 ? 1.2 : 0}]"
-    }
     set prints {}
     for {set k 0} {$k < 7} {incr k} {
         lappend prints "print @n.xdut.xi0p$k.nsg13_lv_nmos\[gds\] @n.xdut.xifp$k.nsg13_lv_pmos\[gds\]"
@@ -59,15 +50,9 @@ check "dc gain: the table bench's gain_dc_10 at tt against the hand figure from 
         "dc gain operating point at the 10 MHz table code" $header \
         "Xdut inp inn outp outn iref g0 g1 g2 g3 g4 g5 g6 r0 r1 c0 c1 vdd 0 kaktil_biquad" \
         "Vdd vdd 0 1.2" "Iref vdd iref 10u" "Rs inp inn 2e6" "Vout outp outn 0" \
-        {*}$sources "Vr0 r0 0 0" "Vr1 r1 0 0" "Vc0 c0 0 0" "Vc1 c1 0 0" \
+        {*}[code_sources {0 0 50}] \
         ".control" "set num_threads=1" "op" {*}$prints ".endc" ".end"] \n]]
-    set log [ngspice $deck $dir]
-    set op [dict create]
-    foreach {line device part value} [regexp -all -inline -line {^@n\.xdut\.(\w+)\.nsg13_lv_[np]mos\[(\w+)\]\s*=\s*(\S+)$} $log] {
-        expect {[string is double -strict $value]} "$device $part = '$value'"
-        dict set op $device $part $value
-    }
-    expect {[dict size $op] == 16} "the op printed [dict size $op] devices"
+    set op [device_values [ngspice $deck $dir] 16]
 
     # half the 2 MOhm shunt between INP and INN lies on each side
     set ga [expr {1 / 1e6}]

@@ -196,13 +196,8 @@ check "load bench: a code without an overshoot, a failed measurement with the re
 
 # the biquad's netlist with its arrays, and a header of the tt corner
 proc load_netlist {dir} {
-    variable root
-    set text [slurp [file join $root netlist kaktil_biquad.spice]]
-    set parts [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerCAP.lib cap_typ" ".temp 27" $text]
-    foreach name [lsort -unique [regexp -all -inline {kaktil_caparray_\w+} $text]] {
-        lappend parts [slurp [file join $root netlist $name.spice]]
-    }
-    return [write_text [file join $dir cells.spice] [join $parts \n]]
+    set cells [biquad_cells $dir]
+    return [write_text $cells ".lib cornerMOSlv.lib mos_tt\n.lib cornerCAP.lib cap_typ\n.temp 27\n[slurp $cells]"]
 }
 
 # the operating point of the netlist at the code with 1 pF on each output
@@ -212,14 +207,6 @@ proc load_netlist {dir} {
 # g_dc, g_cut and c_cut (the admittance's real part and its imaginary part
 # over w)
 proc load_operating {dir cells code cutoff} {
-    lassign $code c r g
-    set sources {}
-    for {set k 0} {$k < 7} {incr k} {
-        lappend sources "Vg$k g$k 0 [expr {($g >> $k) & 1 ? 1.2 : 0}]"
-    }
-    foreach {name value bit} [list r $r 0 r $r 1 c $c 0 c $c 1] {
-        lappend sources "V$name$bit $name$bit 0 [expr {($value >> $bit) & 1 ? 1.2 : 0}]"
-    }
     set prints {}
     for {set k 0} {$k < 7} {incr k} {
         lappend prints "print [join [lmap part {cgg cdd cjd cgdol} {format @n.xdut.xisp%d.nsg13_lv_nmos\[%s\] $k $part}]]"
@@ -232,19 +219,14 @@ proc load_operating {dir cells code cutoff} {
         ".param vdd=1.2" ".include [file tail $cells]" \
         "Xdut inp inn outp outn iref g0 g1 g2 g3 g4 g5 g6 r0 r1 c0 c1 vdd 0 kaktil_biquad" \
         "Vdd vdd 0 1.2" "Iref vdd iref 10u" "Rs inp inn 2e6" "Itest outn outp dc 0 ac 1" \
-        "Cloadp outp 0 1p" "Cloadn outn 0 1p" {*}$sources \
+        "Cloadp outp 0 1p" "Cloadn outn 0 1p" {*}[code_sources $code] \
         ".control" "set num_threads=1" "op" {*}$prints \
         "ac lin 1 10k 10k" "let g_dc = real(1 / (v(outp) - v(outn)))" {echo "g_dc = $&g_dc"} \
         [format "ac lin 1 %.6g %.6g" $cutoff $cutoff] "let admittance = 1 / (v(outp) - v(outn))" \
         "let g_cut = real(admittance)" "let c_cut = imag(admittance) / (2 * pi * real(frequency))" \
         {echo "g_cut = $&g_cut"} {echo "c_cut = $&c_cut"} ".endc" ".end"] \n]]
     set log [ngspice $deck $dir]
-    set values [dict create]
-    foreach {line device part value} [regexp -all -inline -line {^@n\.xdut\.(\w+)\.nsg13_lv_[np]mos\[(\w+)\]\s*=\s*(\S+)$} $log] {
-        expect {[string is double -strict $value]} "$device $part = '$value'"
-        dict set values $device $part $value
-    }
-    expect {[dict size $values] == 16} "the op printed [dict size $values] devices"
+    set values [device_values $log 16]
     foreach name {g_dc g_cut c_cut} {
         dict set values $name [printed $log $name]
     }
