@@ -56,27 +56,7 @@ alias destroy echo
 unalias destroy
 let fc_i_mhz = ac_f / 1e6
 
-* band: the points of the sweep from 0.1 to 1 times the I cutoff, 40 a
-* decade, and both ends, interpolated in dB against log frequency. Over 40
-* samples at tt the figures lie within 6e-5 dB of a 400-point-a-decade
-* sweep of the band; a difference that peaks inside the band reads about
-* 0.2% low (7e-4 dB of 0.315 dB on the test stand-in).
-setplot $ac_plot
-let band_f = real(frequency)
-let band_d = db(i(vout)) - db(i(voutq))
-let band_count = length(band_f)
-let band_low = 0.1 * const.ac_f
-let band_high = const.ac_f
-let band_inside = (band_f ge band_low) and (band_f le band_high)
-let band_most = vecmax(band_inside * abs(band_d))
-foreach band_end band_low band_high
-  let band_j = floor(mean(band_f le $band_end) * band_count + 0.5) - 1
-  let band_part = log10($band_end / band_f[band_j]) / log10(band_f[band_j + 1] / band_f[band_j])
-  let band_edge = abs(band_d[band_j] + band_part * (band_d[band_j + 1] - band_d[band_j]))
-  if band_edge gt band_most
-    let band_most = band_edge
-  end
-end
+.include iq_band.inc
 
 setplot const
 let band_10_db = {$ac_plot}.band_most
@@ -101,23 +81,7 @@ alias destroy echo
 unalias destroy
 let fc0p7_i_mhz = ac_f / 1e6
 
-* band, as at 10 MHz
-setplot $ac_plot
-let band_f = real(frequency)
-let band_d = db(i(vout)) - db(i(voutq))
-let band_count = length(band_f)
-let band_low = 0.1 * const.ac_f
-let band_high = const.ac_f
-let band_inside = (band_f ge band_low) and (band_f le band_high)
-let band_most = vecmax(band_inside * abs(band_d))
-foreach band_end band_low band_high
-  let band_j = floor(mean(band_f le $band_end) * band_count + 0.5) - 1
-  let band_part = log10($band_end / band_f[band_j]) / log10(band_f[band_j + 1] / band_f[band_j])
-  let band_edge = abs(band_d[band_j] + band_part * (band_d[band_j + 1] - band_d[band_j]))
-  if band_edge gt band_most
-    let band_most = band_edge
-  end
-end
+.include iq_band.inc
 echo "fc0p7_i_mhz = $&const.fc0p7_i_mhz"
 echo "band_0p7_db = $&band_most"
 let band_db = band_most
