@@ -66,12 +66,14 @@ check "sizing checks: g Ron just inside and just past its limit" {
     expect {![verdict [sizing_result products {{product_a 0.01 product_b 0.0501}}] "largest g Ron"]} "0.0501 passed"
 }
 
-# the worst row decides, whichever order the rows come in
+# the worst row decides, whichever order the rows come in; the window's
+# low edge may reach VOCM (0.27 V) less the worst offset (-6.68 mV) and the
+# 30 mV margin, 0.2333 V
 foreach {prefix key inside outside} {
     "largest code step" step 0.05 0.0501
     "fold source room at the selected" fold_room 0.0 -0.001
     "I0 room" sink_room 0.0 -0.001
-    "VOCM margin" window_low 0.24 0.2401
+    "VOCM margin" window_low 0.2333 0.2334
     "least M2 gate" vg2 0.15 0.149
     "attenuation at three times" att_low 17.3 17.29
     "attenuation at three times" att_high 20.2 20.21
