@@ -619,3 +619,55 @@ A second simulation of the netlist found that the floor of 1.25 units does not h
      - tests/test_mc_bench.tcl (two Butterworth responses 1% apart against the closed form).
 
 The reviewer found sound the rejection of a tail that scales with R and of a clamp on G, one floor per R code tested in both directions with and without load, the ratio figure of cm_code_floor, the 1 kOhm limit, the DC gain figures and their cause, and the locked iq_mismatch row, which at 1 MHz and the 10 MHz code measures mostly the match of the DC gains.
+
+Review of the floorplan
+-----------------------
+
+The floorplan of *Biquad* (Floorplan) stacks one capacitor array for C1 and C2 over three slice arrays of single devices, so that the layout can meet the area row. A fresh reviewer read the specification, the plan's floorplan, the netlist's slices and capacitor sections and the kit's layout rules that the plan names, and worked by hand calculation from the kit's capacitance table without circuit simulation. Its findings, P1 to P7, and the fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+   * - P1
+     - DP and DN tracks of a slice array on neighbouring Metal2 tracks couple 100 to 273 fF between INP and INN (I0 array), which adds to C1 and moves the cutoffs by -1.9 to -5.3%.
+     - serious
+     - Drains and sources reach tracks in the order DP, S, DN with an S track above, so that DP and DN never lie side by side.
+     - The slice arrays' pex in ``signoff run signoff/primitives.toml``; the coupling on the biquad's layout is read in its extraction.
+   * - P2
+     - The wiring of the IS gate line VCM to VSS adds about 0.3 pF to the common-mode loop's pole and raises the overshoot at ff, 85 C, 1.08 V by 2.1 points, past the floor's margin.
+     - serious
+     - Gate tracks only under the rows that hold their bit, with an S track between any two gate tracks, and short gate nets. The floors are measured again with the IS gate line's extracted capacitance.
+     - Open: make cmfloor on the extracted netlist, which belongs to the layout.
+   * - P3
+     - The merged array's buses were counted at about 30,300 um2, while its tracks and shields as the single arrays tile them come to 33,600 to 34,700 um2, which puts the total at 52,700 to 53,800 um2.
+     - moderate
+     - The sizing's floorplan estimate takes the merged array's tiled area, not the plan's figure.
+     - The floorplan estimate's check in the sizing test.
+   * - P4
+     - A reference bank outside its slice array sees another gradient than the slices, and the mirror ratio moves with it.
+     - moderate
+     - The 16-unit reference banks of I0 and IF sit at the centre of their slice arrays.
+     - The slice arrays' centroid check.
+   * - P5
+     - A Metal4 track of another section under a unit's bottom plate adds about 1.16 fF (0.93% of a unit) to the wrong net.
+     - moderate
+     - Each net's Metal4 track runs only under the columns that hold its units, and cap_ratio is measured on the extracted merged array.
+     - cap_ratio and the dummy-neighbour check on the merged array in ``signoff run signoff/primitives.toml``.
+   * - P6
+     - The slices at the ends of a row lack a neighbour, and the S join carries the top code's current with an IR drop that differs between the halves.
+     - minor
+     - Every row ends in a dummy finger, and the S vertical is sized for the top code's current.
+     - The slice arrays' drc and lvs; the S width in the design-rule table.
+   * - P7
+     - Metal3 strips wider than 10 um fall under the kit's wide-metal spacing rule.
+     - minor
+     - None needed in the plan: the spacing of the strips follows the kit's wide-metal rule where they are wider than 10 um, and drc checks it.
+     - drc of the capacitor arrays in ``signoff run signoff/primitives.toml``.
+
+The reviewer found sound the sum of the parts (49,409 um2), the centroids of bit 0, the absence of a rule against MIM over devices in the kit's deck, the choice of no Metal4 plane, the fit of the slice arrays under the capacitor array (about 18,000 um2 against 28,500 um2), the Metal1 and Metal2 routing of the slice arrays, and the latch-up reach.

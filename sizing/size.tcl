@@ -75,6 +75,25 @@ namespace eval kaktil::sizing {
         offset_high 3.28e-3
         offset_sigma 1.481e-3
         offset_sigma_bound 1.23
+        floorplan_channel 10
+        floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XC1 XC2 XW1 XW2 XCCP XCCN XCG2}
+        floorplan_most 54000
+    }
+
+    # the tiled parts of the floorplan with their place
+    variable floorplan_parts {
+        C {centre "C1 and C2, one capacitor array with one ring of dummy units"}
+        I0 {under "slices of I0 with their reference, in a substrate ring"}
+        IF {under "slices of IF with their reference, in an n-well ring"}
+        IS {under "slices of IS, in a substrate ring"}
+        M1 {right "M1, one pair in a substrate ring"}
+        M2 {right "M2, a row a half, each in an n-well ring of its own"}
+        W10 {right "C1 switches of the 0.5x section, one pair in a substrate ring"}
+        W11 {right "C1 switches of the 1x section, one pair in a substrate ring"}
+        W20 {right "C2 switches of the 0.5x section, a row a half, each in an n-well ring of its own"}
+        W21 {right "C2 switches of the 1x section, a row a half, each in an n-well ring of its own"}
+        CC {right "the two capacitors Cc of the common-mode loop"}
+        CG2 {left "the capacitor on the gate line of M2"}
     }
 
     variable tables [dict create]
@@ -638,91 +657,252 @@ proc kaktil::sizing::attenuations {sizes caps widths rows switch_rows} {
     return $result
 }
 
-# the area a unit of each source's tiled mirror and of each tiled
-# capacitor array (column area_per_unit_um2, or area_um2 with whole = 1),
-# from sizing/tiled_areas.csv
-proc kaktil::sizing::tiled_areas {{whole 0}} {
+# the tiled parts of the floorplan from sizing/tiled_areas.csv, as a dict
+# of part to {cell count width height} in um, one cell's figures
+proc kaktil::sizing::tiled_parts {} {
     variable folder
+    variable floorplan_parts
     set path [file join $folder tiled_areas.csv]
-    set areas [dict create]
+    set parts [dict create]
     foreach line [split [string trim [kaktil::core_bench::slurp $path]] \n] {
-        if {[string match #* $line] || [string match source,* $line]} {
+        if {[string match #* $line] || [string match part,* $line]} {
             continue
         }
         set fields [split $line ,]
-        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 4]] || ![string is double -strict [lindex $fields 3]]} {
+        lassign $fields part cell count units width height area
+        if {[llength $fields] != 7 || ![string is integer -strict $count] || $count < 1
+            || ![string is double -strict $width] || ![string is double -strict $height]
+            || $width <= 0 || $height <= 0} {
             error "$path: a garbled line: $line"
         }
-        dict set areas [lindex $fields 0] [lindex $fields [expr {$whole ? 3 : 4}]]
+        dict set parts $part [list $cell $count $width $height]
     }
-    foreach source {I0 IF IS C1 C2} {
-        if {![dict exists $areas $source]} {
-            error "$path has no area for $source"
+    foreach part [dict keys $floorplan_parts] {
+        if {![dict exists $parts $part]} {
+            error "$path has no area for $part"
         }
     }
-    return $areas
+    return $parts
 }
 
-# floorplan area estimate in um2
+# the area of the devices that no tiled part holds (bias, the loop of
+# node A, the common-mode amplifier, the code logic), counted from the
+# netlist: each finger at its pitch and height, twice over for routing
+proc kaktil::sizing::counted_area {path tiled_prefixes} {
+    set text [kaktil::core_bench::slurp $path]
+    set pitch [expr {[::kaktil::rule kaktil.finger_pitch] / 1000.0}]
+    set height [expr {([::kaktil::rule kaktil.finger_below] + [::kaktil::rule kaktil.finger_above]) / 1000.0}]
+    set ends [expr {[::kaktil::rule kaktil.finger_ends] / 1000.0}]
+
+    # devices of each subcircuit, a logic gate counted by its own devices
+    set devices [dict create]
+    set current ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set current $name
+            dict set devices $current {}
+            continue
+        }
+        if {[string match -nocase .ends* $line]} {
+            set current ""
+            continue
+        }
+        if {$current eq "" || ![regexp {^(X\S+)\s} $line -> instance]} {
+            continue
+        }
+        dict lappend devices $current [list $instance $line]
+    }
+    if {![dict exists $devices kaktil_biquad]} {
+        error "$path holds no subcircuit kaktil_biquad"
+    }
+
+    set area 0.0
+    set count 0
+    set queue [lmap entry [dict get $devices kaktil_biquad] {linsert $entry 0 top}]
+    while {[llength $queue]} {
+        set queue [lassign $queue entry]
+        lassign $entry level instance line
+        if {$level eq "top"} {
+            set skip 0
+            foreach prefix $tiled_prefixes {
+                if {[string match $prefix* $instance]} {
+                    set skip 1
+                }
+            }
+            if {$skip} {
+                continue
+            }
+        }
+        if {[regexp {\s(sg13_lv_[np]mos)\s} $line -> model]} {
+            if {![regexp {\sw=([0-9.]+)u} $line -> w] || ![regexp {\sl=([0-9.]+)u} $line -> l]} {
+                error "$path: no w or l in: $line"
+            }
+            set ng 1
+            regexp {\sng=(\d+)} $line -> ng
+            set m 1
+            regexp {\sm=(\d+)} $line -> m
+            set area [expr {$area + 2.0 * $m * ($ng * ($l + $pitch) + $ends) * ($w / $ng + $height)}]
+            incr count $m
+        } elseif {[regexp {\scap_cmim\s} $line]} {
+            error "$path: the MIM device $instance is not a tiled part of the floorplan"
+        } else {
+            set model [lindex $line end]
+            if {![dict exists $devices $model]} {
+                error "$path: $instance is neither a kit device nor a subcircuit of the file"
+            }
+            foreach child [dict get $devices $model] {
+                lappend queue [linsert $child 0 child]
+            }
+        }
+    }
+    return [list $area $count]
+}
+
+# packs boxes {name width height} into columns of the given height, the
+# channel between boxes and between columns; returns {width places} with
+# each place {name x y width height} from the left of the first column
+proc kaktil::sizing::columns {boxes height channel} {
+    set places {}
+    set x 0.0
+    set y 0.0
+    set column 0.0
+    foreach box $boxes {
+        lassign $box name w h
+        if {$h > $height && $w <= $height} {
+            lassign [list $h $w] w h
+        }
+        if {$h > $height} {
+            error "$name ($w by $h um) is taller than the floorplan's $height um"
+        }
+        if {$y > 0 && $y + $h > $height} {
+            set x [expr {$x + $column + $channel}]
+            set y 0.0
+            set column 0.0
+        }
+        lappend places [list $name $x $y $w $h]
+        set y [expr {$y + $h + $channel}]
+        set column [expr {max($column, $w)}]
+    }
+    return [list [expr {[llength $places] ? $x + $column : 0.0}] $places]
+}
+
+# packs boxes under a box of the given width and height in shelves, the
+# tallest first, the channel between them; fails where they do not fit
+proc kaktil::sizing::shelves {boxes width height channel} {
+    set places {}
+    set x 0.0
+    set y 0.0
+    set shelf 0.0
+    foreach box [lsort -real -decreasing -index 2 $boxes] {
+        lassign $box name w h
+        if {$x > 0 && $x + $w > $width} {
+            set y [expr {$y + $shelf + $channel}]
+            set x 0.0
+            set shelf 0.0
+        }
+        if {$x + $w > $width || $y + $h > $height} {
+            error "$name ($w by $h um) does not fit under the $width by $height um array"
+        }
+        lappend places [list $name $x $y $w $h]
+        set x [expr {$x + $w + $channel}]
+        set shelf [expr {max($shelf, $h)}]
+    }
+    return $places
+}
+
+# floorplan area estimate in um2: the capacitor array in the centre with
+# the slice arrays under it, the tiled parts in columns beside it, the
+# counted devices in a column on the other side, and a channel around the
+# array and between the parts
 proc kaktil::sizing::floorplan {sizes cap widths} {
-    dict with sizes {}
+    variable folder
+    variable floorplan_parts
+    set channel [param floorplan_channel]
+    set parts [tiled_parts]
+    lassign [counted_area [file join $folder .. netlist kaktil_biquad.spice] [param floorplan_tiled]] counted devices
 
-    # figures of the leaf cells in um, from the rule table
-    set mim_gap [expr {[::kaktil::rule kaktil.mim_gap] / 1000.0}]
-    set finger_pitch [expr {[::kaktil::rule kaktil.finger_pitch] / 1000.0}]
-    set finger_length [expr {(3 * [::kaktil::rule kaktil.finger_pitch] + [::kaktil::rule kaktil.finger_ends]) / 1000.0}]
-    set finger_height [expr {([::kaktil::rule kaktil.finger_below] + [::kaktil::rule kaktil.finger_above]) / 1000.0}]
-    set well [expr {2 * [::kaktil::rule NW.c] / 1000.0}]
-    set ring [expr {[::kaktil::rule kaktil.ring_width] / 1000.0}]
-
-    set units [expr {int(round(2.5 * ([dict get $cap n1] + [dict get $cap n2])))}]
-    set pitch [expr {[dict get $cap side] + $mim_gap}]
-
-    # a near-square array of units inside a ring of dummy units; where the
-    # tiled C1 and C2 arrays take more, their figure counts
-    set columns [expr {int(ceil(sqrt($units)))}]
-    set rows [expr {int(ceil(double($units) / $columns))}]
-    set array_estimate [expr {($columns + 2) * $pitch * ($rows + 2) * $pitch}]
-    set whole [tiled_areas 1]
-    set array_tiled [expr {[dict get $whole C1] + [dict get $whole C2]}]
-    set array [expr {max($array_estimate, $array_tiled)}]
-
-    # 127 unit fingers of each source per half in rows, sharing end dummies:
-    # a finger pitch of L + 0.44 um and a height of W + 1.35 um for its
-    # straps, with half again for routing and the G switches; where the
-    # tiled mirror of the source takes more a unit, its figure counts
-    set tiled [tiled_areas]
-    set slices 0.0
-    set slice_units {}
-    foreach {source w l} [list I0 $w0 $l0 IF $wf $lf IS $ws $ls] {
-        set estimate [expr {1.5 * ($l + $finger_pitch) * ($w + $finger_height)}]
-        set unit [expr {max($estimate, [dict get $tiled $source])}]
-        lappend slice_units $source [list $estimate [dict get $tiled $source]]
-        set slices [expr {$slices + 2 * 127 * $unit}]
+    lassign [dict get $parts C] cell count array_w array_h
+    set height [expr {$array_h + 2 * $channel}]
+    set sides [dict create under {} right {} left {}]
+    set table {}
+    set parts_area 0.0
+    dict for {part entry} $floorplan_parts {
+        lassign $entry place what
+        lassign [dict get $parts $part] cell count w h
+        for {set k 1} {$k <= $count} {incr k} {
+            if {$place ne "centre"} {
+                dict lappend sides $place [list [expr {$count > 1 ? "$part/$k" : $part}] $w $h]
+            }
+        }
+        set area [expr {$count * $w * $h}]
+        if {$place ne "under"} {
+            set parts_area [expr {$parts_area + $area}]
+        }
+        lappend table [list $part $what $cell $count $area $place]
     }
+    dict lappend sides left [list side [expr {$counted / $height}] $height]
+    set parts_area [expr {$parts_area + $counted}]
+    lappend table [list side "bias, loop of node A, common-mode amplifier and code logic, $devices devices counted" counted 1 $counted left]
 
-    # the core devices and the capacitor switches, with their straps
-    set core [expr {2 * ((3 * $l1 + $finger_length) * ($w1 + $finger_height) + (3 * $l2 + $finger_length) * ($w2 + $finger_height + $well))}]
-    # each section has two branches, each with its switch, on each capacitor
-    set switches 0.0
-    foreach key {nmos0 nmos1 pmos0 pmos1} {
-        set width [dict get $widths $key]
-        set fingers [expr {ceil($width / 10.0)}]
-        set switches [expr {$switches + 2 * $fingers * (3 * [param switch_l] + $finger_length) * ($width / $fingers + $finger_height)}]
+    set under [shelves [dict get $sides under] $array_w $array_h $channel]
+    lassign [columns [dict get $sides right] $height $channel] right_w right
+    lassign [columns [dict get $sides left] $height $channel] left_w left
+
+    # places from the lower left corner of the block
+    set array_x [expr {$left_w + $channel}]
+    set places [list [list C $array_x $channel $array_w $array_h]]
+    foreach place $under {
+        lassign $place name x y w h
+        lappend places [list $name [expr {$array_x + $x}] [expr {$channel + $y}] $w $h]
     }
+    foreach place $left {
+        lappend places $place
+    }
+    set right_x [expr {$array_x + $array_w + $channel}]
+    foreach place $right {
+        lassign $place name x y w h
+        lappend places [list $name [expr {$right_x + $x}] $y $w $h]
+    }
+    set width [expr {$right_x + $right_w}]
+    set total [expr {$width * $height}]
+    return [dict create total $total width $width height $height table $table places $places under [lmap place $under {lindex $place 0}] \
+        parts $parts_area channels [expr {$total - $parts_area}] counted $counted devices $devices]
+}
 
-    # the two capacitors of the common-mode loop, each with the MIM gap around it
-    set compensation [expr {2 * ([param coupling_side] + $mim_gap) ** 2}]
-
-    # a substrate ring around the slices and an n-well ring around the fold sources
-    set side [expr {sqrt($array + $slices)}]
-    set rings [expr {2 * 4 * $side * ($ring + 2.0)}]
-
-    # bias, the loop of node A and the common-mode amplifier, as the plan budgets them
-    set rest 8000.0
-    set total [expr {$array + $slices + $core + $switches + $compensation + $rings + $rest}]
-    return [dict create units $units columns $columns rows $rows array $array array_estimate $array_estimate array_tiled $array_tiled slices $slices slice_units $slice_units \
-        core [expr {$core + $switches}] compensation $compensation rings $rings rest $rest total $total]
+# a sketch of the placement in characters, about the given columns wide
+proc kaktil::sizing::sketch {places width height columns} {
+    set scale [expr {$columns / $width}]
+    set rows [expr {int(round($height * $scale / 2))}]
+    set grid [lrepeat [expr {$rows + 1}] [lrepeat [expr {$columns + 1}] " "]]
+    foreach place $places {
+        lassign $place name x y w h
+        set c0 [expr {int(round($x * $scale))}]
+        set c1 [expr {int(round(($x + $w) * $scale))}]
+        set r0 [expr {$rows - int(round(($y + $h) * $scale / 2))}]
+        set r1 [expr {$rows - int(round($y * $scale / 2))}]
+        for {set c $c0} {$c <= $c1} {incr c} {
+            lset grid $r0 $c -
+            lset grid $r1 $c -
+        }
+        for {set r $r0} {$r <= $r1} {incr r} {
+            lset grid $r $c0 |
+            lset grid $r $c1 |
+        }
+        foreach corner [list [list $r0 $c0] [list $r0 $c1] [list $r1 $c0] [list $r1 $c1]] {
+            lset grid {*}$corner +
+        }
+        set label [string range $name 0 [expr {max(0, $c1 - $c0 - 2)}]]
+        set r [expr {$name eq "C" ? $r0 + 1 : ($r0 + $r1) / 2}]
+        set c [expr {$c0 + 1}]
+        foreach char [split $label ""] {
+            if {$c < $c1} {
+                lset grid $r $c $char
+            }
+            incr c
+        }
+    }
+    return [join [lmap row $grid {string trimright [join $row ""]}] \n]
 }
 
 proc kaktil::sizing::mhz {f} {
@@ -1072,7 +1252,7 @@ proc kaktil::sizing::checks {result} {
     lappend checks [list "VOCM margin inside the output window, the loop's offset included" "[format %.4f $window_margin] V" ">= 0.03 V" [expr {$window_margin >= 0.03}]]
     lappend checks [list "least g times the driver shunt" [format %.1f [expr {[dict get $result least_g] * [param driver_shunt]}]] ">= [param driver_product]" [expr {[dict get $result least_g] * [param driver_shunt] >= [param driver_product]}]]
     lappend checks [list "supply current at the 10 MHz code, worst corner" "[format %.0f [expr {[dict get $result supply] * 1e6}]] uA" "<= 400 uA" [expr {[dict get $result supply] <= 400e-6}]]
-    lappend checks [list "floorplan area estimate" "[format %.0f [dict get $result area total]] um2" "<= 60000 um2" [expr {[dict get $result area total] <= 60000}]]
+    lappend checks [list "floorplan area estimate" "[format %.0f [dict get $result area total]] um2" "<= [param floorplan_most] um2" [expr {[dict get $result area total] <= [param floorplan_most]}]]
     lappend checks [list "bench cutoff over closed form, worst corner" [format %.3f $worst_f] "1/1.4 to 1.4" [expr {$worst_f <= 1.4 && $worst_f >= 1 / 1.4}]]
     lappend checks [list "bench noise power over closed form, worst corner" [format %.3f $worst_n] "1/1.4 to 1.4" $noise_ok]
     lappend checks [list "cutoff shift of one M1 at a quarter of its width" [pct [dict get $result fault_shift]]% "at least 12% in size" [expr {abs([dict get $result fault_shift]) >= 0.12}]]
@@ -1275,18 +1455,20 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. The tiler's cascoded 7-bit mirror with a 16-unit reference in its guard ring gives the tiled figure a unit (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts; the netlist's slices are single devices without the cascode (*Biquad*, Common-mode feedback and bias), so the tiled figure is an upper bound. The two capacitors that couple the outputs to the IS gate line (*Biquad*, Common-mode loop) count at their side of %s um plus the MIM gap. The bias, the loop of node A and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled] [param coupling_side]]
+    append text [format "The floorplan places the parts that the layout will tile, each at the abutment box of its built cell (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the layouts that make builds). The one capacitor array of C1 and C2 sits in the centre with the three slice arrays under it, packed in shelves with a channel of %g um between them. M1, M2, the capacitor switches and the capacitors Cc stand in columns on the side of the array's buses, and the capacitor on the gate line of M2 and the devices that no tiled part holds (the bias, the loop of node A, the common-mode amplifier and the code logic) on the other side. Those devices are counted from netlist/kaktil_biquad.spice, each finger at its pitch and height and twice over for routing and rings. A channel of %g um runs around the array and between the parts, and the estimate is the bounding box, %.0f um by %.0f um. It must be at most %.0f um2, the specification's 60,000 um2 less 10%%.\n\n" [param floorplan_channel] [param floorplan_channel] [dict get $area width] [dict get $area height] [param floorplan_most]]
     set rows {}
-    foreach {source figures} [dict get $area slice_units] {
-        lassign $figures estimate tiled
-        lappend rows [list $source [format %.1f $estimate] [format %.1f $tiled]]
+    foreach entry [dict get $area table] {
+        lassign $entry part what cell count part_area place
+        lappend rows [list $part $what [expr {$cell eq "counted" ? "counted" : "``$cell``"}] $count [format %.0f $part_area] $place]
     }
-    append text [table_rst {source {estimate a unit (um2)} {tiled a unit (um2)}} $rows] \n
-    set rows {}
-    foreach {key what} {array "capacitor array with dummy ring" slices "current-source slices" core "M1, M2 and capacitor switches" compensation "capacitors of the common-mode loop" rings "guard rings" rest "bias, loop of node A, common-mode amplifier" total total} {
-        lappend rows [list $what [format %.0f [dict get $area $key]]]
+    lappend rows [list channels "channels and the space that the columns leave" "" "" [format %.0f [dict get $area channels]] ""]
+    lappend rows [list total "bounding box" "" "" [format %.0f [dict get $area total]] ""]
+    append text [table_rst {part what cell count {area (um2)} place} $rows] \n
+    append text "The parts under the array do not add to the total. The placement, with the array in the centre and the parts under it drawn inside it:\n\n::\n\n"
+    foreach line [split [sketch [dict get $area places] [dict get $area width] [dict get $area height] 72] \n] {
+        append text "    $line\n"
     }
-    append text [table_rst {part {area (um2)}} $rows] \n
+    append text \n
 
     append text "Checks\n------\n\n"
     append text [format "The supply current is the largest of the corners (*Dynamic range*), %.0f uA at %s.\n\n" [expr {[dict get $result supply] * 1e6}] [dict get $result supply_corner]]

@@ -54,8 +54,8 @@ foreach {prefix key inside outside} {
     }
 }
 check "sizing checks: area just inside and just past its limit" {
-    expect {[verdict [sizing_result area {total 60000}] "floorplan"]} "60000 failed"
-    expect {![verdict [sizing_result area {total 60001}] "floorplan"]} "60001 passed"
+    expect {[verdict [sizing_result area {total 54000}] "floorplan"]} "54000 failed"
+    expect {![verdict [sizing_result area {total 54001}] "floorplan"]} "54001 passed"
 }
 check "sizing checks: driver product just inside and just past its limit" {
     expect {[verdict [sizing_result least_g 49e-6] "least g"]} "49 failed"
