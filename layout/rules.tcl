@@ -86,7 +86,13 @@ namespace eval kaktil {
         kaktil.pad_space {170 Cnt.e}
         kaktil.via_pad {400 {M1.d M2.d M3.d M4.d M5.d}}
         kaktil.mim_strip {1700 MIM.a}
+        kaktil.source_vertical {1030 M1.a}
     }
+    # kaktil.source_vertical, the Metal1 vertical of a slice array's
+    # source: the I0 array's 381 uA at the DC current density of Metal1
+    # (1 mA/um, DCCURRENTDENSITY AVERAGE of Metal1 in the kit's technology
+    # LEF of the standard cells) needs 0.38 um; 1.03 um takes three Via1
+    # cuts a track (0.4 mA/um2, 14 uA a cut)
     variable derived {}
 }
 

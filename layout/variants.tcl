@@ -110,6 +110,16 @@ set variants(ci) {
     {cap_array 10 10 1 1 2 1}
     {cap_array 9.085 9.085 5 1 0 2}
     {cap_array 9.085 9.085 2 7 14 2}
+    {slice_array sg13_lv_nmos 0.55 4 7 16}
+    {slice_array sg13_lv_pmos 5.45 2 7 16}
+    {slice_array sg13_lv_nmos 0.3 2 7 0}
+    {slice_array sg13_lv_nmos 1 1 1 0}
+    {slice_array sg13_lv_pmos 1 1 2 2}
+    {guard_ring substrate kaktil_slices_nmos_w0p55_l4_b7_r16 0.24 1}
+    {guard_ring nwell kaktil_slices_pmos_w5p45_l2_b7_r16 0.22 1}
+    {guard_ring substrate kaktil_slices_nmos_w0p3_l2_b7_r0 0.24 1}
+    {guard_ring substrate kaktil_slices_nmos_w1_l1_b1_r0 0.24 1}
+    {guard_ring nwell kaktil_slices_pmos_w1_l1_b2_r2 0.22 1}
 }
 
 # middle values of the grid, signed off by make sweep

@@ -13,6 +13,7 @@ source [file join $root layout tiler net_rows.tcl]
 source [file join $root layout tiler pair.tcl]
 source [file join $root layout tiler mirror.tcl]
 source [file join $root layout tiler cap_array.tcl]
+source [file join $root layout tiler slice_array.tcl]
 source [file join $root layout variants.tcl]
 
 namespace eval kaktil::netlist {
@@ -38,8 +39,9 @@ proc kaktil::netlist::row {type w l count} {
 }
 
 # rows of named nets: each finger, and the dummy at each row end on the
-# net of the column beside it
-proc kaktil::netlist::net_rows {type rows} {
+# net of the column beside it, from the plan of the whole row or with
+# islands from the plan of its islands, as the layout draws it
+proc kaktil::netlist::net_rows {type rows {islands 0}} {
     set lines {}
     set i 0
     set r 0
@@ -48,6 +50,9 @@ proc kaktil::netlist::net_rows {type rows} {
             continue
         }
         set plan [kaktil::tiler::net_plan [dict get $row fingers]]
+        if {$islands && [dict exists $row islands]} {
+            set plan [kaktil::tiler::island_plan [dict get $row fingers] [dict get $row islands]]
+        }
         foreach finger [dict get $row fingers] {
             lassign $finger gate source drain
             lappend lines [device XM$i $type $drain $gate $source B [dict get $row w] [dict get $row l]]
@@ -114,6 +119,13 @@ proc kaktil::netlist::variant {words} {
             set name [kaktil::tiler::mirror_name {*}$arguments]
             dict set cells $name [net_rows $type [kaktil::tiler::mirror_net_rows $type $w $l $cw $cl $fingers $multiplier $bits]]
             dict set ports $name [kaktil::tiler::mirror_ports $bits]
+            return {}
+        }
+        slice_array {
+            lassign $arguments type w l bits reference
+            set name [kaktil::tiler::slice_name {*}$arguments]
+            dict set cells $name [net_rows $type [kaktil::tiler::slice_net_rows {*}$arguments] 1]
+            dict set ports $name [kaktil::tiler::slice_ports $bits $reference]
             return {}
         }
         cap_array {

@@ -7,7 +7,9 @@
 # above the row and gates Metal2 tracks below it, one track a net, through
 # a Via1 on each column or gate; a column that serves two fingers gets two
 # cuts. Every track spans the same length, and Metal3 verticals join the
-# tracks of a net that runs in more than one row.
+# tracks of a net that runs in more than one row, or with the option
+# verticals Metal1 verticals at the right end, the tap bands being joined
+# on Metal1 at the left end.
 
 # each finger {gate source drain} of a row as {left right shared}: the nets
 # of its left and right columns and whether its left column is the previous
@@ -194,8 +196,14 @@ proc kaktil::tiler::via2_cut {x y} {
 # folder lacks them), the columns and gates onto their tracks, the tracks,
 # the verticals, and a port on the lowest track of each net of ports; nets
 # of right go to verticals on the right end, the rest on the left. Returns
-# the abutment box {x0 y0 x1 y1}.
-proc kaktil::tiler::net_cell {name type rows dir ports right} {
+# the abutment box {x0 y0 x1 y1}. options may hold verticals, a list of
+# {net width} from the rows outwards: the nets then join in Metal1
+# verticals right of the tap bands in that order, a net's port goes on its
+# widest vertical, and the bands join in a Metal1 vertical at their left
+# end, so the cell uses no Metal3. Entries of nets that need no vertical
+# are dropped, and a run of one net becomes its widest entry.
+proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
+    set metal1 [dict exists $options verticals]
     set layout [net_layout $rows]
     set figures [dict get $layout rows]
 
@@ -229,6 +237,11 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
     set rows_only [lmap figure $figures {expr {[dict exists $figure tap] ? [continue] : $figure}}]
     set finger [dict get [lindex $rows_only 0] finger]
     set edge [expr {[dict get $finger cut] / 2 + [dict get $finger enclosure]}]
+    if {$metal1} {
+        # the bands' vertical runs beside the rows' Metal1, which reaches
+        # to the edge, a wide line's space from it
+        set edge [expr {$edge + [kaktil::rule M1.e]}]
+    }
     set band0 [expr {-$edge - [kaktil::rule kaktil.ring_width]}]
     set band1 [expr {[tcl::mathfunc::max {*}[lmap figure $rows_only {dict get $figure width}]] + $edge}]
     set band1 [expr {$band0 + (($band1 - $band0 + 4) / 5) * 5}]
@@ -326,10 +339,15 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
             lappend [expr {$net in $right ? "on_right" : "on_left"}] $net
         }
     }
+    if {$metal1} {
+        lassign [metal1_verticals $name $options [concat $on_left $on_right] [expr {$band1 + [kaktil::rule M1.e]}]] places x1
+        set on_left {}
+        set on_right {}
+    }
     set vertical [expr {[kaktil::rule V2.a] + 2 * [kaktil::rule V2.c]}]
     set vertical_pitch [expr {$vertical + [kaktil::rule M3.b]}]
     set need [expr {([llength $on_left] + [llength $on_right]) * $vertical_pitch}]
-    if {$x1 - $x0 < $need} {
+    if {!$metal1 && $x1 - $x0 < $need} {
         set grow [expr {(($need - ($x1 - $x0)) / 10 + 1) * 5}]
         set x0 [expr {$x0 - $grow}]
         set x1 [expr {$x1 + $grow}]
@@ -349,6 +367,14 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
                 }
                 lassign $heights y0 y1
                 kaktil::rect metal2 $x0 [expr {$base + $y0}] $x1 [expr {$base + $y1}]
+                if {$metal1 && [dict exists $places $net]} {
+                    foreach place [dict get $places $net] {
+                        lassign $place cx width
+                        via1_pad $cx [expr {$base + $y0}] [expr {$base + $y1}] [via1_count $width]
+                        dict lappend ends $net [list $cx [expr {$base + ($y0 + $y1) / 2}] $width]
+                    }
+                    continue
+                }
                 if {$net in $ports && $net ni $pinned} {
                     lappend pinned $net
                     kaktil::pin $net metal2 $x0 [expr {$base + $y0}] $x1 [expr {$base + $y1}] [expr {[lsearch $ports $net] + 1}]
@@ -364,6 +390,10 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
             }
         }
     }
+    if {$metal1} {
+        metal1_join $ends $ports
+        set ends {}
+    }
     set end [expr {[kaktil::rule V2.a] / 2 + [kaktil::rule M3.c1]}]
     dict for {net points} $ends {
         set cx [lindex $points 0 0]
@@ -372,8 +402,21 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
     }
 
     # the bands on Metal1 in this cell too, joined by a Metal3 vertical at
-    # their left end, and port B on the lowest
-    if {[llength $bands]} {
+    # their left end, or by a Metal1 one there with the option verticals,
+    # and port B on the lowest
+    if {[llength $bands] && $metal1} {
+        set heights {}
+        foreach band $bands {
+            lassign $band y0 y1
+            kaktil::rect metal1 $band0 $y0 $band1 $y1
+            lappend heights $y0 $y1
+        }
+        set heights [lsort -integer $heights]
+        kaktil::rect metal1 $band0 [lindex $heights 0] [expr {$band0 + [kaktil::rule kaktil.ring_width]}] [lindex $heights end]
+        lassign [lindex $bands 0] y0 y1
+        kaktil::pin B metal1 $band0 $y0 $band1 $y1 [expr {[llength $ports] + 1}]
+        set x0 [expr {min($x0, $band0)}]
+    } elseif {[llength $bands]} {
         set cx [expr {$band0 + [kaktil::rule kaktil.ring_width] / 2}]
         set pad [expr {[kaktil::rule kaktil.via_pad] / 2}]
         set heights {}
@@ -397,4 +440,71 @@ proc kaktil::tiler::net_cell {name type rows dir ports right} {
     set box [list $x0 [dict get [lindex $rows_only 0] low] $x1 [dict get [lindex $rows_only end] top]]
     kaktil::abutment {*}$box
     return $box
+}
+
+# the count of Via1 cuts side by side across a Metal1 line of width nm
+proc kaktil::tiler::via1_count {width} {
+    return [expr {max(1, ($width - 2 * [kaktil::rule V1.c] + [kaktil::rule V1.b]) / ([kaktil::rule V1.a] + [kaktil::rule V1.b]))}]
+}
+
+# the places of the Metal1 verticals of options, from x outwards, for the
+# nets that need one: a dict of net to {centre width} each, and the right
+# edge of the last
+proc kaktil::tiler::metal1_verticals {name options needed x} {
+    set kept {}
+    foreach entry [dict get $options verticals] {
+        lassign $entry net width
+        if {$net ni $needed} {
+            continue
+        }
+        if {[llength $kept] && [lindex $kept end 0] eq $net} {
+            lset kept end 1 [expr {max([lindex $kept end 1], $width)}]
+        } else {
+            lappend kept [list $net $width]
+        }
+    }
+    set listed [lsort -unique [lmap entry $kept {lindex $entry 0}]]
+    foreach net $needed {
+        if {$net ni $listed} {
+            error "$name: the net $net runs in more than one row and has no vertical"
+        }
+    }
+    set places [dict create]
+    set first 1
+    foreach entry $kept {
+        lassign $entry net width
+        if {!$first} {
+            incr x [kaktil::rule M1.e]
+        }
+        set first 0
+        dict lappend places $net [list [expr {$x + $width / 2}] $width]
+        incr x $width
+    }
+    return [list $places $x]
+}
+
+# the Metal1 verticals through the Via1 cuts of ends (a dict of net to
+# {x y width} each), and the port of a net on its widest vertical
+proc kaktil::tiler::metal1_join {ends ports} {
+    set end [expr {[kaktil::rule V1.a] / 2 + [kaktil::rule V1.c1]}]
+    dict for {net points} $ends {
+        set columns [dict create]
+        foreach point $points {
+            lassign $point cx cy width
+            dict lappend columns [list $cx $width] $cy
+        }
+        set widest {}
+        dict for {column heights} $columns {
+            lassign $column cx width
+            set heights [lsort -integer $heights]
+            set shape [list metal1 [expr {$cx - $width / 2}] [expr {[lindex $heights 0] - $end}] [expr {$cx + $width / 2}] [expr {[lindex $heights end] + $end}]]
+            kaktil::rect {*}$shape
+            if {$widest eq "" || $width > [lindex $widest 0]} {
+                set widest [list $width $shape]
+            }
+        }
+        if {$net in $ports} {
+            kaktil::pin $net {*}[lindex $widest 1] [expr {[lsearch $ports $net] + 1}]
+        }
+    }
 }
