@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here ring_loops.tcl]
 source [file join $here pair_halves.tcl]
 source [file join $here mirror_groups.tcl]
+source [file join $here slice_groups.tcl]
 source [file join $here verdict.tcl]
 
 # each cell is flattened into a copy, saved, extracted and read back, so
@@ -29,7 +30,8 @@ proc flat_devices {cell dir scratch copy} {
 }
 
 # KAKTIL_PAIRS holds triples of cell, arrangement and pitch, KAKTIL_MIRRORS
-# pairs of cell and bits
+# pairs of cell and bits, KAKTIL_SLICES slice arrays, whose bits and
+# reference are read from their names
 set failed 0
 set code [catch {
     set dir $env(KAKTIL_MAG)
@@ -37,7 +39,8 @@ set code [catch {
     file mkdir $scratch
     set pairs [expr {[info exists env(KAKTIL_PAIRS)] ? $env(KAKTIL_PAIRS) : ""}]
     set mirrors [expr {[info exists env(KAKTIL_MIRRORS)] ? $env(KAKTIL_MIRRORS) : ""}]
-    if {[llength $pairs] + [llength $mirrors] == 0} {
+    set slices [expr {[info exists env(KAKTIL_SLICES)] ? $env(KAKTIL_SLICES) : ""}]
+    if {[llength $pairs] + [llength $mirrors] + [llength $slices] == 0} {
         error "no cell named"
     }
     if {[llength $pairs] % 3} {
@@ -51,6 +54,13 @@ set code [catch {
         }
     }
     kaktil::check::cell_counts KAKTIL_MIRRORS $mirrors bits
+    set counts {}
+    foreach cell $slices {
+        if {[catch {kaktil::slices::name_counts $cell} problem]} {
+            error "KAKTIL_SLICES: $problem"
+        }
+        lappend counts [kaktil::slices::name_counts $cell]
+    }
     addpath $dir
     extract path $scratch
     extract no all
@@ -66,6 +76,11 @@ set code [catch {
         lappend jobs $cell mirrorflat [list apply {{bits devices ports} {
             kaktil::mirrors::judge $devices $ports $bits
         }} $bits]
+    }
+    foreach cell $slices words $counts {
+        lappend jobs $cell sliceflat [list apply {{bits reference devices ports} {
+            kaktil::slices::judge $devices $ports $bits $reference
+        }} {*}$words]
     }
     set index 0
     foreach {cell tag judgement} $jobs {
