@@ -638,7 +638,7 @@ proc kaktil::sizing::attenuations {sizes caps widths rows switch_rows} {
     return $result
 }
 
-# the area a unit of each source's tiled mirror and of each tiled
+# the area a unit of each source's tiled slice array and of each tiled
 # capacitor array (column area_per_unit_um2, or area_um2 with whole = 1),
 # from sizing/tiled_areas.csv
 proc kaktil::sizing::tiled_areas {{whole 0}} {
@@ -690,7 +690,7 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     # 127 unit fingers of each source per half in rows, sharing end dummies:
     # a finger pitch of L + 0.44 um and a height of W + 1.35 um for its
     # straps, with half again for routing and the G switches; where the
-    # tiled mirror of the source takes more a unit, its figure counts
+    # tiled slice array of the source takes more a unit, its figure counts
     set tiled [tiled_areas]
     set slices 0.0
     set slice_units {}
@@ -1275,7 +1275,7 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. The tiler's cascoded 7-bit mirror with a 16-unit reference in its guard ring gives the tiled figure a unit (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts; the netlist's slices are single devices without the cascode (*Biquad*, Common-mode feedback and bias), so the tiled figure is an upper bound. The two capacitors that couple the outputs to the IS gate line (*Biquad*, Common-mode loop) count at their side of %s um plus the MIM gap. The bias, the loop of node A and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled] [param coupling_side]]
+    append text [format "The capacitor array was estimated as %d units at the 2.5x code in %d columns and %d rows, inside a ring of dummy units, at a pitch of the unit side plus the %s um gap, %.0f um2. C1 and C2 are now tiled as capacitor arrays with their dummy rings, shields and buses (sizing/tiled_areas.csv), %.0f um2 together, and the larger figure counts. The current-source slices were estimated as fingers in rows with shared end dummies, with half their area again for routing and the G switches. The tiler's slice array of each source in its guard ring, which holds both halves and the source's reference bank (*Biquad*, Floorplan), gives the tiled figure a unit over all its units (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the built layouts), and the larger of the two figures a unit counts. The two capacitors that couple the outputs to the IS gate line (*Biquad*, Common-mode loop) count at their side of %s um plus the MIM gap. The bias, the loop of node A and the common-mode amplifier take the 8,000 um2 of the plan.\n\n" [dict get $area units] [dict get $area columns] [dict get $area rows] [expr {[kaktil::rule kaktil.mim_gap] / 1000.0}] [dict get $area array_estimate] [dict get $area array_tiled] [param coupling_side]]
     set rows {}
     foreach {source figures} [dict get $area slice_units] {
         lassign $figures estimate tiled

@@ -1,22 +1,22 @@
 # writes sizing/tiled_areas.csv from the built layouts of build/mag: the
-# area of each current source's 7-bit mirror in its ring, from the ring's
-# abutment box, per unit of the array (the reference's units included),
-# and the area of the C1 and C2 capacitor arrays at the unit and base
-# counts of sizing/sizes.csv
+# area of each current source's slice array in its ring, from the ring's
+# abutment box, per unit of the array (both halves and the reference's
+# units), and the area of the C1 and C2 capacitor arrays at the unit and
+# base counts of sizing/sizes.csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout leaf common.tcl]
 source [file join $root layout leaf mos_finger.tcl]
-source [file join $root layout tiler mirror.tcl]
+source [file join $root layout tiler slice_array.tcl]
 source [file join $root layout tiler guard_ring.tcl]
 source [file join $root layout tiler cap_array.tcl]
 
 namespace eval kaktil::tiled {
-    # the mirror variant that tiles each source, and its ring
+    # the slice array that tiles each source, and its ring
     variable sources {
-        I0 {sg13_lv_nmos 0.55 4 0.55 0.5 1 16 7 substrate}
-        IF {sg13_lv_pmos 5.45 2 5.45 0.5 1 16 7 nwell}
-        IS {sg13_lv_nmos 0.3 2 0.3 0.5 1 16 7 substrate}
+        I0 {sg13_lv_nmos 0.55 4 7 16 substrate}
+        IF {sg13_lv_pmos 5.45 2 7 16 nwell}
+        IS {sg13_lv_nmos 0.3 2 7 0 substrate}
     }
 }
 
@@ -43,10 +43,10 @@ proc kaktil::tiled::rows {folder} {
     variable sources
     set rows {}
     dict for {source words} $sources {
-        lassign $words type w l cw cl fingers multiplier bits kind
-        set cell [kaktil::tiler::ring_name [kaktil::tiler::mirror_name $type $w $l $cw $cl $fingers $multiplier $bits] $kind 1]
+        lassign $words type w l bits reference kind
+        set cell [kaktil::tiler::ring_name [kaktil::tiler::slice_name $type $w $l $bits $reference] $kind 1]
         lassign [box [file join $folder $cell.mag]] x1 y1 x2 y2
-        set units [expr {$multiplier + (1 << $bits) - 1}]
+        set units [expr {2 * ((1 << $bits) - 1) + $reference}]
         set area [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]
         lappend rows [list $source $cell $units $area [expr {$area / $units}]]
     }

@@ -1,5 +1,5 @@
-# the areas a unit of the tiled current-source mirrors, from the layouts
-# that make builds into build/mag
+# the areas a unit of the tiled current-source slice arrays, from the
+# layouts that make builds into build/mag
 
 check "tiled areas: sizing/tiled_areas.tcl gives the committed figures" {
     set dir [scratch tiled]
@@ -13,14 +13,20 @@ check "tiled areas: a missing layout fails" {
     expect {![file exists $dir/out.csv]} "a file was written"
 }
 
-# the I0 mirror: its ring's abutment box over its 16 + 127 units, by hand
-# from the box that the layout holds
-check "tiled areas: the I0 figure is the ring's box over 143 units" {
-    set cell kaktil_mirror_nmos_w0p55_l4_cw0p55_cl0p5_f1_m16_b7_subring1
-    lassign [cell_bbox build/mag/$cell.mag] x1 y1 x2 y2
-    set line [lsearch -inline [split [slurp sizing/tiled_areas.csv] \n] I0,*]
-    set figure [lindex [split $line ,] 4]
-    near $figure [expr {($x2 - $x1) * ($y2 - $y1) / 143.0}] 0.5 "I0 area a unit"
+# the slice arrays: each ring's abutment box over its 2 x 127 units and
+# its reference, by hand from the box that the layout holds
+foreach {source cell units} {
+    I0 kaktil_slices_nmos_w0p55_l4_b7_r16_subring1 270
+    IF kaktil_slices_pmos_w5p45_l2_b7_r16_nwring1 270
+    IS kaktil_slices_nmos_w0p3_l2_b7_r0_subring1 254
+} {
+    check "tiled areas: the $source figure is the ring's box over $units units" {
+        lassign [cell_bbox build/mag/$cell.mag] x1 y1 x2 y2
+        set line [lsearch -inline [split [slurp sizing/tiled_areas.csv] \n] $source,*]
+        lassign [split $line ,] - listed count area figure
+        expect {$listed eq $cell && $count == $units} "the $source row: $line"
+        near $figure [expr {($x2 - $x1) * ($y2 - $y1) / $units}] 0.5 "$source area a unit"
+    }
 }
 
 namespace eval :: [list source [file join $root sizing size.tcl]]
