@@ -37,26 +37,29 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 | row | `kaktil::tiler::row` in layout/tiler/row.tcl | type, W and L of a finger, count of fingers from 1 to 16 | D (Metal2), G and S (Metal1) |
 | pair | `kaktil::tiler::pair` in layout/tiler/pair.tcl | type, W and L of a finger, fingers per half from 1 to 16, multiplier (rows of the arrangement) 1 or 2, arrangement (id: interdigitated ABAB, cc: common-centroid ABBA), share (none, source, or gate for source and gate) | DA, GA, SA, DB, GB, SB (Metal2), a shared terminal once as S or G |
 | cascoded mirror | `kaktil::tiler::mirror` in layout/tiler/mirror.tcl | type, W and L of the mirror finger, CW and CL of the cascode finger, fingers per unit from 1 to 4, multiplier (units of the reference) from 1 to 16, bits from 1 to 7 | S, G, R, CR, and Dk, Ck for each bit k (Metal2); B (Metal1) where the mirror carries tap bands |
+| slice array | `kaktil::tiler::slice_array` in layout/tiler/slice_array.tcl | type, W and L of a finger, bits from 1 to 7, reference (diode-connected units) an even count from 0 to 16 | S, DP, DN, Gk for each bit k, and R with a reference (Metal1 on a net's widest vertical, Metal2 for a net of one track); B (Metal1) where the array carries tap bands |
 | capacitor array | `kaktil::tiler::cap_array` in layout/tiler/cap_array.tcl | W and L of the MIM unit from 1.14 to 10 um, bits from 1 to 5, multiplier (units a half of the least section) from 1 to 16, base (units a half of the fixed section F) from 0 to 32, halves 1 or 2; at most 256 units besides the dummies | Ts and Bs of each section s (0 to bits-1, and F with a base), with P and N for halves 2, and SH (Metal3) |
 | guard ring | `kaktil::tiler::guard_ring` in layout/tiler/guard_ring.tcl | kind (substrate or nwell), the enclosed cell, spacing from the cell's box to the ring, loops (1 or 2) | the enclosed cell's ports, and B (Metal1) |
 
 A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
 
-Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. Metal3 verticals at the ends join the tracks of a net that runs in more than one row.
+Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. Metal3 verticals at the ends join the tracks of a net that runs in more than one row. With the option verticals (slice arrays), Metal1 verticals right of the tap bands join them instead, in a given order and width with Via1 cuts across each vertical, the bands join in a Metal1 vertical at their left end, and a net's port lies on its widest vertical, so the cell uses no layer above Metal2.
 
 A pair puts half A and half B in ABAB or ABBA order. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. The tracks of the two halves take turns in order from row to row, and the verticals of half A stand on the left and those of half B on the right. The stubs of both halves to one terminal reach the farther of that terminal's two tracks, so every stub of a terminal has one length, and each half's stub crosses the other half's track once.
 
 A mirror has a reference group of the multiplier's units and a group of 2^k units for each bit k. A unit is the given count of mirror fingers from G and S to the unit's inner node and as many cascode fingers from that node to the group's output Dk (R for the reference) with the gate Ck (CR). The mirror fingers fill a grid in which every group is point-symmetric about the centre, so each group's centroid lies on it; the least bit takes the centre, the other groups fill point-symmetric pairs of slots row by row from the outer rows inwards, the largest first, so a row holds few groups and few tracks, slots left over are dummies on S, and fingers per unit must be even where the reference and the least bit both have an odd count. Each row of mirror fingers is followed by a row of their cascodes, and a tap band across the array follows as many such pairs as fit in 30 um, so no device lies beyond the 20 um latch-up reach of a tie. The bands are joined by a Metal3 vertical on the left and carry port B at the cell's left edge, where the guard ring joins them.
 
+A slice array holds the binary-weighted slices of one current source for both halves. Bit k has 2^k fingers with their drains on DP and 2^k on DN, all on the gate Gk and the source S, and the reference fingers have gate and drain on R. The grid has an odd count of rows and an even count of columns. P0 and N0 take the two middle slots of the middle row, the reference the slots beside them, the slots left over (dummies on S) the start of the outer rows, and every half of every other bit fills point-symmetric pairs of slots row by row from the outer rows inwards, the largest bit first and its halves taking turns, so the centroid of every half of every bit and of the reference lies on the centre. The rows are islands of two fingers on a shared source. Above each row lie the tracks DP, S, DN and S, and R and S in the middle row; below it the gates of the row's bits and R, with S between any two, so no track of DP, DN, R or a gate lies beside a track of another, and places for more tracks keep the rows point-symmetric where the rows hold different counts. The verticals stand in the order DP, DN, R, G(bits-1) to G0, each followed by an S vertical, and the last S vertical is kaktil.source_vertical wide. Tap bands follow as in the mirror.
+
 A capacitor array places MIM units (edge 0) on a grid inside a ring of dummy units, with both plates of every dummy on SH. Section s holds multiplier x 2^s units and F the base; with halves 2 each section is a P and an N half of that many units each. The units fill point-symmetric pairs of slots column by column, from the middle column outwards and each column from the bottom up, the least section first, so each section's centroid is the array's centre and a column holds few sections; with halves 2 one slot of a pair is P and the other N, P on the left in even columns. With halves 1 a section of odd count takes the centre slot, so only one section may be odd. Every slot is wired alike: the top plate comes down a TopMetal1 stub of the plate's width to a TopVia1 and a Metal5 bar across the slot, and the bottom plate reaches a Metal5 bar along its lower edge; a Via4 in each bar lands on the Metal4 track of its net. A column carries a track for each net that it holds, up to the top of the highest unit's bottom plate, so every unit of a section has its own top-plate track under its whole bottom plate; every top-plate track lies between two SH tracks, and a Metal5 line on SH lies between each bottom plate and the pad of the slot above; the tracks end on Metal3 buses below the array, which carry the ports. The buses are ordered T of P and B of N, SH, T of N and B of P (with halves 1: T, SH, B). A Metal3 strip under each column, tied to SH, shields the tracks and plates from what is routed beneath; TopMetal2 is left free.
 
-A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
+A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. For a slice array (KAKTIL_SLICES, bits and reference read from the name) it assigns each device to a half of a bit by its gate and drain, or to the reference, and fails unless every group holds its count, every half of bits 1 and up and the reference lie within 10 nm of the centre of all groups, and the midpoint of P0 and N0 does. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
 
 The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed. The capacitor bench (bench/caparray.sp) holds the 5-bit array and the biquad's C1 array to the row cap_ratio: the capacitance of each section-half is the transcapacitance between its own T and B with every other port at AC ground, and its deviation is taken against the unit fitted over all section-halves of the array. The mirror bench (bench/mirror.sp) holds the 7-bit I0 mirror to the row mirror_ratio: 10 uA into R with G tied to R, the outputs together at mid-window, against the drawn ratio 127/16.
 
 ## Sizing
 
-The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. sizing/tiled_areas.tcl writes sizing/tiled_areas.csv, the area a unit of each current source's tiled mirror and the area of the tiled C1 and C2 arrays from the layouts that `make` builds, which the floorplan estimate reads. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
+The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. sizing/tiled_areas.tcl writes sizing/tiled_areas.csv, the area a unit of each current source's tiled slice array and the area of the tiled C1 and C2 arrays from the layouts that `make` builds, which the floorplan estimate reads. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
 
 ## Biquad
 
