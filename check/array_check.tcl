@@ -276,14 +276,16 @@ proc ::kaktil::arrays::centroid {points} {
 }
 
 # the sections of an array's ports: a dict of top-plate net to section,
-# from the ports T<s>, T<s>P and T<s>N
+# from the ports T<s>, T<s>P and T<s>N, each with a prefix C<n>_ in an
+# array of several capacitors, whose sections are then C<n>_<s>
 proc ::kaktil::arrays::sections {ports} {
     set sections {}
     set owners {}
     foreach port [lsort -dictionary [dict keys $ports]] {
-        if {![regexp {^T([0-9]+|F)([PN]?)$} $port -> section]} {
+        if {![regexp {^(C[0-9]+_)?T([0-9]+|F)([PN]?)$} $port -> prefix section]} {
             continue
         }
+        set section $prefix$section
         set net [dict get $ports $port]
         if {[dict exists $sections $net] && [dict get $sections $net] ne $section} {
             error "the ports [dict get $owners $net] and $port of two sections are on one net"

@@ -16,7 +16,7 @@ source [file join $here tiler cap_array.tcl]
 
 proc build_one {words dir} {
     set procedure [lindex $words 0]
-    if {$procedure in {guard_ring row pair mirror cap_array}} {
+    if {$procedure in {guard_ring row pair mirror cap_array cap_bank}} {
         set name [kaktil::tiler::$procedure {*}[lrange $words 1 end] $dir]
         kaktil::finish $name $dir
         puts "built $name"

@@ -110,6 +110,8 @@ set variants(ci) {
     {cap_array 10 10 1 1 2 1}
     {cap_array 9.085 9.085 5 1 0 2}
     {cap_array 9.085 9.085 2 7 14 2}
+    {cap_bank 1.14 1.145 {{1 1 2} {2 1 2}} 2}
+    {cap_bank 9.085 9.085 {{2 7 14} {2 11 22}} 2}
 }
 
 # middle values of the grid, signed off by make sweep

@@ -175,6 +175,9 @@ proc kaktil::test::variant_name {words} {
         cap_array {
             return [::kaktil::tiler::cap_array_name {*}$arguments]
         }
+        cap_bank {
+            return [::kaktil::tiler::cap_bank_name {*}$arguments]
+        }
         guard_ring {
             lassign $arguments kind cell spacing loops
             return [::kaktil::tiler::ring_name $cell $kind $loops]

@@ -22,6 +22,13 @@
 # routed under the array; TopMetal2 is left free. The tracks end on
 # Metal3 buses below the array, one a net, which carry the port labels.
 # Dummy units have both plates on SH.
+#
+# cap_bank holds several capacitors in one array, each with its own bits,
+# multiplier and base and its ports prefixed C1_, C2_ and so on, inside
+# one ring of dummies on one SH. Their sections fill the slots in turn by
+# bit: section 0 of each capacitor, then section 1 of each, and so on,
+# then the sections F. A bank of one capacitor is the cap_array of its
+# parameters, name and ports alike.
 
 namespace eval kaktil::tiler {
     variable array_bits_most 5
@@ -31,10 +38,33 @@ namespace eval kaktil::tiler {
     # units of all sections together, without the dummies: the extraction
     # of a few hundred MIM units takes minutes
     variable array_units_most 256
+    variable array_capacitors_most 4
 }
 
 proc kaktil::tiler::cap_array_name {w l bits multiplier base halves} {
-    return "kaktil_caparray_w[kaktil::size_tag $w]_l[kaktil::size_tag $l]_b${bits}_m${multiplier}_f${base}_h$halves"
+    return [cap_bank_name $w $l [list [list $bits $multiplier $base]] $halves]
+}
+
+proc kaktil::tiler::cap_bank_name {w l capacitors halves} {
+    set name "kaktil_caparray_w[kaktil::size_tag $w]_l[kaktil::size_tag $l]"
+    foreach capacitor $capacitors {
+        lassign $capacitor bits multiplier base
+        append name _b${bits}_m${multiplier}_f$base
+    }
+    return ${name}_h$halves
+}
+
+# the port prefix of capacitor i (from 0) of a bank of count
+proc kaktil::tiler::cap_prefix {i count} {
+    return [expr {$count > 1 ? "C[expr {$i + 1}]_" : ""}]
+}
+
+# the net of plate T or B of a section-half, the section's prefix first
+proc kaktil::tiler::cap_net {plate name half} {
+    if {[regexp {^(C[0-9]+_)(.+)$} $name -> prefix section]} {
+        return $prefix$plate$section$half
+    }
+    return $plate$name$half
 }
 
 # the sections as {name units} in placing order: 0 .. bits-1, then F
@@ -49,15 +79,56 @@ proc kaktil::tiler::cap_sections {bits multiplier base} {
     return $sections
 }
 
+# the sections of a bank as {name units} in placing order: section k of
+# every capacitor that has it, k = 0 upwards, then every F
+proc kaktil::tiler::cap_bank_sections {capacitors} {
+    set count [llength $capacitors]
+    set most 0
+    foreach capacitor $capacitors {
+        set most [expr {max($most, [lindex $capacitor 0])}]
+    }
+    set sections {}
+    for {set k 0} {$k < $most} {incr k} {
+        set i 0
+        foreach capacitor $capacitors {
+            lassign $capacitor bits multiplier base
+            if {$k < $bits} {
+                lappend sections [list [cap_prefix $i $count]$k [expr {$multiplier << $k}]]
+            }
+            incr i
+        }
+    }
+    set i 0
+    foreach capacitor $capacitors {
+        lassign $capacitor bits multiplier base
+        if {$base > 0} {
+            lappend sections [list [cap_prefix $i $count]F $base]
+        }
+        incr i
+    }
+    return $sections
+}
+
 # the port names: T and B of each section (with P and N for halves = 2),
 # then SH
 proc kaktil::tiler::cap_ports {bits multiplier base halves} {
+    return [cap_bank_ports [list [list $bits $multiplier $base]] $halves]
+}
+
+# the ports of a bank: capacitor by capacitor, each as cap_ports names
+# them with its prefix, then SH
+proc kaktil::tiler::cap_bank_ports {capacitors halves} {
     set ports {}
-    foreach section [cap_sections $bits $multiplier $base] {
-        set name [lindex $section 0]
-        foreach half [expr {$halves == 2 ? {P N} : {{}}}] {
-            lappend ports T$name$half B$name$half
+    set i 0
+    foreach capacitor $capacitors {
+        set prefix [cap_prefix $i [llength $capacitors]]
+        foreach section [cap_sections {*}$capacitor] {
+            set name [lindex $section 0]
+            foreach half [expr {$halves == 2 ? {P N} : {{}}}] {
+                lappend ports [cap_net T $prefix$name $half] [cap_net B $prefix$name $half]
+            }
         }
+        incr i
     }
     lappend ports SH
     return $ports
@@ -121,7 +192,7 @@ proc kaktil::tiler::cap_column_nets {grid c} {
         set entry [lindex $row $c]
         if {$entry ne ""} {
             lassign $entry name half
-            lappend nets T$name$half B$name$half
+            lappend nets [cap_net T $name $half] [cap_net B $name $half]
         }
     }
     return [lsort -unique $nets]
@@ -132,7 +203,11 @@ proc kaktil::tiler::cap_column_nets {grid c} {
 # section) or an odd number of dummies leaves it free, the least area,
 # then the fewest nets over all columns, then the squarest
 proc kaktil::tiler::cap_grid {bits multiplier base halves px py} {
-    set sections [cap_sections $bits $multiplier $base]
+    return [cap_bank_grid [list [list $bits $multiplier $base]] $halves $px $py]
+}
+
+proc kaktil::tiler::cap_bank_grid {capacitors halves px py} {
+    set sections [cap_bank_sections $capacitors]
     set odd {}
     set count 0
     foreach section $sections {
@@ -188,18 +263,24 @@ proc kaktil::tiler::cap_column_tracks {grid} {
     set result {}
     for {set c 0} {$c < $columns} {incr c} {
         set top [dict create]
+        set tops {}
+        set bottoms {}
         set r 0
         foreach row $grid {
             set entry [lindex $row $c]
             if {$entry ne ""} {
                 lassign $entry name half
-                dict set top T$name$half $r
-                dict set top B$name$half $r
+                set net [cap_net T $name $half]
+                dict set top $net $r
+                lappend tops $net
+                set net [cap_net B $name $half]
+                dict set top $net $r
+                lappend bottoms $net
             }
             incr r
         }
-        set tops [lsort [lsearch -all -inline -glob [dict keys $top] T*]]
-        set bottoms [lsort [lsearch -all -inline -glob [dict keys $top] B*]]
+        set tops [lsort -unique $tops]
+        set bottoms [lsort -unique $bottoms]
         set left [lrange $bottoms 0 [expr {[llength $bottoms] / 2 - 1}]]
         set right [lrange $bottoms [expr {[llength $bottoms] / 2}] end]
         set nets [concat $left SH]
@@ -232,10 +313,12 @@ proc kaktil::tiler::cap_ringed {inner} {
 }
 
 # the order of the buses: the nets of the first group, SH, the nets of
-# the second, so that T and B of one section-half never lie side by side. With halves the first group is T of P and B of N, and the
-# second T of N and B of P: in a differential use, where a P section runs
-# from the positive node to a switch onto the negative node and its N
-# mirror the other way, the nets beside each other reach one node.
+# the second, so that T and B of one section-half never lie side by side.
+# With halves the first group is T of P and B of N, and the second T of N
+# and B of P: in a differential use, where a P section runs from the
+# positive node to a switch onto the negative node and its N mirror the
+# other way, the nets beside each other reach one node. A prefix C1_ and
+# so on is passed over.
 proc kaktil::tiler::cap_order {nets} {
     set first {}
     set second {}
@@ -243,7 +326,8 @@ proc kaktil::tiler::cap_order {nets} {
         if {$net eq "SH"} {
             continue
         }
-        if {[regexp {^(T.*P|B.*N)$} $net] || [regexp {^T[^PN]*$} $net]} {
+        regsub {^C[0-9]+_} $net {} bare
+        if {[regexp {^(T.*P|B.*N)$} $bare] || [regexp {^T[^PN]*$} $bare]} {
             lappend first $net
         } else {
             lappend second $net
@@ -252,8 +336,27 @@ proc kaktil::tiler::cap_order {nets} {
     return [concat $first SH $second]
 }
 
+# the buses from the array down, each capacitor's in cap_order with an SH
+# bus between two capacitors, so that no bus lies beside one of another
+# capacitor; SH may thus come more than once
 proc kaktil::tiler::cap_track_nets {ports} {
-    return [cap_order $ports]
+    set groups [dict create]
+    foreach net $ports {
+        if {$net eq "SH"} {
+            continue
+        }
+        set prefix {}
+        regexp {^(C[0-9]+_)} $net -> prefix
+        dict lappend groups $prefix $net
+    }
+    set order {}
+    foreach prefix [lsort -dictionary [dict keys $groups]] {
+        if {[llength $order]} {
+            lappend order SH
+        }
+        lappend order {*}[cap_order [dict get $groups $prefix]]
+    }
+    return $order
 }
 
 # the slot of a unit with sides wn x ln nm and n tracks, in nm, with the
@@ -314,16 +417,73 @@ proc kaktil::tiler::cap_params {w l bits multiplier base halves} {
     return [list $wn $ln]
 }
 
+# the same for a bank; a bank of one capacitor is checked as its cap_array
+proc kaktil::tiler::cap_bank_params {w l capacitors halves} {
+    variable array_bits_most
+    variable array_multiplier_most
+    variable array_base_most
+    variable array_side_most
+    variable array_units_most
+    variable array_capacitors_most
+    set cell cap_bank
+    if {[catch {llength $capacitors} count]} {
+        error "$cell: capacitors = '$capacitors' is not a list"
+    }
+    kaktil::count $cell capacitors $count 1 $array_capacitors_most
+    set i 0
+    foreach capacitor $capacitors {
+        incr i
+        if {[catch {llength $capacitor} size] || $size != 3} {
+            error "$cell: capacitor C$i = '$capacitor' is not {bits multiplier base}"
+        }
+    }
+    if {$count == 1} {
+        return [cap_params $w $l {*}[lindex $capacitors 0] $halves]
+    }
+    set wn [kaktil::length $cell W $w [kaktil::rule_um MIM.a] $array_side_most]
+    set ln [kaktil::length $cell L $l [kaktil::rule_um MIM.a] $array_side_most]
+    if {$wn * $ln < [kaktil::rule MIM.f]} {
+        error "$cell: W x L = [format %.4f [expr {$wn * $ln / 1e6}]] um2 is below the minimum MIM area of [expr {[kaktil::rule MIM.f] / 1e6}] um2"
+    }
+    set units 0
+    set named {}
+    set i 0
+    foreach capacitor $capacitors {
+        incr i
+        lassign $capacitor bits multiplier base
+        kaktil::count $cell "C$i bits" $bits 1 $array_bits_most
+        kaktil::count $cell "C$i multiplier" $multiplier 1 $array_multiplier_most
+        kaktil::count $cell "C$i base" $base 0 $array_base_most
+        incr units [expr {$multiplier * ((1 << $bits) - 1) + $base}]
+        lappend named "C$i bits = $bits, multiplier = $multiplier, base = $base"
+    }
+    kaktil::choice $cell halves $halves {1 2}
+    set units [expr {$halves * $units}]
+    if {$units > $array_units_most} {
+        error "$cell: $units units are above the most of $array_units_most (halves x the sum over the capacitors of multiplier x (2^bits - 1) + base with [join $named {, }] and halves = $halves)"
+    }
+    return [list $wn $ln]
+}
+
 proc kaktil::tiler::cap_array {w l bits multiplier base halves dir} {
     lassign [cap_params $w $l $bits $multiplier $base $halves] wn ln
-    set name [cap_array_name $w $l $bits $multiplier $base $halves]
-    set ports [cap_ports $bits $multiplier $base $halves]
+    return [cap_draw $w $l $wn $ln [list [list $bits $multiplier $base]] $halves $dir]
+}
+
+proc kaktil::tiler::cap_bank {w l capacitors halves dir} {
+    lassign [cap_bank_params $w $l $capacitors $halves] wn ln
+    return [cap_draw $w $l $wn $ln $capacitors $halves $dir]
+}
+
+proc kaktil::tiler::cap_draw {w l wn ln capacitors halves dir} {
+    set name [cap_bank_name $w $l $capacitors $halves]
+    set ports [cap_bank_ports $capacitors $halves]
     set nets [cap_track_nets $ports]
 
     # the grid is chosen at the slot of every net's track, and the slot
     # then drawn for the fullest column
-    set full [cap_slot $wn $ln [llength $nets]]
-    set grid [cap_ringed [cap_grid $bits $multiplier $base $halves [dict get $full px] [dict get $full py]]]
+    set full [cap_slot $wn $ln [llength $ports]]
+    set grid [cap_ringed [cap_bank_grid $capacitors $halves [dict get $full px] [dict get $full py]]]
 
     # the unit and its box, saved once the parameters are known good
     set unit [kaktil::mim_name $w $l 0]
@@ -375,8 +535,8 @@ proc kaktil::tiler::cap_array {w l bits multiplier base halves dir} {
                 set bottom SH
             } else {
                 lassign $entry section half
-                set top T$section$half
-                set bottom B$section$half
+                set top [cap_net T $section $half]
+                set bottom [cap_net B $section $half]
             }
             set ox [expr {$c * $px}]
             set oy [expr {$r * $py}]
@@ -424,7 +584,7 @@ proc kaktil::tiler::cap_array {w l bits multiplier base halves dir} {
     set bus_x [dict create]
     set index 0
     foreach net $nets {
-        dict set bus_y $net [expr {$bus_top - $half_m4 - $index * $bus_pitch}]
+        dict lappend bus_y $net [expr {$bus_top - $half_m4 - $index * $bus_pitch}]
         incr index
     }
     set c 0
@@ -432,11 +592,14 @@ proc kaktil::tiler::cap_array {w l bits multiplier base halves dir} {
         foreach track $tracks {
             lassign $track net offset top
             set x [expr {$c * $px + $cx + $offset}]
-            set yc [dict get $bus_y $net]
+            set ys [dict get $bus_y $net]
             dict lappend bus_x $net $x
-            kaktil::rect metal4 [expr {$x - $half_m4}] [expr {$yc - $v3 / 2 - $v3_end}] [expr {$x + $half_m4}] [expr {$top * $py + $ln + $m5_enc}]
-            kaktil::rect via3 [expr {$x - $v3 / 2 - $v3_border}] [expr {$yc - $v3 / 2 - $v3_border}] \
-                [expr {$x + $v3 / 2 + $v3_border}] [expr {$yc + $v3 / 2 + $v3_border}]
+            set low [tcl::mathfunc::min {*}$ys]
+            kaktil::rect metal4 [expr {$x - $half_m4}] [expr {$low - $v3 / 2 - $v3_end}] [expr {$x + $half_m4}] [expr {$top * $py + $ln + $m5_enc}]
+            foreach yc $ys {
+                kaktil::rect via3 [expr {$x - $v3 / 2 - $v3_border}] [expr {$yc - $v3 / 2 - $v3_border}] \
+                    [expr {$x + $v3 / 2 + $v3_border}] [expr {$yc + $v3 / 2 + $v3_border}]
+            }
             if {$net eq "SH"} {
                 # the column's shield strip, tied to SH in the lowest slot
                 set ox [expr {$c * $px}]
@@ -448,9 +611,8 @@ proc kaktil::tiler::cap_array {w l bits multiplier base halves dir} {
         }
         incr c
     }
-    foreach net $nets {
+    dict for {net ys} $bus_y {
         set xs [lsort -integer [dict get $bus_x $net]]
-        set yc [dict get $bus_y $net]
         # a bus of one track reaches the least Metal3 area
         set x0 [expr {[lindex $xs 0] - $v3 / 2 - $v3_end}]
         set x1 [expr {[lindex $xs end] + $v3 / 2 + $v3_end}]
@@ -459,14 +621,16 @@ proc kaktil::tiler::cap_array {w l bits multiplier base halves dir} {
             incr x0 -$least
             incr x1 $least
         }
-        kaktil::rect metal3 $x0 [expr {$yc - $half_m4}] $x1 [expr {$yc + $half_m4}]
+        foreach yc $ys {
+            kaktil::rect metal3 $x0 [expr {$yc - $half_m4}] $x1 [expr {$yc + $half_m4}]
+        }
     }
     set header_y0 [expr {$bus_top - [llength $nets] * $bus_pitch + [kaktil::rule M3.b]}]
     # ports on the buses at their left ends, in the order of the netlist
     set port_index 0
     foreach net $ports {
         set x [lindex [lsort -integer [dict get $bus_x $net]] 0]
-        set yc [dict get $bus_y $net]
+        set yc [lindex [dict get $bus_y $net] 0]
         kaktil::pin $net metal3 [expr {$x - $v3 / 2 - $v3_end}] [expr {$yc - $half_m4}] [expr {$x + $v3 / 2 + $v3_end}] [expr {$yc + $half_m4}] [incr port_index]
     }
 
