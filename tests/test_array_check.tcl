@@ -258,6 +258,20 @@ check "array centroids: a unit of no section, a section without units and shared
     expect {$result eq {fail {the ports 'SH' are not a list of names and nets}}} $result
 }
 
+# an array of two capacitors: section 0 of C1 and of C2 are two sections
+check "array centroids: the sections of two capacitors are judged apart" {
+    set ports [dict create C1_T0 C1_T0 C1_B0 C1_B0 C2_T0 C2_T0 C2_B0 C2_B0 SH SH]
+    set units [picture_units {DDDDDD D....D DDDDDD}]
+    lappend units {1000 2000 C1_T0 C1_B0} {2000 2000 C2_T0 C2_B0} {3000 2000 C2_T0 C2_B0} {4000 2000 C1_T0 C1_B0}
+    set result [judged_array centroids $units $ports]
+    expect {$result eq {pass {sections 2 on the centre (2500, 2000) within 10 nm, the worst C1_0 at (0, 0) nm}}} $result
+    set units [lreplace $units end-1 end {3000 2000 C1_T0 C1_B0} {4000 2000 C2_T0 C2_B0}]
+    set result [judged_array centroids $units $ports]
+    expect {$result eq {fail {section centroid apart: section C1_0 at (-500, 0), section C2_0 at (500, 0) nm from the centre (2500, 2000), limit 10 nm}}} $result
+    set result [judged_array centroids $units [dict replace $ports C2_T0 C1_T0]]
+    expect {$result eq {fail {the ports C1_T0 and C2_T0 of two sections are on one net}}} $result
+}
+
 # the reader, on extractions written as dicts in the reader's form, in
 # units of 5 nm: a MIM of 100 x 100 units is 500 nm square
 proc mim_device {x y top bottom {w 100} {l 100} {model cap_cmim}} {
@@ -304,7 +318,7 @@ check "array units: no MIM, another device, an unknown node or a region that doe
 # the check in Magic on the capacitor arrays of CI, built here, and on
 # edited copies of the bits 5 array
 namespace eval variants [list source [file join $root layout variants.tcl]]
-set array_variants [lsearch -all -inline -index 0 -exact $variants::variants(ci) cap_array]
+set array_variants [lsearch -all -inline -index 0 -regexp $variants::variants(ci) {^cap_(array|bank)$}]
 foreach words [concat $array_variants {{mos_finger sg13_lv_nmos 1 1}}] {
     lassign [build_cell $words $array_build] code output
     if {$code} {
@@ -315,6 +329,26 @@ set array_one [variant_name {cap_array 1.14 1.145 1 1 0 1}]
 set array_five [variant_name {cap_array 9.085 9.085 5 1 0 2}]
 set array_finger [variant_name {mos_finger sg13_lv_nmos 1 1}]
 set array_leaf [::kaktil::mim_name 9.085 9.085 0]
+set array_bank [variant_name {cap_bank 1.14 1.145 {{1 1 2} {2 1 2}} 2}]
+set array_biquad [variant_name {cap_bank 9.085 9.085 {{2 7 14} {2 11 22}} 2}]
+
+# the units and sections of a cap_array or cap_bank call
+proc array_counts {words} {
+    if {[lindex $words 0] eq "cap_array"} {
+        lassign $words - w l bits multiplier base halves
+        set capacitors [list [list $bits $multiplier $base]]
+    } else {
+        lassign $words - w l capacitors halves
+    }
+    set units 0
+    set sections 0
+    foreach capacitor $capacitors {
+        lassign $capacitor bits multiplier base
+        incr units [expr {$halves * ($multiplier * ((1 << $bits) - 1) + $base)}]
+        incr sections [expr {$bits + ($base > 0)}]
+    }
+    return [list $units $sections]
+}
 
 proc mag_lines {path} {
     return [split [slurp $path] \n]
@@ -370,6 +404,13 @@ proc unit_point {leaf x y} {
 
 # the grid of the tiler's plan for an array, ring included, which picks the
 # units to swap
+proc bank_plan {w l capacitors halves} {
+    set ports [::kaktil::tiler::cap_bank_ports $capacitors $halves]
+    set full [::kaktil::tiler::cap_slot [expr {round($w * 1000)}] [expr {round($l * 1000)}] [llength $ports]]
+    return [::kaktil::tiler::cap_ringed [::kaktil::tiler::cap_bank_grid $capacitors $halves \
+        [dict get $full px] [dict get $full py]]]
+}
+
 proc array_plan {w l bits multiplier base halves} {
     set ports [::kaktil::tiler::cap_ports $bits $multiplier $base $halves]
     set full [::kaktil::tiler::cap_slot [expr {round($w * 1000)}] [expr {round($l * 1000)}] \
@@ -475,19 +516,23 @@ write_mag [file join $array_build array_side.mag] [without_use $five_lines [lind
 write_mag [file join $array_build array_corner.mag] [without_use $five_lines [lindex $five_xs 0] [lindex $five_ys 0]]
 lassign [swapped_units $five_lines $five_leaf [array_plan 9.085 9.085 5 1 0 2]] swapped swapped_lower swapped_upper
 write_mag [file join $array_build array_swap.mag] $swapped
+set bank_lines [mag_lines [file join $array_build $array_bank.mag]]
+set bank_leaf [file join $array_build [::kaktil::mim_name 1.14 1.145 0].mag]
+lassign [swapped_units $bank_lines $bank_leaf [bank_plan 1.14 1.145 {{1 1 2} {2 1 2}} 2]] bank_swapped bank_lower bank_upper
+write_mag [file join $array_build array_bank_swap.mag] $bank_swapped
 set garbled_at [lsearch -exact $five_lines "<< end >>"]
 write_mag [file join $array_build array_garbled.mag] [linsert $five_lines $garbled_at "rect 0 0 wide 100"]
 
 check "array check: every cap_array variant of CI passes, every slot filled" {
-    expect {[llength $array_variants] >= 7} "only [llength $array_variants] cap_array variants in CI"
+    expect {[llength $array_variants] >= 9} "only [llength $array_variants] cap_array and cap_bank variants in CI"
     set cells [lmap words $array_variants {variant_name $words}]
-    expect {$array_one in $cells && $array_five in $cells} "the bits 1 or bits 5 array is not in CI: $cells"
+    foreach cell [list $array_one $array_five $array_bank $array_biquad] {
+        expect {$cell in $cells} "$cell is not in CI: $cells"
+    }
     lassign [run_array_check $cells $array_build] code output
     set failures {}
     foreach words $array_variants cell $cells {
-        lassign $words - w l bits multiplier base halves
-        set units [expr {$halves * ($multiplier * ((1 << $bits) - 1) + $base)}]
-        set sections [expr {$bits + ($base > 0)}]
+        lassign [array_counts $words] units sections
         set result [cell_verdict $output $cell]
         if {![regexp {^pass \{units (\d+), dummies (\d+), grid (\d+) x (\d+) at [0-9.]+ x [0-9.]+ nm, each unit ringed; sections (\d+) on the centre \([-0-9.]+, [-0-9.]+\) within 10 nm, the worst \S+ at \([-0-9.]+, [-0-9.]+\) nm\}$} \
             $result -> found dummies columns rows found_sections]
@@ -513,6 +558,18 @@ check "array check: the bits 1 and bits 5 arrays by their instances" {
     set slots [expr {[llength $five_xs] * [llength $five_ys]}]
     set result [cell_verdict $output $array_five]
     expect {[string match "pass {units 62, dummies [expr {$slots - 62}], grid [llength $five_xs] x [llength $five_ys] at $pitch_x x $pitch_y nm, each unit ringed; sections 5 on the centre (*) within 10 nm, the worst * nm}" $result]} $result
+}
+
+check "array check: two units of two capacitors of the small bank swapped fail on both sections" {
+    lassign [run_array_check [list array_bank_swap $array_bank] $array_build] code output
+    expect {$code == 1} "exit code $code: $output"
+    expect {[regexp {^C[12]_[0-9F]$} $bank_lower] && [regexp {^C[12]_[0-9F]$} $bank_upper]} "swapped $bank_lower and $bank_upper"
+    set result [cell_verdict $output array_bank_swap]
+    foreach section [list $bank_lower $bank_upper] {
+        expect {[string match "fail {section centroid apart: *section $section at *}" $result]} $result
+    }
+    set result [cell_verdict $output $array_bank]
+    expect {[string match "pass {units 16, dummies 20, grid 6 x 6 at * nm, each unit ringed; sections 5 on the centre (*) within 10 nm, the worst * nm}" $result]} $result
 }
 
 check "array check: edited copies, a missing or garbled cell and cells that are no array fail" {

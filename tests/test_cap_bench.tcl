@@ -1,21 +1,28 @@
 # bench/caparray.sp on stand-ins of ideal capacitors from tests/cases, and on
 # the extracted arrays at tt against a hand figure
 
-# the arrays that the deck instantiates, each as {cell words}
+# the arrays that the deck instantiates, each as {cell words}: cap_array
+# for one group of bits, multiplier and base in the name, cap_bank for more
 proc cap_cells {deck} {
     set found {}
     set text [regsub -all {\n\+} [slurp $deck] " "]
     foreach {line cell} [regexp -all -inline -line {^X\S+\s.*\s(kaktil_caparray_\S+)\s*$} $text] {
-        set pattern {^kaktil_caparray_w([0-9p]+)_l([0-9p]+)_b(\d+)_m(\d+)_f(\d+)_h(\d+)$}
-        if {![regexp $pattern $cell -> w l bits multiplier base halves]} {
+        if {![regexp {^kaktil_caparray_w([0-9p]+)_l([0-9p]+)((?:_b\d+_m\d+_f\d+)+)_h(\d+)$} $cell -> w l groups halves]} {
             error "cannot read the sizes of $cell"
         }
         set w [string map {p .} $w]
         set l [string map {p .} $l]
-        lappend found [list $cell [list cap_array $w $l $bits $multiplier $base $halves]]
+        set capacitors [lmap {- bits multiplier base} [regexp -all -inline {_b(\d+)_m(\d+)_f(\d+)} $groups] {
+            list $bits $multiplier $base
+        }]
+        if {[llength $capacitors] == 1} {
+            lappend found [list $cell [list cap_array $w $l {*}[lindex $capacitors 0] $halves]]
+        } else {
+            lappend found [list $cell [list cap_bank $w $l $capacitors $halves]]
+        }
     }
-    if {[llength $found] != 2} {
-        error "[llength $found] capacitor arrays in $deck, expected 2"
+    if {[llength $found] != 3} {
+        error "[llength $found] capacitor arrays in $deck, expected 3"
     }
     return $found
 }
@@ -54,27 +61,36 @@ proc cap_met {err} {
     return [expr {$err >= $min && $err <= $max}]
 }
 
-# stand-ins of the 5-bit array and of C1, and the figures that they must give
+# stand-ins of the 5-bit array, of C1 and of the bank of C1 and C2, and
+# the figures that they must give
 set cap_runs {
-    nominal nominal 0 0 0
-    high_low nominal -0.7 -0.7 0
-    low_high nominal -0.7 -0.7 0
-    nominal high_low 0.65 0 0.65
-    nominal low_high 0.65 0 0.65
-    high_low high_low -0.7 -0.7 0.65
-    inside high_low 0.65 0.49 0.65
-    inside nominal 0.49 0.49 0
-    past nominal 0.51 0.51 0
-    nominal past -0.51 0 -0.51
+    nominal nominal nominal 0 0 0 0 0
+    high_low nominal nominal -0.7 -0.7 0 0 0
+    low_high nominal nominal -0.7 -0.7 0 0 0
+    nominal high_low nominal 0.65 0 0.65 0 0
+    nominal low_high nominal 0.65 0 0.65 0 0
+    high_low high_low nominal -0.7 -0.7 0.65 0 0
+    inside high_low nominal 0.65 0.49 0.65 0 0
+    inside nominal nominal 0.49 0.49 0 0 0
+    past nominal nominal 0.51 0.51 0 0 0
+    nominal past nominal -0.51 0 -0.51 0 0
+    nominal nominal c1_past 0.51 0 0 0.51 0
+    nominal nominal c2_past -0.51 0 0 0 -0.51
+    nominal nominal high_low -0.7 0 0 -0.7 0.65
+    nominal nominal low_high -0.7 0 0 0.65 -0.7
+    inside high_low c2_past 0.65 0.49 0.65 0 -0.51
+    inside nominal c1_past 0.51 0.49 0 0.51 0
 }
 
-foreach {b5 c1 err err_b5 err_c1} $cap_runs {
-    check "cap bench: stand-ins b5 $b5 and c1 $c1 give $err %" {
-        set dir [scratch cap_bench_$b5\_$c1]
-        set log [cap_run [list b5_$b5 c1_$c1] $dir caparray]
+foreach {b5 c1 bq err err_b5 err_c1 err_bq_c1 err_bq_c2} $cap_runs {
+    check "cap bench: stand-ins b5 $b5, c1 $c1 and bq $bq give $err %" {
+        set dir [scratch cap_bench_$b5\_$c1\_$bq]
+        set log [cap_run [list b5_$b5 c1_$c1 bq_$bq] $dir caparray]
         near [printed $log err_pct] $err 1e-3 err_pct
         near [printed $log err_pct_b5] $err_b5 1e-3 err_pct_b5
         near [printed $log err_pct_c1] $err_c1 1e-3 err_pct_c1
+        near [printed $log err_pct_bq_c1] $err_bq_c1 1e-3 err_pct_bq_c1
+        near [printed $log err_pct_bq_c2] $err_bq_c2 1e-3 err_pct_bq_c2
     }
 }
 
@@ -82,31 +98,37 @@ foreach {b5 c1 err err_b5 err_c1} $cap_runs {
 # 1 - 8 * 0.007 / 62 of 130 fF, so 3N stands at 0.993 / 0.999097 - 1 =
 # -0.61023 % and the other halves at +0.09040 %
 check "cap bench: each array's unit is fitted to its own sections" {
-    set log [cap_run {b5_uneven c1_scaled} [scratch cap_bench_fit] caparray]
+    set log [cap_run {b5_uneven c1_scaled bq_nominal} [scratch cap_bench_fit] caparray]
     near [printed $log unit_ff_b5] [expr {130 * (1 - 8 * 0.007 / 62)}] 1e-3 unit_ff_b5
     near [printed $log unit_ff_c1] 123 1e-3 unit_ff_c1
+    near [printed $log unit_ff_bq_c1] 120 1e-3 unit_ff_bq_c1
+    near [printed $log unit_ff_bq_c2] 120 1e-3 unit_ff_bq_c2
     near [printed $log err_pct_b5] -0.61023 1e-4 err_pct_b5
     near [printed $log err_pct_c1] 0 1e-4 err_pct_c1
     near [printed $log err_pct] -0.61023 1e-4 err_pct
 }
 
 check "cap bench: the least section is 0P of the 5-bit array" {
-    set log [cap_run {b5_inside c1_nominal} [scratch cap_bench_least] caparray]
+    set log [cap_run {b5_inside c1_nominal bq_nominal} [scratch cap_bench_least] caparray]
     near [printed $log c_least_ff] 130 1e-3 c_least_ff
 }
 
 check "cap bench: the cap_ratio row holds just inside 0.5 % and fails just past it on both sides" {
     set dir [scratch cap_bench_limit]
-    expect {[cap_met [printed [cap_run {b5_inside c1_nominal} $dir inside] err_pct]]} "0.49 % missed the row"
-    expect {![cap_met [printed [cap_run {b5_past c1_nominal} $dir past_b5] err_pct]]} "0.51 % met the row"
-    expect {![cap_met [printed [cap_run {b5_nominal c1_past} $dir past_c1] err_pct]]} "-0.51 % met the row"
+    expect {[cap_met [printed [cap_run {b5_inside c1_nominal bq_nominal} $dir inside] err_pct]]} "0.49 % missed the row"
+    expect {![cap_met [printed [cap_run {b5_past c1_nominal bq_nominal} $dir past_b5] err_pct]]} "0.51 % met the row"
+    expect {![cap_met [printed [cap_run {b5_nominal c1_past bq_nominal} $dir past_c1] err_pct]]} "-0.51 % met the row"
+    expect {![cap_met [printed [cap_run {b5_nominal c1_nominal bq_c1_past} $dir past_bq_c1] err_pct]]} "0.51 % of the bank's C1 met the row"
+    expect {![cap_met [printed [cap_run {b5_nominal c1_nominal bq_c2_past} $dir past_bq_c2] err_pct]]} "-0.51 % of the bank's C2 met the row"
 }
 
 foreach {what cases} {
-    "a missing C1 array" {b5_nominal}
-    "a missing 5-bit array" {c1_nominal}
-    "a garbled 5-bit stand-in" {b5_garbled c1_nominal}
-    "a garbled C1 stand-in" {b5_nominal c1_garbled}
+    "a missing C1 array" {b5_nominal bq_nominal}
+    "a missing 5-bit array" {c1_nominal bq_nominal}
+    "a missing bank of C1 and C2" {b5_nominal c1_nominal}
+    "a garbled 5-bit stand-in" {b5_garbled c1_nominal bq_nominal}
+    "a garbled C1 stand-in" {b5_nominal c1_garbled bq_nominal}
+    "a garbled stand-in of the bank" {b5_nominal c1_nominal bq_garbled}
 } {
     check "cap bench: $what fails without a figure" {
         set dir [scratch cap_bench_broken]
@@ -170,11 +192,17 @@ check "cap bench: the comparison refuses a factor of 2 and a 6 % error, in both 
     cap_agree 127.13 125.26
 }
 
-check "cap bench: a deck with one array fails" {
+check "cap bench: a deck without one of its three arrays fails" {
     set dir [scratch cap_bench_one]
     set deck [file join $dir caparray.sp]
     set out [open $deck w]
     puts $out [regsub -line {^Xc1 .*$} [slurp [file join $root bench caparray.sp]] "* no instance"]
     close $out
-    expect {[catch {cap_cells $deck}]} "a deck with one array passed"
+    expect {[catch {cap_cells $deck}]} "a deck with two arrays passed"
+}
+
+check "cap bench: the deck's arrays are read as cap_array and cap_bank calls" {
+    set cells [cap_cells [file join $root bench caparray.sp]]
+    expect {[lindex $cells 2] eq {kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 {cap_bank 9.085 9.085 {{2 7 14} {2 11 22}} 2}}} [lindex $cells 2]
+    expect {[lindex $cells 1] eq {kaktil_caparray_w9p085_l9p085_b2_m7_f14_h2 {cap_array 9.085 9.085 2 7 14 2}}} [lindex $cells 1]
 }

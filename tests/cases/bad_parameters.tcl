@@ -74,6 +74,12 @@ set bad_parameters {
     {{cap_array 2 2 1 1 0 3} {halves = '3' is not one of 1, 2}}
     {{cap_array 2 2 5 8 9 1} {257 units are above the most of 256}}
     {{cap_array 2 2 1 1 1 1} {sections 0 and F have odd unit counts}}
+    {{cap_bank 1.135 1.145 {{1 1 0} {1 1 0}} 2} {W = 1.135 um is below its minimum of 1.14 um}}
+    {{cap_bank 2 2 {} 2} {capacitors = 0 is below its minimum of 1}}
+    {{cap_bank 2 2 {{1 1 0} {6 1 0}} 2} {C2 bits = 6 is above its maximum of 5}}
+    {{cap_bank 2 2 {{1 1 0} {1 1 0}} 3} {halves = '3' is not one of 1, 2}}
+    {{cap_bank 2 2 {{5 8 0} {1 1 8}} 1} {257 units are above the most of 256}}
+    {{cap_bank 2 2 {{1 1 0} {1 1 0}} 1} {sections C1_0 and C2_0 have odd unit counts}}
 }
 
 # calls just inside every limit, which must build
