@@ -198,9 +198,10 @@ check "cap bank: the ports are prefixed C1_ and C2_, capacitor by capacitor, the
     expect {$name eq "kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2"} $name
 }
 
-# review P5: a foreign track under a plate adds to the wrong net
+# review P5: a foreign track under a plate adds to the wrong net; the
+# single arrays of C1 and of 5 bits are held to it as well
 check "cap bank: a column carries the track of a net only where it holds a unit of that net" {
-    foreach {capacitors halves} {{{2 7 14} {2 11 22}} 2 {{1 1 2} {2 1 2}} 2 {{1 2 1} {2 2 0}} 1} {
+    foreach {capacitors halves} {{{2 7 14} {2 11 22}} 2 {{1 1 2} {2 1 2}} 2 {{1 2 1} {2 2 0}} 1 {{2 7 14}} 2 {{5 1 0}} 2} {
         set grid [kaktil::tiler::cap_ringed [kaktil::tiler::cap_bank_grid $capacitors $halves 10890 12925]]
         set c 0
         foreach tracks [kaktil::tiler::cap_column_tracks $grid] {
