@@ -171,12 +171,26 @@ foreach {capacitors halves} {
     }
 }
 
-check "cap bank: the biquad's C1 and C2 take 15 x 12 slots, sections by bit from the centre" {
+check "cap bank: the biquad's C1 and C2 take 12 x 15 slots, C1 at the centre and C2 around it" {
     set sections [kaktil::tiler::cap_bank_sections {{2 7 14} {2 11 22}}]
-    expect {$sections eq {{C1_0 7} {C2_0 11} {C1_1 14} {C2_1 22} {C1_F 14} {C2_F 22}}} $sections
+    expect {$sections eq {{C1_0 7} {C1_1 14} {C1_F 14} {C2_0 11} {C2_1 22} {C2_F 22}}} $sections
     set grid [kaktil::tiler::cap_bank_grid {{2 7 14} {2 11 22}} 2 10890 12925]
-    expect {[llength [lindex $grid 0]] == 15 && [llength $grid] == 12} "[llength [lindex $grid 0]] x [llength $grid]"
-    expect {[lindex $grid 0 7] eq {C1_0 N}} "centre column, lowest slot: [lindex $grid 0 7]"
+    expect {[llength [lindex $grid 0]] == 12 && [llength $grid] == 15} "[llength [lindex $grid 0]] x [llength $grid]"
+    expect {[lindex $grid 0 5] eq {C1_0 N}} "centre column, lowest slot: [lindex $grid 0 5]"
+    # C1's units lie in the middle columns 3 to 7 and C2's outside them
+    # but for the columns beside C1 that both share
+    set columns {}
+    set c 0
+    foreach column [lindex $grid 0] {
+        foreach row $grid {
+            if {[string match C1_* [lindex $row $c 0]]} {
+                lappend columns $c
+            }
+        }
+        incr c
+    }
+    set columns [lsort -integer -unique $columns]
+    expect {$columns eq {3 4 5 6 7 8}} "C1 in columns $columns"
 }
 
 check "cap bank: one capacitor is the cap_array of its parameters" {
@@ -281,14 +295,14 @@ check "cap bank: no capacitor, five, a capacitor of two numbers and a bad one st
     expect {![catch {kaktil::tiler::cap_bank_params 2 2 {{1 1 0} {1 1 0} {1 1 0} {1 1 0}} 2} message]} "four capacitors stopped: $message"
 }
 
-# 17 columns of 10.89 um; 14 rows of 12.925 um, the header of 27 buses
+# 14 columns of 10.89 um; 17 rows of 12.925 um, the header of 27 buses
 # (24 nets and SH three times) at 0.41 um below and the Metal5 edge above
 check "cap bank: the biquad's bank's box by hand" {
     set cell kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2
     lassign [kaktil::tiled::box build/mag/$cell.mag] x1 y1 x2 y2
-    near [expr {$x2 - $x1}] [expr {17 * 10890}] 1 "width"
+    near [expr {$x2 - $x1}] [expr {14 * 10890}] 1 "width"
     set bottom [expr {-3780 - 600 - 27 * 410 + 210 - 300}]
-    set top [expr {13 * 12925 + 9085 + 600 + 300}]
+    set top [expr {16 * 12925 + 9085 + 600 + 300}]
     near [expr {$y2 - $y1}] [expr {$top - $bottom}] 1 "height"
 }
 

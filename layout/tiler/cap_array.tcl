@@ -25,10 +25,12 @@
 #
 # cap_bank holds several capacitors in one array, each with its own bits,
 # multiplier and base and its ports prefixed C1_, C2_ and so on, inside
-# one ring of dummies on one SH. Their sections fill the slots in turn by
-# bit: section 0 of each capacitor, then section 1 of each, and so on,
-# then the sections F. A bank of one capacitor is the cap_array of its
-# parameters, name and ports alike.
+# one ring of dummies on one SH. The sections of the first capacitor fill
+# the slots from the centre, then those of the next around them. They are
+# not taken in turn by bit, because units side by side couple through
+# their plates, and between two capacitors that is a path between their
+# nodes, so two capacitors must meet along few units. A bank of one
+# capacitor is the cap_array of its parameters, name and ports alike.
 
 namespace eval kaktil::tiler {
     variable array_bits_most 5
@@ -79,30 +81,16 @@ proc kaktil::tiler::cap_sections {bits multiplier base} {
     return $sections
 }
 
-# the sections of a bank as {name units} in placing order: section k of
-# every capacitor that has it, k = 0 upwards, then every F
+# the sections of a bank as {name units} in placing order: those of the
+# first capacitor in its own order, then those of the next
 proc kaktil::tiler::cap_bank_sections {capacitors} {
     set count [llength $capacitors]
-    set most 0
-    foreach capacitor $capacitors {
-        set most [expr {max($most, [lindex $capacitor 0])}]
-    }
     set sections {}
-    for {set k 0} {$k < $most} {incr k} {
-        set i 0
-        foreach capacitor $capacitors {
-            lassign $capacitor bits multiplier base
-            if {$k < $bits} {
-                lappend sections [list [cap_prefix $i $count]$k [expr {$multiplier << $k}]]
-            }
-            incr i
-        }
-    }
     set i 0
     foreach capacitor $capacitors {
-        lassign $capacitor bits multiplier base
-        if {$base > 0} {
-            lappend sections [list [cap_prefix $i $count]F $base]
+        foreach section [cap_sections {*}$capacitor] {
+            lassign $section name units
+            lappend sections [list [cap_prefix $i $count]$name $units]
         }
         incr i
     }

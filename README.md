@@ -51,7 +51,7 @@ A mirror has a reference group of the multiplier's units and a group of 2^k unit
 
 A capacitor array places MIM units (edge 0) on a grid inside a ring of dummy units, with both plates of every dummy on SH. Section s holds multiplier x 2^s units and F the base; with halves 2 each section is a P and an N half of that many units each. The units fill point-symmetric pairs of slots column by column, from the middle column outwards and each column from the bottom up, the least section first, so each section's centroid is the array's centre and a column holds few sections; with halves 2 one slot of a pair is P and the other N, P on the left in even columns. With halves 1 a section of odd count takes the centre slot, so only one section may be odd. Every slot is wired alike: the top plate comes down a TopMetal1 stub of the plate's width to a TopVia1 and a Metal5 bar across the slot, and the bottom plate reaches a Metal5 bar along its lower edge; a Via4 in each bar lands on the Metal4 track of its net. A column carries a track for each net that it holds, up to the top of the highest unit's bottom plate, so every unit of a section has its own top-plate track under its whole bottom plate; every top-plate track lies between two SH tracks, and a Metal5 line on SH lies between each bottom plate and the pad of the slot above; the tracks end on Metal3 buses below the array, which carry the ports. The buses are ordered T of P and B of N, SH, T of N and B of P (with halves 1: T, SH, B). A Metal3 strip under each column, tied to SH, shields the tracks and plates from what is routed beneath; TopMetal2 is left free.
 
-A capacitor bank holds several capacitors in one array, inside one ring of dummy units on one SH, and is named by the bits, multiplier and base of each capacitor in turn (kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 holds the biquad's C1 and C2). Its sections fill the slots as the array's do, by bit: section 0 of each capacitor, then section 1 of each, and so on, and then the sections F, so every section of every capacitor is point-symmetric about the centre. A column carries tracks only for the nets of the units that it holds, so no track of one capacitor runs under a unit of another. The buses of each capacitor are ordered as in the array, with an SH bus between two capacitors, so that no bus lies beside a bus of another capacitor; every SH track joins each SH bus.
+A capacitor bank holds several capacitors in one array, inside one ring of dummy units on one SH, and is named by the bits, multiplier and base of each capacitor in turn (kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 holds the biquad's C1 and C2). The sections of the first capacitor fill the slots from the centre as the array's do, and those of the next fill the slots around them, so every section of every capacitor is point-symmetric about the centre and two capacitors meet along few units. Taking the sections in turn by bit instead would set units of the two capacitors side by side across most of the array, and the plates of neighbouring units couple, which between two capacitors is a path between their nodes. A column carries tracks only for the nets of the units that it holds, so no track of one capacitor runs under a unit of another. The buses of each capacitor are ordered as in the array, with an SH bus between two capacitors, so that no bus lies beside a bus of another capacitor; every SH track joins each SH bus.
 
 A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy, and in a bank section s of capacitor n is Cn_s), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
 
