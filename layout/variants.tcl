@@ -120,6 +120,8 @@ set variants(ci) {
     {guard_ring substrate kaktil_slices_nmos_w0p3_l2_b7_r0 0.24 1}
     {guard_ring substrate kaktil_slices_nmos_w1_l1_b1_r0 0.24 1}
     {guard_ring nwell kaktil_slices_pmos_w1_l1_b2_r2 0.22 1}
+    {cap_bank 1.14 1.145 {{1 1 2} {2 1 2}} 2}
+    {cap_bank 9.085 9.085 {{2 7 14} {2 11 22}} 2}
 }
 
 # middle values of the grid, signed off by make sweep

@@ -178,6 +178,9 @@ proc kaktil::test::variant_name {words} {
         slice_array {
             return [::kaktil::tiler::slice_name {*}$arguments]
         }
+        cap_bank {
+            return [::kaktil::tiler::cap_bank_name {*}$arguments]
+        }
         guard_ring {
             lassign $arguments kind cell spacing loops
             return [::kaktil::tiler::ring_name $cell $kind $loops]
