@@ -369,7 +369,7 @@ The limit of 1 pF is provisional. The natural load is the input of a second biqu
 Floorplan
 ---------
 
-The layout stacks the capacitors over the current sources (issue 19). Every part is a tiler primitive, and the sizing's floorplan estimate counts the tiled area of each (*Sizing*, Floorplan estimate).
+The layout stacks the capacitors over the current sources. Every part is a tiler primitive, and the sizing's floorplan estimate counts the tiled area of each (*Sizing*, Floorplan estimate).
 
 .. list-table::
    :header-rows: 1
@@ -383,24 +383,27 @@ The layout stacks the capacitors over the current sources (issue 19). Every part
    * - the slices of I0 (NMOS 0.55/4), IF (PMOS 5.45/2) and IS (NMOS 0.3/2), 254 units each
      - three slice arrays, each in its guard ring and with tap bands within the latch-up reach
      - under the capacitor array
-   * - M1, M2 and the capacitor switches
-     - pairs and rows
-     - beside the array, on the side of its buses
-   * - the two capacitors Cc
-     - MIM units
-     - beside the array
+   * - M1 and the C1 switches, whose halves share the substrate
+     - one pair each, in a substrate ring
+     - under the array, at the side of its buses
+   * - M2 and the C2 switches, whose halves have bulks of their own (BP and BN)
+     - a row a half, each in an n-well ring of its own
+     - under the array, at the side of its buses
+   * - the two capacitors Cc and the capacitor on the gate line of M2
+     - MIM units (the gate-line capacitor as two squares of its area, because a unit is at most 30 um on a side)
+     - in a row beside the array, across the channel
    * - the bias block, the loop of node A, the common-mode amplifier and the code logic
      - rows and pairs
-     - at one side, beside the array
+     - under the array
    * - routing
-     - channels of 10 um
-     - around the array
+     - a channel of 10 um around the array, 5 um between the parts under it
+     - around and under the array
 
 A slice array holds the slices of one source for both halves. Bit k has 2^k units in each half, and a unit is one finger of the netlist's width and length, so the array holds 2 x 127 fingers in rows. Every finger's source is on S, its drain on DP or DN (its half) and its gate on Gk (its bit). Each bit of each half is placed in point-symmetric pairs of slots about the array's centre, so its centroid lies on the centre, except bit 0: its P and N units take the two slots beside the centre as one point-symmetric pair, so the centroids of P0 and N0 lie half a pitch either side of it, and so do the centroids of all P and all N slots within 1/254 of a pitch. Drains and sources reach Metal2 tracks above each row in the order DP, S, DN, and gates Metal2 tracks below it, only the gates of the bits that the row holds, with an S track between the row's drains and the gate tracks of the next row, so that no track of DP, DN or a gate line runs beside a track of another of them (review P1, P2). The tracks of a net join in Metal1 verticals at one end of the rows, S in a vertical wide enough for the top code's current, and the tap bands join at the other end; each row ends in a dummy finger. The slice array uses Metal1 and Metal2 only. The diode-connected reference bank of a source (16 units of I0 and of IF, *Common-mode feedback and bias*) sits at the centre of its slice array, so that the slices and their reference see one gradient (review P4).
 
-In the one capacitor array, the sections of C1 and C2 fill the slots from the centre outwards as the array's sections do now, and each net's Metal4 track runs only under the columns that hold its units (review P5); the cap_ratio row and the dummy-neighbour check hold on it. The capacitor array keeps its stack: the top plates on TopMetal1, the MIM, the bottom plates on Metal5, the tracks of the sections on Metal4 under each column, and a Metal3 strip under each column on SH. In the biquad SH is VSS, so the strips are the plane between the capacitors and the slices. A Metal4 plane was not taken, because the array's tracks run on Metal4, and a plane wider than 30 um needs slits in the kit's rules (Slt.c.M4), which the strips of one column (under 11 um) do not. The kit's rule deck names no rule against MIM, Metal5 or Metal1 to Metal4 over Activ or GatPoly (the MIM, Metal and slit rules of the maximal deck that signoff runs were read; the layout rules document is a PDF that could not be read as text here). A stacked test cell, a capacitor array over a slice array with SH on the slice array's S, must pass drc, lvs and pex, and its extraction gives the bottom-plate capacitance to the plane a unit, which sets the sizing's extraction allowance.
+In the one capacitor array, the sections of C1 fill the slots from the centre outwards and those of C2 the slots around them, so that every section is point-symmetric about the centre and the two capacitors meet along few units, and each net's Metal4 track runs only under the columns that hold its units (review P5); the cap_ratio row and the dummy-neighbour check hold on it. The capacitor array keeps its stack: the top plates on TopMetal1, the MIM, the bottom plates on Metal5, the tracks of the sections on Metal4 under each column, and a Metal3 strip under each column on SH. In the biquad SH is VSS, so the strips are the plane between the capacitors and the slices. A Metal4 plane was not taken, because the array's tracks run on Metal4, and a plane wider than 30 um needs slits in the kit's rules (Slt.c.M4), which the strips of one column (under 11 um) do not. The kit's rule deck names no rule against MIM, Metal5 or Metal1 to Metal4 over Activ or GatPoly (the MIM, Metal and slit rules of the maximal deck that signoff runs were read; the layout rules document is a PDF that could not be read as text here). A stacked test cell, a capacitor array over a slice array with SH on the slice array's S, must pass drc, lvs and pex, and its extraction gives the bottom-plate capacitance to the plane a unit, which sets the sizing's extraction allowance.
 
-Before tiling, the estimate is: one array of 14 by 13 inner slots (180 units and 2 dummies) in a ring of dummies at a pitch of about 10.9 um, 174 by 164 um, and its buses, about 30,300 um2 against 38,952 um2 for the two arrays as tiled now; slice arrays of about 6,000 (I0), 7,500 (IF) and 3,300 um2 (IS) with their rings, 16,800 um2 together, which fit under it; M1, M2 and the switches 2,563 um2, Cc 1,546 um2 and the side blocks 8,000 um2 as in *Sizing*; and channels of 10 um on all four sides of the array, about 7,000 um2. That is about 49,400 um2, against 54,000 um2 (the specification's 60,000 um2 less 10%). The review puts the merged array's buses at up to 34,700 um2 (P3), so the estimate of *Sizing* takes the tiled array's own figure.
+Every part under the array keeps its wiring on Metal1 and Metal2, so that the array's Metal3 strips on VSS lie between it and the capacitors. The parts beside the array are the MIM devices, which cannot lie under the array's MIM. *Sizing* (Floorplan estimate) places the tiled cells of these parts and gives the area, which must be at most 54,000 um2 (the specification's 60,000 um2 less 10%).
 
 Planted faults
 --------------

@@ -122,6 +122,8 @@ set variants(ci) {
     {guard_ring nwell kaktil_slices_pmos_w1_l1_b2_r2 0.22 1}
     {cap_bank 1.14 1.145 {{1 1 2} {2 1 2}} 2}
     {cap_bank 9.085 9.085 {{2 7 14} {2 11 22}} 2}
+    {cap_array 9.085 9.085 1 1 0 1}
+    {stack kaktil_caparray_w9p085_l9p085_b1_m1_f0_h1 kaktil_slices_nmos_w1_l1_b1_r0_subring1}
 }
 
 # middle values of the grid, signed off by make sweep
@@ -165,7 +167,6 @@ set variants(sweep) {
     {cap_array 9.085 9.085 2 11 22 2}
     {cap_array 5 5 3 4 8 2}
     {cap_array 3 3 2 1 0 1}
-    # the parts of the biquad's floorplan that the CI set lacks
     {row sg13_lv_pmos 9.75 0.5 10}
     {guard_ring nwell kaktil_row_pmos_w9p75_l0p5_n10 0.22 1}
     {pair sg13_lv_nmos 9.4 0.13 12 1 cc gate}

@@ -76,6 +76,7 @@ namespace eval kaktil::sizing {
         offset_sigma 1.481e-3
         offset_sigma_bound 1.23
         floorplan_channel 10
+        floorplan_under_channel 5
         floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XC1 XC2 XW1 XW2 XCCP XCCN XCG2}
         floorplan_most 54000
     }
@@ -86,14 +87,14 @@ namespace eval kaktil::sizing {
         I0 {under "slices of I0 with their reference, in a substrate ring"}
         IF {under "slices of IF with their reference, in an n-well ring"}
         IS {under "slices of IS, in a substrate ring"}
-        M1 {right "M1, one pair in a substrate ring"}
-        M2 {right "M2, a row a half, each in an n-well ring of its own"}
-        W10 {right "C1 switches of the 0.5x section, one pair in a substrate ring"}
-        W11 {right "C1 switches of the 1x section, one pair in a substrate ring"}
-        W20 {right "C2 switches of the 0.5x section, a row a half, each in an n-well ring of its own"}
-        W21 {right "C2 switches of the 1x section, a row a half, each in an n-well ring of its own"}
-        CC {right "the two capacitors Cc of the common-mode loop"}
-        CG2 {left "the capacitor on the gate line of M2"}
+        M1 {under "M1, one pair in a substrate ring"}
+        M2 {under "M2, a row a half, each in an n-well ring of its own"}
+        W10 {under "C1 switches of the 0.5x section, one pair in a substrate ring"}
+        W11 {under "C1 switches of the 1x section, one pair in a substrate ring"}
+        W20 {under "C2 switches of the 0.5x section, a row a half, each in an n-well ring of its own"}
+        W21 {under "C2 switches of the 1x section, a row a half, each in an n-well ring of its own"}
+        CC {above "the two capacitors Cc of the common-mode loop"}
+        CG2 {above "the capacitor on the gate line of M2, as two squares of its area"}
     }
 
     variable tables [dict create]
@@ -787,44 +788,103 @@ proc kaktil::sizing::columns {boxes height channel} {
     return [list [expr {[llength $places] ? $x + $column : 0.0}] $places]
 }
 
-# packs boxes under a box of the given width and height in shelves, the
-# tallest first, the channel between them; fails where they do not fit
-proc kaktil::sizing::shelves {boxes width height channel} {
+# packs boxes into a box of the given width and height in shelves, the
+# tallest first, each into the lowest shelf that holds it, the channel
+# between them; returns the places or "" where they do not fit
+proc kaktil::sizing::shelf_pack {boxes width height channel} {
     set places {}
-    set x 0.0
-    set y 0.0
-    set shelf 0.0
+    set shelves {}
+    set top 0.0
     foreach box [lsort -real -decreasing -index 2 $boxes] {
         lassign $box name w h
-        if {$x > 0 && $x + $w > $width} {
-            set y [expr {$y + $shelf + $channel}]
-            set x 0.0
-            set shelf 0.0
+        set placed 0
+        set k 0
+        foreach shelf $shelves {
+            lassign $shelf y tall used
+            if {$h <= $tall && $used + $channel + $w <= $width} {
+                lappend places [list $name [expr {$used + $channel}] $y $w $h]
+                lset shelves $k 2 [expr {$used + $channel + $w}]
+                set placed 1
+                break
+            }
+            incr k
         }
-        if {$x + $w > $width || $y + $h > $height} {
-            error "$name ($w by $h um) does not fit under the $width by $height um array"
+        if {$placed} {
+            continue
         }
-        lappend places [list $name $x $y $w $h]
-        set x [expr {$x + $w + $channel}]
-        set shelf [expr {max($shelf, $h)}]
+        set y [expr {[llength $shelves] ? $top + $channel : 0.0}]
+        if {$w > $width || $y + $h > $height} {
+            return ""
+        }
+        lappend places [list $name 0.0 $y $w $h]
+        lappend shelves [list $y $h $w]
+        set top [expr {$y + $h}]
     }
     return $places
 }
 
+# packs boxes under a box of the given width and height in shelves, each
+# box on its side or not, the fewest turned that fit; fails where no
+# turning fits
+proc kaktil::sizing::shelves {boxes width height channel} {
+    set count [llength $boxes]
+    set turnings {}
+    for {set mask 0} {$mask < (1 << $count)} {incr mask} {
+        set turned 0
+        for {set k 0} {$k < $count} {incr k} {
+            incr turned [expr {($mask >> $k) & 1}]
+        }
+        lappend turnings [list $turned $mask]
+    }
+    foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $turnings]] {
+        set mask [lindex $entry 1]
+        set turned {}
+        set k 0
+        foreach box $boxes {
+            lassign $box name w h
+            lappend turned [expr {($mask >> $k) & 1 ? [list $name $h $w] : $box}]
+            incr k
+        }
+        set places [shelf_pack $turned $width $height $channel]
+        if {$places ne ""} {
+            return $places
+        }
+    }
+    error "[join [lmap box $boxes {lindex $box 0}] {, }] do not fit under the $width by $height um array"
+}
+
+# packs boxes in a row no wider than width, the channel between them;
+# returns {height places}
+proc kaktil::sizing::row_pack {boxes width channel} {
+    set places {}
+    set x 0.0
+    set height 0.0
+    foreach box $boxes {
+        lassign $box name w h
+        lappend places [list $name $x 0.0 $w $h]
+        set x [expr {$x + $w + $channel}]
+        set height [expr {max($height, $h)}]
+    }
+    if {[llength $places] && $x - $channel > $width} {
+        error "[join [lmap box $boxes {lindex $box 0}] {, }] take [expr {$x - $channel}] um in a row of $width um"
+    }
+    return [list $height $places]
+}
+
 # floorplan area estimate in um2: the capacitor array in the centre with
-# the slice arrays under it, the tiled parts in columns beside it, the
-# counted devices in a column on the other side, and a channel around the
-# array and between the parts
+# the slice arrays, the pairs and switches and the counted devices under
+# it, a channel around it, and the MIM parts in a row above the channel;
+# the block is the bounding box
 proc kaktil::sizing::floorplan {sizes cap widths} {
     variable folder
     variable floorplan_parts
     set channel [param floorplan_channel]
+    set inner [param floorplan_under_channel]
     set parts [tiled_parts]
     lassign [counted_area [file join $folder .. netlist kaktil_biquad.spice] [param floorplan_tiled]] counted devices
 
     lassign [dict get $parts C] cell count array_w array_h
-    set height [expr {$array_h + 2 * $channel}]
-    set sides [dict create under {} right {} left {}]
+    set sides [dict create under {} above {}]
     set table {}
     set parts_area 0.0
     dict for {part entry} $floorplan_parts {
@@ -841,30 +901,28 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
         }
         lappend table [list $part $what $cell $count $area $place]
     }
-    dict lappend sides left [list side [expr {$counted / $height}] $height]
-    set parts_area [expr {$parts_area + $counted}]
-    lappend table [list side "bias, loop of node A, common-mode amplifier and code logic, $devices devices counted" counted 1 $counted left]
 
-    set under [shelves [dict get $sides under] $array_w $array_h $channel]
-    lassign [columns [dict get $sides right] $height $channel] right_w right
-    lassign [columns [dict get $sides left] $height $channel] left_w left
+    # the counted devices as one block, 2 wide by 3 high
+    set side_w [expr {sqrt($counted * 2.0 / 3.0)}]
+    dict lappend sides under [list side $side_w [expr {$counted / $side_w}]]
+    lappend table [list side "bias, loop of node A, common-mode amplifier and code logic, $devices devices counted" counted 1 $counted under]
+
+    set under [shelves [dict get $sides under] $array_w $array_h $inner]
+    set width [expr {$array_w + 2 * $channel}]
+    lassign [row_pack [dict get $sides above] $width $channel] above_h above
 
     # places from the lower left corner of the block
-    set array_x [expr {$left_w + $channel}]
-    set places [list [list C $array_x $channel $array_w $array_h]]
+    set places [list [list C $channel $channel $array_w $array_h]]
     foreach place $under {
         lassign $place name x y w h
-        lappend places [list $name [expr {$array_x + $x}] [expr {$channel + $y}] $w $h]
+        lappend places [list $name [expr {$channel + $x}] [expr {$channel + $y}] $w $h]
     }
-    foreach place $left {
-        lappend places $place
-    }
-    set right_x [expr {$array_x + $array_w + $channel}]
-    foreach place $right {
+    set above_y [expr {$array_h + 2 * $channel}]
+    foreach place $above {
         lassign $place name x y w h
-        lappend places [list $name [expr {$right_x + $x}] $y $w $h]
+        lappend places [list $name $x [expr {$above_y + $y}] $w $h]
     }
-    set width [expr {$right_x + $right_w}]
+    set height [expr {$above_y + $above_h}]
     set total [expr {$width * $height}]
     return [dict create total $total width $width height $height table $table places $places under [lmap place $under {lindex $place 0}] \
         parts $parts_area channels [expr {$total - $parts_area}] counted $counted devices $devices]
@@ -1455,7 +1513,7 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The floorplan places the parts that the layout will tile, each at the abutment box of its built cell (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the layouts that make builds). The one capacitor array of C1 and C2 sits in the centre with the three slice arrays under it, packed in shelves with a channel of %g um between them. M1, M2, the capacitor switches and the capacitors Cc stand in columns on the side of the array's buses, and the capacitor on the gate line of M2 and the devices that no tiled part holds (the bias, the loop of node A, the common-mode amplifier and the code logic) on the other side. Those devices are counted from netlist/kaktil_biquad.spice, each finger at its pitch and height and twice over for routing and rings. A channel of %g um runs around the array and between the parts, and the estimate is the bounding box, %.0f um by %.0f um. It must be at most %.0f um2, the specification's 60,000 um2 less 10%%.\n\n" [param floorplan_channel] [param floorplan_channel] [dict get $area width] [dict get $area height] [param floorplan_most]]
+    append text [format "The floorplan places the parts that the layout will tile, each at the abutment box of its built cell (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the layouts that make builds). The one capacitor array of C1 and C2 sits in the centre. Under it lie the three slice arrays, M1, M2, the capacitor switches and the devices that no tiled part holds (the bias, the loop of node A, the common-mode amplifier and the code logic), packed in shelves with %g um between the parts, a part turned on its side where that lets them fit. Those devices are counted from netlist/kaktil_biquad.spice, each finger at its pitch and height and twice over for routing and rings, as one block two wide by three high. A channel of %g um runs around the array, and the MIM parts stand in a row above it. The estimate is the bounding box, %.1f um by %.1f um, and must be at most %.0f um2, the specification's 60,000 um2 less 10%%.\n\n" [param floorplan_under_channel] [param floorplan_channel] [dict get $area width] [dict get $area height] [param floorplan_most]]
     set rows {}
     foreach entry [dict get $area table] {
         lassign $entry part what cell count part_area place

@@ -1,12 +1,18 @@
-# writes sizing/tiled_areas.csv from the built layouts of build/mag: the
-# area of each current source's slice array in its ring, from the ring's
-# abutment box, per unit of the array (both halves and the reference's
-# units), and the area of the C1 and C2 capacitor arrays at the unit and
-# base counts of sizing/sizes.csv
+# writes sizing/tiled_areas.csv from the built layouts of build/mag: each
+# part of the biquad's floorplan as the cell that tiles it, the count of
+# that cell, its units, and the width, height and area of its abutment
+# box. The slice arrays hold both halves and the reference's units; the
+# one capacitor array holds C1 and C2 at the unit and base counts of
+# sizing/sizes.csv; the parts beside it take the sizes of
+# netlist/kaktil_biquad.spice.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout leaf common.tcl]
 source [file join $root layout leaf mos_finger.tcl]
+source [file join $root layout leaf mim_unit.tcl]
+source [file join $root layout tiler row.tcl]
+source [file join $root layout tiler net_rows.tcl]
+source [file join $root layout tiler pair.tcl]
 source [file join $root layout tiler slice_array.tcl]
 source [file join $root layout tiler guard_ring.tcl]
 source [file join $root layout tiler cap_array.tcl]
@@ -39,23 +45,92 @@ proc kaktil::tiled::box {path} {
     return [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $unit)}}]
 }
 
+# a row of the table for count cells of a built cell
+proc kaktil::tiled::row {folder part cell count units} {
+    lassign [box [file join $folder $cell.mag]] x1 y1 x2 y2
+    set width [expr {($x2 - $x1) / 1000.0}]
+    set height [expr {($y2 - $y1) / 1000.0}]
+    return [list $part $cell $count $units $width $height [expr {$count * $width * $height}]]
+}
+
 proc kaktil::tiled::rows {folder} {
+    global root
     variable sources
     set rows {}
     dict for {source words} $sources {
         lassign $words type w l bits reference kind
         set cell [kaktil::tiler::ring_name [kaktil::tiler::slice_name $type $w $l $bits $reference] $kind 1]
-        lassign [box [file join $folder $cell.mag]] x1 y1 x2 y2
-        set units [expr {2 * ((1 << $bits) - 1) + $reference}]
-        set area [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]
-        lappend rows [list $source $cell $units $area [expr {$area / $units}]]
+        lappend rows [row $folder $source $cell 1 [expr {2 * ((1 << $bits) - 1) + $reference}]]
     }
-    foreach {array key} {C1 c1_units C2 c2_units} {
-        set cell [array_cell $folder $key]
-        lassign [box [file join $folder $cell.mag]] x1 y1 x2 y2
-        set area [expr {($x2 - $x1) * ($y2 - $y1) / 1e6}]
-        set units [expr {5 * [sizes_value $key] / 2}]
-        lappend rows [list $array $cell $units $area [expr {$area / $units}]]
+    set units [expr {5 * ([sizes_value c1_units] + [sizes_value c2_units]) / 2}]
+    lappend rows [row $folder C [bank_cell] 1 $units]
+    foreach entry [part_rows [read_text [file join $root netlist kaktil_biquad.spice]]] {
+        lappend rows [row $folder {*}$entry]
+    }
+    return $rows
+}
+
+proc kaktil::tiled::read_text {path} {
+    if {![file exists $path]} {
+        error "no netlist $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# a device line of the biquad's netlist by instance name, as a dict of
+# its model and its w, l and ng in um
+proc kaktil::tiled::device {text instance} {
+    if {![regexp -line "^$instance\\s+(.*)$" $text -> rest]} {
+        error "netlist/kaktil_biquad.spice has no $instance"
+    }
+    set words [split [regsub -all {\s+} [string trim $rest] " "] " "]
+    set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|cap_cmim)$}]
+    if {$model eq ""} {
+        error "$instance is no kit device: $rest"
+    }
+    set device [dict create model $model ng 1]
+    foreach word $words {
+        if {[regexp {^(w|l)=([0-9.]+)u$} $word -> key value]} {
+            dict set device $key $value
+        } elseif {[regexp {^ng=(\d+)$} $word -> value]} {
+            dict set device ng $value
+        }
+    }
+    if {![dict exists $device w] || ![dict exists $device l]} {
+        error "$instance has no w or l: $rest"
+    }
+    return $device
+}
+
+# the parts beside the capacitor array, each as {part cell count units}:
+# the tiler's pair for M1 and the C1 switches, whose halves share a bulk,
+# a row a half in an n-well ring of its own for M2 and the C2 switches,
+# whose halves have bulks of their own, and MIM units for the capacitors,
+# one wider than the leaf's most taken as equal squares of one area
+proc kaktil::tiled::part_rows {text} {
+    set rows {}
+    foreach {part instance kind count} {M1 XM1P pair 1 M2 XM2P row 2 W10 XW10P pair 1 W11 XW11P pair 1 W20 XW20P row 2 W21 XW21P row 2} {
+        set device [device $text $instance]
+        dict with device {}
+        set finger [format %g [expr {round(double($w) / $ng * 1000) / 1000.0}]]
+        if {$kind eq "pair"} {
+            set arrangement [expr {$ng == 1 ? "id" : "cc"}]
+            set share [expr {$part eq "M1" ? "none" : "gate"}]
+            set cell [kaktil::tiler::ring_name [kaktil::tiler::pair_name $model $finger $l $ng 1 $arrangement $share] substrate 1]
+        } else {
+            set cell [kaktil::tiler::ring_name [kaktil::tiler::row_name $model $finger $l $ng] nwell 1]
+        }
+        lappend rows [list $part $cell $count $ng]
+    }
+    foreach {part instance count} {CC XCCP 2 CG2 XCG2 1} {
+        set device [device $text $instance]
+        set area [expr {[dict get $device w] * [dict get $device l]}]
+        set units [expr {int(ceil($area / 900.0))}]
+        set side [format %g [expr {ceil(sqrt($area / $units) * 100) / 100.0}]]
+        lappend rows [list $part [kaktil::mim_name $side $side 1] [expr {$count * $units}] 1]
     }
     return $rows
 }
@@ -75,16 +150,20 @@ proc kaktil::tiled::sizes_value {name} {
     error "$path has no $name"
 }
 
-# the array of a capacitor of n floating base units: a base of n/2 units
-# in each half and sections of 0.5 and 1 times the base, so n/4 units
-# per half in the least
-proc kaktil::tiled::array_cell {folder key} {
+# the one array of C1 and C2, each of n floating base units: a base of
+# n/2 units in each half and sections of 0.5 and 1 times the base, so n/4
+# units per half in the least
+proc kaktil::tiled::bank_cell {} {
     set side [format %g [sizes_value mim_side]]
-    set units [sizes_value $key]
-    if {$units % 4} {
-        error "$key = $units is not a multiple of 4, so its sections cannot be split into halves"
+    set capacitors {}
+    foreach key {c1_units c2_units} {
+        set units [sizes_value $key]
+        if {$units % 4} {
+            error "$key = $units is not a multiple of 4, so its sections cannot be split into halves"
+        }
+        lappend capacitors [list 2 [expr {$units / 4}] [expr {$units / 2}]]
     }
-    return [kaktil::tiler::cap_array_name $side $side 2 [expr {$units / 4}] [expr {$units / 2}] 2]
+    return [kaktil::tiler::cap_bank_name $side $side $capacitors 2]
 }
 
 proc kaktil::tiled::main {arguments} {
@@ -92,10 +171,10 @@ proc kaktil::tiled::main {arguments} {
     set folder [expr {[llength $arguments] > 0 ? [lindex $arguments 0] : [file join $root build mag]}]
     set out [expr {[llength $arguments] > 1 ? [lindex $arguments 1] : [file join $root sizing tiled_areas.csv]}]
     set text "# generated by sizing/tiled_areas.tcl from the layouts that make builds; do not edit\n"
-    append text "source,cell,units,area_um2,area_per_unit_um2\n"
+    append text "part,cell,count,units,width_um,height_um,area_um2\n"
     foreach row [rows $folder] {
-        lassign $row source cell units area per_unit
-        append text [format "%s,%s,%d,%.1f,%.2f\n" $source $cell $units $area $per_unit]
+        lassign $row part cell count units width height area
+        append text [format "%s,%s,%d,%d,%.3f,%.3f,%.1f\n" $part $cell $count $units $width $height $area]
     }
     set stream [open $out w]
     puts -nonewline $stream $text

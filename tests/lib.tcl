@@ -156,7 +156,7 @@ foreach part {common mos_finger mim_unit guard_ring via} {
     namespace eval :: [list source [file join $kaktil::test::root layout leaf $part.tcl]]
 }
 
-foreach part {row guard_ring net_rows pair mirror cap_array slice_array} {
+foreach part {row guard_ring net_rows pair mirror cap_array slice_array stack} {
     namespace eval :: [list source [file join $kaktil::test::root layout tiler $part.tcl]]
 }
 
@@ -180,6 +180,9 @@ proc kaktil::test::variant_name {words} {
         }
         cap_bank {
             return [::kaktil::tiler::cap_bank_name {*}$arguments]
+        }
+        stack {
+            return [::kaktil::tiler::stack_name {*}$arguments]
         }
         guard_ring {
             lassign $arguments kind cell spacing loops
