@@ -385,17 +385,17 @@ The layout stacks the capacitors over the current sources. Every part is a tiler
      - under the capacitor array
    * - M1 and the C1 switches, whose halves share the substrate
      - one pair each, in a substrate ring
-     - under the array, at the side of its buses
+     - under the array's bus header, in one row with M2 and the C2 switches
    * - M2 and the C2 switches, whose halves have bulks of their own (BP and BN)
      - a row a half, each in an n-well ring of its own
-     - under the array, at the side of its buses
-   * - the two capacitors Cc and the capacitor on the gate line of M2
-     - MIM units (the gate-line capacitor as two squares of its area, because a unit is at most 30 um on a side)
-     - in a row beside the array, across the channel
+     - under the array's bus header
    * - the bias block, the loop of node A, the common-mode amplifier and the code logic
      - rows and pairs
-     - under the array
-   * - routing
+     - under the array, beside the slice arrays
+   * - the two capacitors Cc and the capacitor on the gate line of M2
+     - MIM units (the gate-line capacitor as two squares of its area, because a unit is at most 30 um on a side)
+     - in a row beyond the channel on the side of the bus header, next to M2 and the outputs
+   * - routing, the supply rails and the ports
      - a channel of 10 um around the array, 5 um between the parts under it
      - around and under the array
 
@@ -403,7 +403,7 @@ A slice array holds the slices of one source for both halves. Bit k has 2^k unit
 
 In the one capacitor array, the sections of C1 fill the slots from the centre outwards and those of C2 the slots around them, so that every section is point-symmetric about the centre and the two capacitors meet along few units, and each net's Metal4 track runs only under the columns that hold its units (review P5); the cap_ratio row and the dummy-neighbour check hold on it. The capacitor array keeps its stack: the top plates on TopMetal1, the MIM, the bottom plates on Metal5, the tracks of the sections on Metal4 under each column, and a Metal3 strip under each column on SH. In the biquad SH is VSS, so the strips are the plane between the capacitors and the slices. A Metal4 plane was not taken, because the array's tracks run on Metal4, and a plane wider than 30 um needs slits in the kit's rules (Slt.c.M4), which the strips of one column (under 11 um) do not. The kit's rule deck names no rule against MIM, Metal5 or Metal1 to Metal4 over Activ or GatPoly (the MIM, Metal and slit rules of the maximal deck that signoff runs were read; the layout rules document is a PDF that could not be read as text here). A stacked test cell, a capacitor array over a slice array with SH on the slice array's S, must pass drc, lvs and pex, and its extraction gives the bottom-plate capacitance to the plane a unit, which sets the sizing's extraction allowance.
 
-Every part under the array keeps its wiring on Metal1 and Metal2, so that the array's Metal3 strips on VSS lie between it and the capacitors. The parts beside the array are the MIM devices, which cannot lie under the array's MIM. *Sizing* (Floorplan estimate) places the tiled cells of these parts and gives the area, which must be at most 54,000 um2 (the specification's 60,000 um2 less 10%).
+Every part under the array keeps its wiring on Metal1 and Metal2. Under the MIM units the array's Metal3 strips on VSS lie between the parts and the capacitors. Under the bus header the Metal3 buses of node A, node B and the sections lie directly above the parts, so only the pairs and switches, whose nets those buses are, sit there (review S5). The switches therefore reach their section buses in a few micrometres, and the route resistance of each section net, once the layout is extracted, counts in the g Ron check of the switches (review S2). The parts beside the array are the MIM devices, which cannot lie under the array's MIM. *Sizing* (Floorplan estimate) places the tiled cells of these parts and gives the area without pads, which must be at most 54,000 um2 (the specification's 60,000 um2 less 10%), and *Sizing* (Extraction allowance) gives what the drain tracks of the slice arrays add to node A and node B.
 
 Planted faults
 --------------

@@ -671,3 +671,75 @@ The floorplan of *Biquad* (Floorplan) stacks one capacitor array for C1 and C2 o
      - drc of the capacitor arrays in ``signoff run signoff/primitives.toml``.
 
 The reviewer found sound the sum of the parts (49,409 um2), the centroids of bit 0, the absence of a rule against MIM over devices in the kit's deck, the choice of no Metal4 plane, the fit of the slice arrays under the capacitor array (about 18,000 um2 against 28,500 um2), the Metal1 and Metal2 routing of the slice arrays, and the latch-up reach.
+
+Review of the changed floorplan
+-------------------------------
+
+With the tiled cells, the floorplan above came to 59,000 to 74,000 um2, over its 54,000 um2, because the parts beside the capacitor array needed columns of the array's full height. The plan was changed: the pairs, the switches and the side blocks moved under the array with the slice arrays, 5 um apart, and the MIM parts into a row beside it. A fresh reviewer read the specification, the changed plan, the netlist, the tiled cells with their boxes, the estimate's placement and the extracted wiring of the I0 slice array's drain net, and worked by hand calculation without circuit simulation. Its findings, S1 to S11, and the fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, and status
+   * - S1
+     - The drain tracks of the I0 slice array put 0.51 pF on each node A, 7.3% of C1 per side at the 1x code, and the plane adds more. If the 5% allowance had to cover the plates as well, the tt table code at 10 MHz would move to about -7.3% and fail table_10.
+     - serious
+     - The array's own wiring is in the extracted arrays that the sign-off simulates, and the stacked test cell shows that the slices under it add nothing to a unit's plates, so the allowance covers the wiring outside the array. The sizing now takes the drain wiring of the extracted I0 and IF slice arrays and what the plane adds over a track (stacked test cell), and gives the cutoff shift that the 5% leaves at each C code, -1.6% at C code 0 to +2.2% at C code 3 (*Sizing*, Extraction allowance). A per-node allowance and wider spacing of the drain tracks were not taken. They are settled against the extracted layout.
+     - The sizing check of the extraction shift (within 2.5%); tests/test_stack.tcl holds the sizing's figures to the sign-off's extraction. Open: the table rows on the extracted layout.
+   * - S2
+     - The switches sat up to 220 um from the bus header, and 11 Ohm of route on a switch of 43 Ohm takes g Ron from 0.0499 to about 0.063.
+     - serious
+     - M1, M2 and the switches stand in one row under the bus header, so each section net reaches its bus in a few micrometres. The route resistance counts in the g Ron check once the layout is extracted.
+     - The floorplan estimate's placement (tests/test_floorplan.tcl). Open: the g Ron check with the extracted routes.
+   * - S3
+     - About 17 nets had to leave the top shelf through 5 um gaps.
+     - moderate
+     - The row under the header holds the parts that the header's buses reach, and the slice arrays and side blocks lie above it, so node A, node B and the section nets stay short. A track count a channel is left to the layout.
+     - Open: the layout's routing.
+   * - S4
+     - The area margin is 4.8 um a side. A supply ring of 5 um a side or a 15 um channel gives 54,199 um2, over the target and within the specification's 60,000 um2.
+     - moderate
+     - The 10 um channel carries the supply rails and the ports, and the estimate is stated without pads.
+     - The floorplan estimate's check (at most 54,000 um2).
+   * - S5
+     - Under the bus header the Metal3 buses of node A, node B and the sections lie directly over the parts, so the strips are no shield there.
+     - moderate
+     - Only the pairs and switches, whose nets those buses are, sit under the header, and *Biquad* (Floorplan) names the exception.
+     - The floorplan estimate's placement.
+   * - S6
+     - A slice array turned on its side runs tracks parallel to the gaps between strips, a few fF to the plates above.
+     - minor
+     - None yet: the stacked test cell holds the array unturned.
+     - The rows stack_shield and stack_added on the stacked test cell. Open: the extraction of the biquad's layout.
+   * - S7
+     - VCM and VG2 run the full height of the block, up to 60 fF of VCM beside one output, 6% of one Cc.
+     - moderate
+     - The MIM row stands on the header's side, next to M2 and the outputs, and the side blocks under the array beside the slice arrays. Running VCM between OUTP and OUTN or between VSS shields is left to the layout.
+     - Open: the layout's extraction.
+   * - S8
+     - XCG2 is one device of 36.5 um in the netlist against two squares of 25.81 um in the row, whose perimeter differs by 41%, so lvs fails. The Cc pins put the top plate on the outputs.
+     - minor
+     - The netlist is split when the biquad's layout is drawn.
+     - Open: lvs of the biquad's layout.
+   * - S9
+     - The n-wells of node B are not extracted by the kit's Magic file, about 0.1 pF (an assumed order of magnitude).
+     - minor
+     - None yet.
+     - Open: the extraction of the biquad's layout.
+   * - S10
+     - No supply grid or IR budget: about 3 mV of drop is 20% of the fold source's 14 mV of room.
+     - minor
+     - None yet. The slice arrays' S carries the top code within the kit's current density.
+     - Open: the layout's supply grid.
+   * - S11
+     - The 8 IF units that feed the I0 reference and the I0 unit that sets VA lie in the side block, away from the arrays that they must match.
+     - minor
+     - None yet.
+     - Open: the layout places them with their arrays.
+
+The reviewer found sound the 5 um spacing against the kit's n-well rules, the latch-up reach, the bias of the node-B n-wells, the heat, the packing and its arithmetic, the split of the gate-line capacitor, the reach of the MIM row and the static code logic.

@@ -79,6 +79,13 @@ namespace eval kaktil::sizing {
         floorplan_under_channel 5
         floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XC1 XC2 XW1 XW2 XCCP XCCN XCG2}
         floorplan_most 54000
+        plane_drain 0.43172e-15
+        plane_track 6.25
+        slice_drains {
+            I0 {ground 509.9e-15 across 15.4e-15 tracks 15 length 92.88}
+            IF {ground 388.4e-15 across 73.5e-15 tracks 9 length 85.22}
+        }
+        shift_most 0.025
     }
 
     # the tiled parts of the floorplan with their place
@@ -87,14 +94,14 @@ namespace eval kaktil::sizing {
         I0 {under "slices of I0 with their reference, in a substrate ring"}
         IF {under "slices of IF with their reference, in an n-well ring"}
         IS {under "slices of IS, in a substrate ring"}
-        M1 {under "M1, one pair in a substrate ring"}
-        M2 {under "M2, a row a half, each in an n-well ring of its own"}
-        W10 {under "C1 switches of the 0.5x section, one pair in a substrate ring"}
-        W11 {under "C1 switches of the 1x section, one pair in a substrate ring"}
-        W20 {under "C2 switches of the 0.5x section, a row a half, each in an n-well ring of its own"}
-        W21 {under "C2 switches of the 1x section, a row a half, each in an n-well ring of its own"}
-        CC {above "the two capacitors Cc of the common-mode loop"}
-        CG2 {above "the capacitor on the gate line of M2, as two squares of its area"}
+        M1 {bus "M1, one pair in a substrate ring"}
+        M2 {bus "M2, a row a half, each in an n-well ring of its own"}
+        W10 {bus "C1 switches of the 0.5x section, one pair in a substrate ring"}
+        W11 {bus "C1 switches of the 1x section, one pair in a substrate ring"}
+        W20 {bus "C2 switches of the 0.5x section, a row a half, each in an n-well ring of its own"}
+        W21 {bus "C2 switches of the 1x section, a row a half, each in an n-well ring of its own"}
+        CC {row "the two capacitors Cc of the common-mode loop"}
+        CG2 {row "the capacitor on the gate line of M2, as two squares of its area"}
     }
 
     variable tables [dict create]
@@ -802,7 +809,7 @@ proc kaktil::sizing::shelf_pack {boxes width height channel} {
         foreach shelf $shelves {
             lassign $shelf y tall used
             if {$h <= $tall && $used + $channel + $w <= $width} {
-                lappend places [list $name [expr {$used + $channel}] $y $w $h]
+                lappend places [list $name [expr {double($used + $channel)}] $y $w $h]
                 lset shelves $k 2 [expr {$used + $channel + $w}]
                 set placed 1
                 break
@@ -871,9 +878,70 @@ proc kaktil::sizing::row_pack {boxes width channel} {
     return [list $height $places]
 }
 
-# floorplan area estimate in um2: the capacitor array in the centre with
-# the slice arrays, the pairs and switches and the counted devices under
-# it, a channel around it, and the MIM parts in a row above the channel;
+# the wiring capacitance of a net in an extracted netlist, as {ground
+# across}: the sum of its capacitors to every other net, and the part of
+# that sum to the net named across
+proc kaktil::sizing::net_wiring {path net across} {
+    if {![file exists $path]} {
+        error "no extracted netlist $path"
+    }
+    set ground 0.0
+    set other 0.0
+    set found 0
+    foreach line [split [kaktil::core_bench::slurp $path] \n] {
+        if {![string match -nocase C* $line]} {
+            continue
+        }
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$} $line -> a b value] || ![string is double -strict $value]} {
+            error "$path: a garbled capacitor: $line"
+        }
+        if {$net ni [list $a $b]} {
+            continue
+        }
+        set found 1
+        set ground [expr {$ground + $value}]
+        if {$across in [list $a $b]} {
+            set other [expr {$other + $value}]
+        }
+    }
+    if {!$found} {
+        error "$path has no capacitor on $net"
+    }
+    return [list $ground $other]
+}
+
+# the capacitance that extraction adds to C1 and C2 and the cutoff shift
+# that the allowance leaves at each C code: the drain nets of the I0 and
+# IF slice arrays (node A and node B) from their extraction, with what the
+# capacitor array's plane adds over their tracks, from the stacked test
+# cell; a floating capacitance between the halves counts twice per side
+proc kaktil::sizing::extraction_shifts {cap} {
+    variable c_codes
+    set plane [expr {[param plane_drain] / [param plane_track]}]
+    set added {}
+    foreach source {I0 IF} {
+        set wiring [dict get [param slice_drains] $source]
+        dict with wiring {}
+        set plane_c [expr {$plane * $tracks * $length}]
+        lappend added [expr {$ground - $across + $plane_c + 2 * $across}] $plane_c
+    }
+    lassign $added side_a plane_a side_b plane_b
+    set rows {}
+    dict for {code scale} $c_codes {
+        set c1 [expr {2 * [dict get $cap n1] * [dict get $cap unit] * $scale}]
+        set c2 [expr {2 * [dict get $cap n2] * [dict get $cap unit] * $scale}]
+        set d1 [expr {$side_a / $c1}]
+        set d2 [expr {$side_b / $c2}]
+        set shift [expr {[param extraction] / sqrt((1 + $d1) * (1 + $d2)) - 1}]
+        lappend rows [list $code $c1 $c2 $d1 $d2 $shift]
+    }
+    return [dict create side_a $side_a side_b $side_b plane_a $plane_a plane_b $plane_b rows $rows]
+}
+
+# floorplan area estimate in um2: the capacitor array in the centre, the
+# pairs and switches under it in a row along its bus header, the slice
+# arrays and the counted devices under it above them, a channel around
+# it, and the MIM parts in a row beyond the channel on the header's side;
 # the block is the bounding box
 proc kaktil::sizing::floorplan {sizes cap widths} {
     variable folder
@@ -884,7 +952,7 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     lassign [counted_area [file join $folder .. netlist kaktil_biquad.spice] [param floorplan_tiled]] counted devices
 
     lassign [dict get $parts C] cell count array_w array_h
-    set sides [dict create under {} above {}]
+    set sides [dict create bus {} under {} row {}]
     set table {}
     set parts_area 0.0
     dict for {part entry} $floorplan_parts {
@@ -896,7 +964,7 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
             }
         }
         set area [expr {$count * $w * $h}]
-        if {$place ne "under"} {
+        if {$place ni {bus under}} {
             set parts_area [expr {$parts_area + $area}]
         }
         lappend table [list $part $what $cell $count $area $place]
@@ -907,22 +975,30 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     dict lappend sides under [list side $side_w [expr {$counted / $side_w}]]
     lappend table [list side "bias, loop of node A, common-mode amplifier and code logic, $devices devices counted" counted 1 $counted under]
 
-    set under [shelves [dict get $sides under] $array_w $array_h $inner]
+    # the pairs and switches in a row along the array's bus header, the
+    # rest in shelves above them
+    lassign [row_pack [dict get $sides bus] $array_w $inner] bus_h bus
+    set base [expr {$bus_h + $inner}]
+    set under $bus
+    foreach place [shelves [dict get $sides under] $array_w [expr {$array_h - $base}] $inner] {
+        lassign $place name x y w h
+        lappend under [list $name $x [expr {$base + $y}] $w $h]
+    }
     set width [expr {$array_w + 2 * $channel}]
-    lassign [row_pack [dict get $sides above] $width $channel] above_h above
+    lassign [row_pack [dict get $sides row] $width $channel] row_h row
 
-    # places from the lower left corner of the block
-    set places [list [list C $channel $channel $array_w $array_h]]
+    # places from the lower left corner of the block: the row of MIM parts
+    # at the bottom, then the channel and the array with its header down
+    set array_y [expr {$row_h + $channel}]
+    set places [list [list C $channel $array_y $array_w $array_h]]
     foreach place $under {
         lassign $place name x y w h
-        lappend places [list $name [expr {$channel + $x}] [expr {$channel + $y}] $w $h]
+        lappend places [list $name [expr {$channel + $x}] [expr {$array_y + $y}] $w $h]
     }
-    set above_y [expr {$array_h + 2 * $channel}]
-    foreach place $above {
-        lassign $place name x y w h
-        lappend places [list $name $x [expr {$above_y + $y}] $w $h]
+    foreach place $row {
+        lappend places $place
     }
-    set height [expr {$above_y + $above_h}]
+    set height [expr {$array_y + $array_h + $channel}]
     set total [expr {$width * $height}]
     return [dict create total $total width $width height $height table $table places $places under [lmap place $under {lindex $place 0}] \
         parts $parts_area channels [expr {$total - $parts_area}] counted $counted devices $devices]
@@ -1094,6 +1170,7 @@ proc kaktil::sizing::run {} {
     set products [switch_products $switch_rows $widths]
     set rows [attenuations $sizes $caps $widths $rows $switch_rows]
     set area [floorplan $sizes $cap $widths]
+    set shifts [extraction_shifts $cap]
 
     # the code table rebased on the study bench at tt
     set result_table [dict create]
@@ -1183,7 +1260,7 @@ proc kaktil::sizing::run {} {
     return [dict create sizes $sizes cap $cap plan $plan rows $rows widths $widths products $products \
         top_room $top_room top_node_b $top_node_b top_vdsatf $top_vdsatf top_corner $top_corner \
         fault_shift $fault_shift table $result_table second $second \
-        area $area code_g $code_g closed_f3db $closed_f3db closed_noise $closed_noise closed_dr $closed_dr \
+        area $area shifts $shifts code_g $code_g closed_f3db $closed_f3db closed_noise $closed_noise closed_dr $closed_dr \
         thermal_noise $thermal_noise devices $devices \
         bench $bench bench_noise $bench_noise bench_dr $bench_dr shares $shares peak $peak \
         supply $supply supply_corner $supply_corner slow_g $slow_g least_g $least_g leak $leak decisions $decisions \
@@ -1310,6 +1387,14 @@ proc kaktil::sizing::checks {result} {
     lappend checks [list "VOCM margin inside the output window, the loop's offset included" "[format %.4f $window_margin] V" ">= 0.03 V" [expr {$window_margin >= 0.03}]]
     lappend checks [list "least g times the driver shunt" [format %.1f [expr {[dict get $result least_g] * [param driver_shunt]}]] ">= [param driver_product]" [expr {[dict get $result least_g] * [param driver_shunt] >= [param driver_product]}]]
     lappend checks [list "supply current at the 10 MHz code, worst corner" "[format %.0f [expr {[dict get $result supply] * 1e6}]] uA" "<= 400 uA" [expr {[dict get $result supply] <= 400e-6}]]
+    set worst_shift 0.0
+    foreach row [dict get $result shifts rows] {
+        set shift [lindex $row 5]
+        if {abs($shift) > abs($worst_shift)} {
+            set worst_shift $shift
+        }
+    }
+    lappend checks [list "cutoff shift that the extraction allowance leaves, worst C code" "[pct $worst_shift]%" "within [format %.1f [expr {100 * [param shift_most]}]]% either way" [expr {abs($worst_shift) <= [param shift_most]}]]
     lappend checks [list "floorplan area estimate" "[format %.0f [dict get $result area total]] um2" "<= [param floorplan_most] um2" [expr {[dict get $result area total] <= [param floorplan_most]}]]
     lappend checks [list "bench cutoff over closed form, worst corner" [format %.3f $worst_f] "1/1.4 to 1.4" [expr {$worst_f <= 1.4 && $worst_f >= 1 / 1.4}]]
     lappend checks [list "bench noise power over closed form, worst corner" [format %.3f $worst_n] "1/1.4 to 1.4" $noise_ok]
@@ -1513,7 +1598,7 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The floorplan places the parts that the layout will tile, each at the abutment box of its built cell (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the layouts that make builds). The one capacitor array of C1 and C2 sits in the centre. Under it lie the three slice arrays, M1, M2, the capacitor switches and the devices that no tiled part holds (the bias, the loop of node A, the common-mode amplifier and the code logic), packed in shelves with %g um between the parts, a part turned on its side where that lets them fit. Those devices are counted from netlist/kaktil_biquad.spice, each finger at its pitch and height and twice over for routing and rings, as one block two wide by three high. A channel of %g um runs around the array, and the MIM parts stand in a row above it. The estimate is the bounding box, %.1f um by %.1f um, and must be at most %.0f um2, the specification's 60,000 um2 less 10%%.\n\n" [param floorplan_under_channel] [param floorplan_channel] [dict get $area width] [dict get $area height] [param floorplan_most]]
+    append text [format "The floorplan places the parts that the layout will tile, each at the abutment box of its built cell (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the layouts that make builds). The one capacitor array of C1 and C2 sits in the centre with its bus header down. Under the header lie M1, M2 and the capacitor switches in one row, and above them, under the MIM units, the three slice arrays and the devices that no tiled part holds (the bias, the loop of node A, the common-mode amplifier and the code logic), packed in shelves with %g um between the parts, a part turned on its side where that lets them fit. Those devices are counted from netlist/kaktil_biquad.spice, each finger at its pitch and height and twice over for routing and rings, as one block two wide by three high. A channel of %g um runs around the array and carries the supply rails and the ports, and the MIM parts stand in a row beyond it on the header's side, next to M2 and the outputs. The estimate is the bounding box without pads, %.1f um by %.1f um, and must be at most %.0f um2, the specification's 60,000 um2 less 10%%.\n\n" [param floorplan_under_channel] [param floorplan_channel] [dict get $area width] [dict get $area height] [param floorplan_most]]
     set rows {}
     foreach entry [dict get $area table] {
         lassign $entry part what cell count part_area place
@@ -1527,6 +1612,17 @@ proc kaktil::sizing::report {result} {
         append text "    $line\n"
     }
     append text \n
+
+    append text "Extraction allowance\n--------------------\n\n"
+    set shifts [dict get $result shifts]
+    append text [format "The sizing draws C1 and C2 [expr {round(100 * ([param extraction] - 1))}]%% below the capacitance that the cutoff needs, for the wiring that extraction adds. The capacitor array's own wiring is not part of it, because the sign-off simulates the extracted array. What the layout adds is the wiring of the drain nets of the slice arrays on node A (I0) and node B (IF): the extraction of the ringed slice arrays in ``signoff run signoff/primitives.toml`` gives the capacitance of DP to every other net and to DN, and the stacked test cell gives what the capacitor array's plane adds over a drain track, %.3f fF over the %.2f um track of the one-bit cell. The stacked test cell also shows that a unit's bottom plate over a slice array gains no capacitance against the array alone (row stack_added), so the bottom plates add nothing to the allowance. A capacitance between DP and DN counts twice on each side. Per side, node A gains %.0f fF (%.0f fF of it under the plane) and node B %.0f fF (%.0f fF). The wiring of M1, M2 and the switches is not counted; the extraction of the layout measures it.\n\n" [expr {[param plane_drain] * 1e15}] [param plane_track] [expr {[dict get $shifts side_a] * 1e15}] [expr {[dict get $shifts plane_a] * 1e15}] [expr {[dict get $shifts side_b] * 1e15}] [expr {[dict get $shifts plane_b] * 1e15}]]
+    set rows {}
+    foreach row [dict get $shifts rows] {
+        lassign $row code c1 c2 d1 d2 shift
+        lappend rows [list $code [format %.2f [expr {$c1 * 1e12}]] [format %.2f [expr {$c2 * 1e12}]] [format %.2f [expr {100 * $d1}]] [format %.2f [expr {100 * $d2}]] [pct $shift]]
+    }
+    append text [table_rst {{C code} {C1 per side, drawn (pF)} {C2 per side, drawn (pF)} {added to C1 (%)} {added to C2 (%)} {cutoff shift left by the allowance (%)}} $rows] \n
+    append text [format "One allowance cannot match every C code, because the wiring is fixed and C grows with the code. The check holds the shift that it leaves within %.1f%% either way: the table rows' 6%% less three times the cutoff spread at 0.7 MHz (0.90%% over 40 samples) and the largest table error of the schematic at tt (0.56%%), both from *Biquad* (Netlist and benches), rounded down.\n\n" [expr {100 * [param shift_most]}]]
 
     append text "Checks\n------\n\n"
     append text [format "The supply current is the largest of the corners (*Dynamic range*), %.0f uA at %s.\n\n" [expr {[dict get $result supply] * 1e6}] [dict get $result supply_corner]]

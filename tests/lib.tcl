@@ -97,6 +97,23 @@ proc kaktil::test::spice_value {line key} {
 }
 
 # bounding box of a built cell in micrometres, as Magic reports it
+# the abutment box of a built cell in um, as Magic reads it
+proc kaktil::test::cell_fixed_bbox {mag} {
+    variable magicrc
+    set script [file join [scratch bbox] fixed.tcl]
+    set out [open $script w]
+    puts $out "load [file rootname [file normalize $mag]]"
+    puts $out "units microns"
+    puts $out "puts \"FIXED \[property FIXED_BBOX\]\""
+    puts $out "quit -noprompt"
+    close $out
+    set output [exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1]
+    if {![regexp {FIXED (\S+) (\S+) (\S+) (\S+)} $output -> x1 y1 x2 y2]} {
+        error "no abutment box for $mag: $output"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 proc kaktil::test::cell_bbox {mag} {
     variable magicrc
     set script [file join [scratch bbox] bbox.tcl]

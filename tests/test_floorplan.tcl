@@ -14,18 +14,18 @@ check "floorplan: counted devices by hand" {
 check "floorplan: an untiled MIM device, a device without w and a missing subcircuit fail" {
     set dir [scratch floorplan_count]
     set text [slurp $floorplan_cases/netlist.spice]
-    set failed [catch {kaktil::sizing::counted_area $floorplan_cases/netlist.spice {XM1}} message]
-    expect {$failed && [string match "*MIM device XCG2*" $message]} "an untiled MIM passed: $message"
+    set refused [catch {kaktil::sizing::counted_area $floorplan_cases/netlist.spice {XM1}} message]
+    expect {$refused && [string match "*MIM device XCG2*" $message]} "an untiled MIM passed: $message"
     set out [open $dir/now.spice w]
     puts $out [string map {"w=1u l=1u ng=1 m=2" "l=1u ng=1 m=2"} $text]
     close $out
-    set failed [catch {kaktil::sizing::counted_area $dir/now.spice {XM1 XCG2}} message]
-    expect {$failed && [string match "*no w or l*" $message]} "no w passed: $message"
+    set refused [catch {kaktil::sizing::counted_area $dir/now.spice {XM1 XCG2}} message]
+    expect {$refused && [string match "*no w or l*" $message]} "no w passed: $message"
     set out [open $dir/top.spice w]
     puts $out [string map {kaktil_biquad other} $text]
     close $out
-    set failed [catch {kaktil::sizing::counted_area $dir/top.spice {XM1 XCG2}} message]
-    expect {$failed && [string match "*no subcircuit kaktil_biquad*" $message]} "a missing top passed: $message"
+    set refused [catch {kaktil::sizing::counted_area $dir/top.spice {XM1 XCG2}} message]
+    expect {$refused && [string match "*no subcircuit kaktil_biquad*" $message]} "a missing top passed: $message"
     expect {[catch {kaktil::sizing::counted_area $dir/absent.spice {XM1}}]} "a missing file passed"
 }
 
@@ -39,8 +39,8 @@ check "floorplan: columns by hand" {
 }
 
 check "floorplan: a box too tall on both sides fails" {
-    set failed [catch {kaktil::sizing::columns {{a 110 120}} 100 10} message]
-    expect {$failed && [string match "*taller than*" $message]} "passed: $message"
+    set refused [catch {kaktil::sizing::columns {{a 110 120}} 100 10} message]
+    expect {$refused && [string match "*taller than*" $message]} "passed: $message"
 }
 
 # shelves under a 100 by 60 um array, the taller first in both orders
@@ -51,11 +51,14 @@ check "floorplan: shelves by hand, in both orders" {
     expect {$first eq $second} "order matters: $second"
 }
 
+# c takes a shelf of its own across the array, and b does not fit beside
+# it on either side, so 20 um fits and 20.5 um does not, turned or not
 check "floorplan: shelves just past the array fail" {
-    expect {![catch {kaktil::sizing::shelves {{a 50 20} {b 40 30} {c 60 20}} 100 60 10}]} "60 um high failed"
-    set failed [catch {kaktil::sizing::shelves {{a 50 20} {b 40 30} {c 60 20.5}} 100 60 10} message]
-    expect {$failed && [string match "*does not fit*" $message]} "60.5 um high passed: $message"
-    expect {[catch {kaktil::sizing::shelves {{a 100.5 20}} 100 60 10}]} "100.5 um wide passed"
+    expect {![catch {kaktil::sizing::shelves {{a 50 20} {b 40 30} {c 100 20}} 100 60 10}]} "c 20 um high failed"
+    set refused [catch {kaktil::sizing::shelves {{a 50 20} {b 40 30} {c 100 20.5}} 100 60 10} message]
+    expect {$refused && [string match "*do not fit*" $message]} "c 20.5 um high passed: $message"
+    expect {[catch {kaktil::sizing::shelves {{a 60 100}} 100 60 10}] == 0} "a box that fits turned failed"
+    expect {[catch {kaktil::sizing::shelves {{a 100.5 60.5}} 100 60 10}]} "a box too large on both sides passed"
 }
 
 # a table of the twelve parts, the array 100 by 80 um
@@ -70,7 +73,7 @@ proc floorplan_table {dir lines} {
 
 proc floorplan_parts {} {
     set lines {}
-    foreach {part count w h} {C 1 100 80 I0 1 40 30 IF 1 40 30 IS 1 20 20 M1 1 10 10 M2 2 10 20 W10 1 10 10 W11 1 10 10 W20 2 10 10 W21 2 10 10 CC 2 20 20 CG2 1 30 30} {
+    foreach {part count w h} {C 1 100 80 I0 1 40 30 IF 1 40 30 IS 1 20 20 M1 1 5 10 M2 2 5 10 W10 1 5 10 W11 1 5 10 W20 2 5 10 W21 2 5 10 CC 2 20 20 CG2 1 30 30} {
         lappend lines "$part,cell_$part,$count,1,$w,$h,[expr {$w * $h}]"
     }
     return $lines
@@ -92,8 +95,11 @@ check "floorplan: a garbled or short table stops the floorplan" {
     expect {$none} "a count of 0 passed"
 }
 
-# by hand: the block is 100 um high (80 + 2 x 10 um of channel), and the
-# parts beside the array fill columns of that height
+# by hand: the block is the array with a 10 um channel on each side,
+# 120 um wide, and the row of MIM parts below the bottom channel, CC, CC
+# and CG2 (20 + 10 + 20 + 10 + 30 = 90 um of the 120), 30 um high, so 30 +
+# 20 + 80 = 130 um high; the nine pairs and switches (9 x 5 + 8 x 5 = 85 um)
+# and everything else lie under the array
 check "floorplan: the bounding box of the parts by hand" {
     set dir [scratch floorplan_box]
     file mkdir $dir/sizing $dir/netlist
@@ -101,20 +107,57 @@ check "floorplan: the bounding box of the parts by hand" {
     set kept $kaktil::sizing::folder
     set kaktil::sizing::folder $dir/sizing
     floorplan_table $dir/sizing [floorplan_parts]
-    set failed [catch {kaktil::sizing::floorplan {} {} {}} area]
+    set refused [catch {kaktil::sizing::floorplan {} {} {}} area]
     set kaktil::sizing::folder $kept
-    expect {!$failed} "floorplan failed: $area"
-    set height 100.0
-    # right: M1 (10), M2/1 (20), M2/2 (20), W10 (10) = 60 + 30 channels = 90;
-    # W11 starts column 2: W11, W20/1, W20/2, W21/1, W21/2 = 50 + 40 = 90;
-    # CC/1 starts column 3 (20 wide): CC/1, CC/2 = 40 + 10
-    set right [expr {10 + 10 + 10 + 10 + 20}]
-    # left: CG2 30 by 30, then the counted devices, 39.14 um2 in a column
-    # 100 um high and 0.39 um wide, which opens a second column
-    set counted [expr {8.178 + 14.606 + 2 * 8.178}]
-    set left [expr {30 + 10 + $counted / $height}]
-    set width [expr {$left + 10 + 100 + 10 + $right}]
-    near [dict get $area width] $width 0.001 "width"
-    near [dict get $area total] [expr {$width * $height}] 0.01 "total"
-    expect {[dict get $area under] eq {I0 IF IS}} "under: [dict get $area under]"
+    expect {!$refused} "floorplan failed: $area"
+    near [dict get $area width] 120 1e-9 "width"
+    near [dict get $area height] 130 1e-9 "height"
+    near [dict get $area total] 15600 1e-6 "total"
+    expect {[lsort [dict get $area under]] eq [lsort {I0 IF IS M1 M2/1 M2/2 W10 W11 W20/1 W20/2 W21/1 W21/2 side}]} "under: [dict get $area under]"
+}
+
+# DP: 3.0 + 1.5 + 0.25 + 0.5 = 5.25 fF in all, 0.25 fF of it to DN
+check "floorplan: wiring of a net by hand" {
+    lassign [kaktil::sizing::net_wiring $floorplan_cases/wiring.spice DP DN] ground across
+    near [expr {$ground * 1e15}] 5.25 1e-9 "DP in all"
+    near [expr {$across * 1e15}] 0.25 1e-9 "DP to DN"
+}
+
+check "floorplan: a garbled capacitor, a net without one and a missing file fail" {
+    set dir [scratch floorplan_wiring]
+    set out [open $dir/garbled.spice w]
+    puts $out [string map {"C2 DP DN 0.25e-15" "C2 DP DN quarter"} [slurp $floorplan_cases/wiring.spice]]
+    close $out
+    set refused [catch {kaktil::sizing::net_wiring $dir/garbled.spice DP DN} message]
+    expect {$refused && [string match "*garbled*" $message]} "a garbled capacitor passed: $message"
+    set refused [catch {kaktil::sizing::net_wiring $floorplan_cases/wiring.spice DQ DN} message]
+    expect {$refused && [string match "*no capacitor on DQ*" $message]} "a net without capacitors passed: $message"
+    expect {[catch {kaktil::sizing::net_wiring $dir/absent.spice DP DN}]} "a missing file passed"
+}
+
+# by hand with a plane of 0.625 fF over a 6.25 um track (0.1 fF/um), node A
+# of 100 fF with 10 fF to DN over 2 tracks of 50 um, node B of 50 fF with
+# 5 fF across over 1 track of 50 um, n1 = 10, n2 = 20 units of 100 fF:
+# per side A gains 100 + 10 + 10 = 120 fF and B 50 + 5 + 5 = 60 fF; at C
+# code 0, C1 = 2 pF and C2 = 4 pF per side, 6% and 1.5%, and the cutoff
+# moves by 1.05 / sqrt(1.06 x 1.015) - 1 = +1.23%
+check "floorplan: the extraction shift by hand" {
+    set kept $kaktil::sizing::design
+    dict set kaktil::sizing::design plane_drain 0.625e-15
+    dict set kaktil::sizing::design plane_track 6.25
+    dict set kaktil::sizing::design slice_drains {
+        I0 {ground 100e-15 across 10e-15 tracks 2 length 50}
+        IF {ground 50e-15 across 5e-15 tracks 1 length 50}
+    }
+    set refused [catch {kaktil::sizing::extraction_shifts {n1 10 n2 20 unit 100e-15}} shifts]
+    set kaktil::sizing::design $kept
+    expect {!$refused} "failed: $shifts"
+    near [expr {[dict get $shifts side_a] * 1e15}] 120 1e-6 "node A"
+    near [expr {[dict get $shifts side_b] * 1e15}] 60 1e-6 "node B"
+    lassign [lindex [dict get $shifts rows] 0] code c1 c2 d1 d2 shift
+    near [expr {$c1 * 1e12}] 2.0 1e-9 "C1"
+    near $d1 0.06 1e-9 "added to C1"
+    near $d2 0.015 1e-9 "added to C2"
+    near $shift [expr {1.05 / sqrt(1.06 * 1.015) - 1}] 1e-9 "shift"
+    near $shift 0.0123 0.0001 "shift by hand"
 }

@@ -6,6 +6,7 @@ proc sizing_result {args} {
     set corner {bench {f3db 10e6} closed_f3db 10e6 bench_noise 1e-16 closed_noise 1e-16 closed_dr 57.0 bench_dr 57.0}
     set result [dict create rows [list $row $row] products [list {product_a 0.03 product_b 0.04}] \
         slow_g 100 top_room 0.02 least_g 60e-6 supply 300e-6 area {total 50000} fault_shift -0.2 \
+        shifts {rows {{0 1 1 0 0 0.01} {3 1 1 0 0 -0.01}}} \
         second [dict create tt $corner slow $corner fast $corner]]
     return [dict merge $result $args]
 }
@@ -56,6 +57,16 @@ foreach {prefix key inside outside} {
 check "sizing checks: area just inside and just past its limit" {
     expect {[verdict [sizing_result area {total 54000}] "floorplan"]} "54000 failed"
     expect {![verdict [sizing_result area {total 54001}] "floorplan"]} "54001 passed"
+}
+# the C code whose shift is largest in size decides, in both orders and signs
+check "sizing checks: extraction shift, worst C code in both orders and signs" {
+    set prefix "cutoff shift that the extraction allowance leaves"
+    foreach {inside outside} {0.025 0.0251 -0.025 -0.0251} {
+        set fine [list 0 1 1 0 0 0.001]
+        expect {[verdict [sizing_result shifts [dict create rows [list $fine [list 3 1 1 0 0 $inside]]]] $prefix]} "$inside last failed"
+        expect {![verdict [sizing_result shifts [dict create rows [list $fine [list 3 1 1 0 0 $outside]]]] $prefix]} "$outside last passed"
+        expect {![verdict [sizing_result shifts [dict create rows [list [list 3 1 1 0 0 $outside] $fine]]] $prefix]} "$outside first passed"
+    }
 }
 check "sizing checks: driver product just inside and just past its limit" {
     expect {[verdict [sizing_result least_g 49e-6] "least g"]} "49 failed"

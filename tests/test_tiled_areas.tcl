@@ -13,37 +13,47 @@ check "tiled areas: a missing layout fails" {
     expect {![file exists $dir/out.csv]} "a file was written"
 }
 
-# the slice arrays: each ring's abutment box over its 2 x 127 units and
-# its reference, by hand from the box that the layout holds
-foreach {source cell units} {
-    I0 kaktil_slices_nmos_w0p55_l4_b7_r16_subring1 270
-    IF kaktil_slices_pmos_w5p45_l2_b7_r16_nwring1 270
-    IS kaktil_slices_nmos_w0p3_l2_b7_r0_subring1 254
+# every part: its cell's abutment box as Magic reads it, times its count
+foreach {part cell count units} {
+    I0 kaktil_slices_nmos_w0p55_l4_b7_r16_subring1 1 270
+    IF kaktil_slices_pmos_w5p45_l2_b7_r16_nwring1 1 270
+    IS kaktil_slices_nmos_w0p3_l2_b7_r0_subring1 1 254
+    C kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 1 180
+    M2 kaktil_row_pmos_w9p75_l0p5_n10_nwring1 2 10
+    CG2 kaktil_mim_w25p81_l25p81 2 1
 } {
-    check "tiled areas: the $source figure is the ring's box over $units units" {
-        lassign [cell_bbox build/mag/$cell.mag] x1 y1 x2 y2
-        set line [lsearch -inline [split [slurp sizing/tiled_areas.csv] \n] $source,*]
-        lassign [split $line ,] - listed count area figure
-        expect {$listed eq $cell && $count == $units} "the $source row: $line"
-        near $figure [expr {($x2 - $x1) * ($y2 - $y1) / $units}] 0.5 "$source area a unit"
+    check "tiled areas: the $part row is $count of the box of $cell" {
+        lassign [cell_fixed_bbox build/mag/$cell.mag] x1 y1 x2 y2
+        set line [lsearch -inline [split [slurp sizing/tiled_areas.csv] \n] $part,*]
+        lassign [split $line ,] - listed listed_count listed_units width height area
+        expect {$listed eq $cell && $listed_count == $count && $listed_units == $units} "the $part row: $line"
+        near $width [expr {$x2 - $x1}] 0.001 "$part width"
+        near $height [expr {$y2 - $y1}] 0.001 "$part height"
+        near $area [expr {$count * ($x2 - $x1) * ($y2 - $y1)}] 0.1 "$part area"
     }
+}
+
+# the parts beside the array take the netlist's sizes: XW10P of 112.8 um
+# in 12 fingers is a pair of 9.4 um fingers, and XCG2 of 36.5 um square,
+# above the 30 um of a MIM unit, is two squares of 25.81 um
+namespace eval :: [list source [file join $root sizing tiled_areas.tcl]]
+check "tiled areas: the netlist's devices give the part cells" {
+    set rows [kaktil::tiled::part_rows [slurp netlist/kaktil_biquad.spice]]
+    expect {[lsearch -inline -index 0 $rows W10] eq {W10 kaktil_pair_nmos_w9p4_l0p13_f12_m1_cc_sg_subring1 1 12}} "W10: [lsearch -inline -index 0 $rows W10]"
+    expect {[lsearch -inline -index 0 $rows CG2] eq {CG2 kaktil_mim_w25p81_l25p81 2 1}} "CG2: [lsearch -inline -index 0 $rows CG2]"
+}
+
+check "tiled areas: a netlist without a part's device or its width fails" {
+    set text [slurp netlist/kaktil_biquad.spice]
+    set refused [catch {kaktil::tiled::part_rows [regsub -line {^XW21P .*$} $text ""]} message]
+    expect {$refused && [string match "*no XW21P*" $message]} "a missing device passed: $message"
+    set refused [catch {kaktil::tiled::part_rows [regsub -line {^(XM2P .*) w=97.5u} $text {\1}]} message]
+    expect {$refused && [string match "*no w or l*" $message]} "a device without w passed: $message"
 }
 
 namespace eval :: [list source [file join $root sizing size.tcl]]
 
-check "tiled areas: a garbled or short table stops the sizing's floorplan" {
-    set dir [scratch tiled_garbled]
-    set kept $kaktil::sizing::folder
-    set kaktil::sizing::folder $dir
-    set out [open $dir/tiled_areas.csv w]
-    puts $out "source,cell,units,area_um2,area_per_unit_um2\nI0,cell,143,8777.1,sixty\nIF,cell,143,1.0,1.0\nIS,cell,143,1.0,1.0"
-    close $out
-    set garbled [catch {kaktil::sizing::tiled_areas} message]
-    set out [open $dir/tiled_areas.csv w]
-    puts $out "source,cell,units,area_um2,area_per_unit_um2\nI0,cell,143,1.0,1.0"
-    close $out
-    set short [catch {kaktil::sizing::tiled_areas} short_message]
-    set kaktil::sizing::folder $kept
-    expect {$garbled && [string match "*garbled*" $message]} "a garbled table passed: $message"
-    expect {$short && [string match "*no area for IF*" $short_message]} "a short table passed: $short_message"
+check "tiled areas: the committed table holds every part of the floorplan" {
+    set parts [kaktil::sizing::tiled_parts]
+    expect {[lsort [dict keys $parts]] eq [lsort [dict keys $kaktil::sizing::floorplan_parts]]} "parts: [dict keys $parts]"
 }
