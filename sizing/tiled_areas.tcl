@@ -16,6 +16,7 @@ source [file join $root layout tiler pair.tcl]
 source [file join $root layout tiler slice_array.tcl]
 source [file join $root layout tiler guard_ring.tcl]
 source [file join $root layout tiler cap_array.tcl]
+source [file join $root layout tiler stack.tcl]
 
 namespace eval kaktil::tiled {
     # the slice array that tiles each source, and its ring
@@ -28,21 +29,7 @@ namespace eval kaktil::tiled {
 
 # the abutment box of a .mag file in nanometres
 proc kaktil::tiled::box {path} {
-    if {![file exists $path]} {
-        error "no layout $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    # Magic's files are in 10 nm unless a magscale line says otherwise
-    set a 1
-    set b 1
-    regexp -line {^magscale (\d+) (\d+)$} $text -> a b
-    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x1 y1 x2 y2]} {
-        error "$path has no abutment box"
-    }
-    set unit [expr {10.0 * $a / $b}]
-    return [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $unit)}}]
+    return [dict get [kaktil::tiler::mag_figures $path] box]
 }
 
 # a row of the table for count cells of a built cell

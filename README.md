@@ -40,6 +40,7 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 | slice array | `kaktil::tiler::slice_array` in layout/tiler/slice_array.tcl | type, W and L of a finger, bits from 1 to 7, reference (diode-connected units) an even count from 0 to 16 | S, DP, DN, Gk for each bit k, and R with a reference (Metal1 on a net's widest vertical, Metal2 for a net of one track); B (Metal1) where the array carries tap bands |
 | capacitor array | `kaktil::tiler::cap_array` in layout/tiler/cap_array.tcl | W and L of the MIM unit from 1.14 to 10 um, bits from 1 to 5, multiplier (units a half of the least section) from 1 to 16, base (units a half of the fixed section F) from 0 to 32, halves 1 or 2; at most 256 units besides the dummies | Ts and Bs of each section s (0 to bits-1, and F with a base), with P and N for halves 2, and SH (Metal3) |
 | capacitor bank | `kaktil::tiler::cap_bank` in layout/tiler/cap_array.tcl | W and L of the MIM unit as for the array, a list of 1 to 4 capacitors, each {bits multiplier base} within the array's ranges, halves 1 or 2; at most 256 units of all capacitors besides the dummies | the array's ports of each capacitor n prefixed Cn_ (C1_T0P ... C2_BFN), and one SH (Metal3); a bank of one capacitor is the capacitor array of its parameters |
+| stack | `kaktil::tiler::stack` in layout/tiler/stack.tcl | a built capacitor array and a built slice array in its ring, which it must cover | the slice array's ports and the capacitor array's, SH joined to S |
 | guard ring | `kaktil::tiler::guard_ring` in layout/tiler/guard_ring.tcl | kind (substrate or nwell), the enclosed cell, spacing from the cell's box to the ring, loops (1 or 2) | the enclosed cell's ports, and B (Metal1) |
 
 A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
@@ -54,17 +55,17 @@ A slice array holds the binary-weighted slices of one current source for both ha
 
 A capacitor array places MIM units (edge 0) on a grid inside a ring of dummy units, with both plates of every dummy on SH. Section s holds multiplier x 2^s units and F the base; with halves 2 each section is a P and an N half of that many units each. The units fill point-symmetric pairs of slots column by column, from the middle column outwards and each column from the bottom up, the least section first, so each section's centroid is the array's centre and a column holds few sections; with halves 2 one slot of a pair is P and the other N, P on the left in even columns. With halves 1 a section of odd count takes the centre slot, so only one section may be odd. Every slot is wired alike: the top plate comes down a TopMetal1 stub of the plate's width to a TopVia1 and a Metal5 bar across the slot, and the bottom plate reaches a Metal5 bar along its lower edge; a Via4 in each bar lands on the Metal4 track of its net. A column carries a track for each net that it holds, up to the top of the highest unit's bottom plate, so every unit of a section has its own top-plate track under its whole bottom plate; every top-plate track lies between two SH tracks, and a Metal5 line on SH lies between each bottom plate and the pad of the slot above; the tracks end on Metal3 buses below the array, which carry the ports. The buses are ordered T of P and B of N, SH, T of N and B of P (with halves 1: T, SH, B). A Metal3 strip under each column, tied to SH, shields the tracks and plates from what is routed beneath; TopMetal2 is left free.
 
-A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. For a slice array (KAKTIL_SLICES, bits and reference read from the name) it assigns each device to a half of a bit by its gate and drain, or to the reference, and fails unless every group holds its count, every half of bits 1 and up and the reference lie within 10 nm of the centre of all groups, and the midpoint of P0 and N0 does. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
-
 A capacitor bank holds several capacitors in one array, inside one ring of dummy units on one SH, and is named by the bits, multiplier and base of each capacitor in turn (kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 holds the biquad's C1 and C2). The sections of the first capacitor fill the slots from the centre as the array's do, and those of the next fill the slots around them, so every section of every capacitor is point-symmetric about the centre and two capacitors meet along few units. Taking the sections in turn by bit instead would set units of the two capacitors side by side across most of the array, and the plates of neighbouring units couple, which between two capacitors is a path between their nodes. A column carries tracks only for the nets of the units that it holds, so no track of one capacitor runs under a unit of another. The buses of each capacitor are ordered as in the array, with an SH bus between two capacitors, so that no bus lies beside a bus of another capacitor; every SH track joins each SH bus.
 
-A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy, and in a bank section s of capacitor n is Cn_s), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
+A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. For a slice array (KAKTIL_SLICES, bits and reference read from the name) it assigns each device to a half of a bit by its gate and drain, or to the reference, and fails unless every group holds its count, every half of bits 1 and up and the reference lie within 10 nm of the centre of all groups, and the midpoint of P0 and N0 does. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
+
+A stack centres a capacitor array over a slice array. The slice array keeps its wiring on Metal1 and Metal2, under the array's Metal3 strips on SH, and a Via2 joins one S track to the strip above it, so that SH is the slice array's S. The stack bench (bench/stack.sp) drives the plates of the stacked test cell (one unit of 9.085 um over a one-bit NMOS slice array) and the drain track of its slices, against the same array and slice array alone, for the rows stack_shield (the plates to the slices' nets) and stack_added (what the slices add to the bottom plate) and for the sizing's extraction allowance.
 
 The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed. The capacitor bench (bench/caparray.sp) holds the 5-bit array, the biquad's C1 array and the bank of C1 and C2 to the row cap_ratio: the capacitance of each section-half is the transcapacitance between its own T and B with every other port at AC ground, and its deviation is taken against the unit fitted over all section-halves of its capacitor (in the bank, C1 and C2 each have their own unit). The mirror bench (bench/mirror.sp) holds the 7-bit I0 mirror to the row mirror_ratio: 10 uA into R with G tied to R, the outputs together at mid-window, against the drawn ratio 127/16.
 
 ## Sizing
 
-The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. sizing/tiled_areas.tcl writes sizing/tiled_areas.csv, the area a unit of each current source's tiled slice array and the area of the tiled C1 and C2 arrays from the layouts that `make` builds, which the floorplan estimate reads. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
+The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice at the cornerMOSlv corners tt, ss, ff, sf and fs, at -40, 27 and 85 C, and writes the gm/ID tables of sizing/gmid. sizing/closed_form.tcl holds the transfer function and the noise transfers of the folded core, and the stacked form that reproduces the thesis's input-referred noise. sizing/size.tcl sizes the devices and the capacitor array from the tables, chooses the C and R codes of every cutoff across the corners, takes the G codes of the table from a schematic study bench of the folded core (sizing/core_bench.tcl, the only place with ideal bias and capacitors), sizes the capacitor switches, measures the output at 1% THD and the dynamic range of the 10 MHz setting at every corner on the study bench (2 MHz transients, FFT by bench/thd.py), and writes sizing/code_table.csv, sizing/sizes.csv and the report doc/sizing.rst. `make sizing` regenerates all of it. sizing/levers.tcl (`make levers`) re-runs the sizing with each rejected lever of the report changed and writes sizing/levers.csv, which the report reads. sizing/tiled_areas.tcl writes sizing/tiled_areas.csv, the cell, count and abutment box of every part of the floorplan from the layouts that `make` builds: the slice arrays, the bank of C1 and C2, and the pairs, rows and MIM units beside it at the netlist's sizes. The floorplan estimate places them, the slice arrays and pairs under the bank, and counts the devices that no tiled part holds from the netlist. CI re-runs the spot check of the tables and the whole sizing, and compares both with the committed files.
 
 ## Biquad
 
