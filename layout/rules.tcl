@@ -86,14 +86,25 @@ namespace eval kaktil {
         kaktil.pad_space {170 Cnt.e}
         kaktil.via_pad {400 {M1.d M2.d M3.d M4.d M5.d}}
         kaktil.mim_strip {1700 MIM.a}
-        kaktil.source_vertical {1030 M1.a}
     }
-    # kaktil.source_vertical, the Metal1 vertical of a slice array's
-    # source: the I0 array's 381 uA at the DC current density of Metal1
-    # (1 mA/um, DCCURRENTDENSITY AVERAGE of Metal1 in the kit's technology
-    # LEF of the standard cells) needs 0.38 um; 1.03 um takes three Via1
-    # cuts a track (0.4 mA/um2, 14 uA a cut)
     variable derived {}
+
+    # the kit's DC current densities (DCCURRENTDENSITY AVERAGE of the
+    # technology LEF of the standard cells), mA/um of width for a metal and
+    # mA/um2 for a cut
+    variable kit_currents {
+        Metal1 1
+        Metal2 2
+        Via1 0.4
+    }
+
+    # the slice arrays' currents in uA: the sizing's unit current of I0 and
+    # IS at R = 1, and the unit that the wiring carries, twice that for IF
+    # and twice again for the fast corner (1.5) and margin
+    variable currents {
+        kaktil.unit_typical 0.76
+        kaktil.unit_most 3.04
+    }
 }
 
 proc kaktil::rule {name} {
@@ -110,6 +121,17 @@ proc kaktil::rule {name} {
         return [dict get $derived $name]
     }
     error "unknown design rule '$name'"
+}
+
+proc kaktil::current {name} {
+    variable kit_currents
+    variable currents
+    foreach table [list $kit_currents $currents] {
+        if {[dict exists $table $name]} {
+            return [dict get $table $name]
+        }
+    }
+    error "unknown current figure '$name'"
 }
 
 proc kaktil::rule_names {} {
@@ -139,4 +161,30 @@ namespace eval kaktil {
 
     # the least square tap whose pSD meets pSD.k alone
     dict set derived kaktil.ring_width [expr {int(ceil(sqrt([rule pSD.k]) / [rule grid])) * [rule grid]}]
+
+    # slice arrays at the top code, kaktil.unit_most a unit: a row holds at
+    # most row_units units and one drain or the reference at most
+    # drain_units. The source's Via1 cuts between its track and its
+    # vertical carry a row and those of a drain or the reference carry
+    # drain_units (Via1 DCCURRENTDENSITY over a V1.a square), side by side
+    # across the vertical (V1.a, V1.b, V1.c), which also carries its net's
+    # whole current, 2 x 127 units and the reference for the source
+    # (Metal1 DCCURRENTDENSITY). A track of net rows is a cut and its
+    # Metal2 ends (V1.a, V1.c1) and carries a row (Metal2 DCCURRENTDENSITY)
+    dict set derived kaktil.slice_row_units 32
+    dict set derived kaktil.slice_drain_units 16
+    set cut [expr {[current Via1] * 1000 * ([rule V1.a] / 1000.0) ** 2}]
+    set unit [current kaktil.unit_most]
+    foreach {name units} [list source [rule kaktil.slice_row_units] drain [rule kaktil.slice_drain_units]] {
+        dict set derived kaktil.slice_${name}_cuts [expr {int(ceil($units * $unit / $cut))}]
+    }
+    foreach {name units} {source 270 drain 127} {
+        set cuts [rule kaktil.slice_${name}_cuts]
+        set width [expr {$cuts * [rule V1.a] + ($cuts - 1) * [rule V1.b] + 2 * [rule V1.c]}]
+        set carried [expr {int(ceil($units * $unit / [current Metal1] / [rule grid])) * [rule grid]}]
+        dict set derived kaktil.slice_${name}_vertical [expr {max($width, $carried)}]
+    }
+    dict set derived kaktil.net_track [expr {max([rule V1.a] + 2 * [rule V1.c1], \
+        int(ceil([rule kaktil.slice_row_units] * $unit / [current Metal2] / [rule grid])) * [rule grid])}]
+    unset cut unit name units cuts width carried
 }

@@ -126,7 +126,8 @@ check "slice array parameters: an odd or too large reference, no bits or too man
 
 # the built arrays and their rings: Metal1 and Metal2 only, since the
 # capacitor array's Metal3 strips cover them, and the source's vertical
-# at the width of the rule table
+# and, where the drains run in more than one row, theirs at the widths of
+# the rule table
 foreach words $slice_variants {
     set cell [kaktil::tiler::slice_name {*}$words]
     check "slice array $cell: the layout and its ring draw nothing above Metal2" {
@@ -141,14 +142,20 @@ foreach words $slice_variants {
         }
         set mag [file join $root build mag $cell.mag]
         expect {[regexp -line {^magscale (\d+) (\d+)$} [slurp $mag] -> a b]} "$cell has no magscale line"
-        set width [expr {[kaktil::rule kaktil.source_vertical] * $b / (10 * $a)}]
-        set found 0
-        foreach rect [mag_rects $mag metal1] {
-            lassign $rect x1 y1 x2 y2
-            if {$x2 - $x1 == $width} {
-                incr found
-            }
+        set rules kaktil.slice_source_vertical
+        if {[lindex $words 3] > 1} {
+            lappend rules kaktil.slice_drain_vertical
         }
-        expect {$found >= 1} "no Metal1 vertical $width wide in $cell"
+        foreach rule $rules {
+            set width [expr {[kaktil::rule $rule] * $b / (10 * $a)}]
+            set found 0
+            foreach rect [mag_rects $mag metal1] {
+                lassign $rect x1 y1 x2 y2
+                if {$x2 - $x1 == $width} {
+                    incr found
+                }
+            }
+            expect {$found >= 1} "no Metal1 vertical $width wide ($rule) in $cell"
+        }
     }
 }

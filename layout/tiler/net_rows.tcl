@@ -67,7 +67,7 @@ proc kaktil::tiler::island_plan {fingers islands} {
 # x the left edge of the finger's box; columns as {row x net fingers};
 # gates as {row x net}; and each row's base, tracks and width.
 proc kaktil::tiler::net_layout {rows} {
-    set track [expr {[kaktil::rule V1.a] + 2 * [kaktil::rule V1.c1]}]
+    set track [kaktil::rule kaktil.net_track]
     set space [kaktil::rule M2.b]
     set placed {}
     set columns {}
@@ -198,8 +198,8 @@ proc kaktil::tiler::via2_cut {x y} {
 # of right go to verticals on the right end, the rest on the left. Returns
 # the abutment box {x0 y0 x1 y1}. options may hold verticals, a list of
 # {net width} from the rows outwards: the nets then join in Metal1
-# verticals right of the tap bands in that order, a net's port goes on its
-# widest vertical, and the bands join in a Metal1 vertical at their left
+# verticals right of the tap bands in that order, each track joining those
+# that track_joins names, a net's port goes on its widest vertical, and the bands join in a Metal1 vertical at their left
 # end, so the cell uses no Metal3. Entries of nets that need no vertical
 # are dropped, and a run of one net becomes its widest entry.
 proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
@@ -323,24 +323,14 @@ proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
     # a vertical, those of right on the right end and the rest on the left
     set x0 [expr {[tcl::mathfunc::min {*}[lmap figure $rows_only {dict get $figure pitch}]] - $reach}]
     set x1 [expr {[tcl::mathfunc::max {*}[lmap figure $rows_only {expr {[dict get $figure width] - [dict get $figure pitch]}}]] + $reach}]
-    set rows_of [dict create]
-    for {set r 0} {$r < [llength $rows]} {incr r} {
-        if {[dict exists [lindex $rows $r] tap]} {
-            continue
-        }
-        foreach net [concat [dict get [lindex $rows $r] above] [dict get [lindex $rows $r] below]] {
-            dict lappend rows_of $net $r
-        }
-    }
     set on_left {}
     set on_right {}
-    dict for {net list} $rows_of {
-        if {[llength $list] > 1} {
-            lappend [expr {$net in $right ? "on_right" : "on_left"}] $net
-        }
+    foreach net [vertical_nets $rows] {
+        lappend [expr {$net in $right ? "on_right" : "on_left"}] $net
     }
     if {$metal1} {
         lassign [metal1_verticals $name $options [concat $on_left $on_right] [expr {$band1 + [kaktil::rule M1.e]}]] places x1
+        set joins [track_joins $rows $places]
         set on_left {}
         set on_right {}
     }
@@ -361,16 +351,18 @@ proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
         }
         set base [dict get $figure base]
         foreach side {above below} {
+            set index -1
             foreach net [dict get [lindex $rows $r] $side] heights [dict get $figure $side] {
+                incr index
                 if {$net eq ""} {
                     continue
                 }
                 lassign $heights y0 y1
                 kaktil::rect metal2 $x0 [expr {$base + $y0}] $x1 [expr {$base + $y1}]
                 if {$metal1 && [dict exists $places $net]} {
-                    foreach place [dict get $places $net] {
-                        lassign $place cx width
-                        via1_pad $cx [expr {$base + $y0}] [expr {$base + $y1}] [via1_count $width]
+                    foreach join [dict get $joins [list $r $side $index]] {
+                        lassign $join cx width cuts
+                        via1_pad $cx [expr {$base + $y0}] [expr {$base + $y1}] $cuts
                         dict lappend ends $net [list $cx [expr {$base + ($y0 + $y1) / 2}] $width]
                     }
                     continue
@@ -440,6 +432,81 @@ proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
     set box [list $x0 [dict get [lindex $rows_only 0] low] $x1 [dict get [lindex $rows_only end] top]]
     kaktil::abutment {*}$box
     return $box
+}
+
+# the nets of rows that run in more than one row, in the order first met
+proc kaktil::tiler::vertical_nets {rows} {
+    set rows_of [dict create]
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        if {[dict exists [lindex $rows $r] tap]} {
+            continue
+        }
+        foreach net [concat [dict get [lindex $rows $r] above] [dict get [lindex $rows $r] below]] {
+            dict lappend rows_of $net $r
+        }
+    }
+    set nets {}
+    dict for {net list} $rows_of {
+        if {[llength $list] > 1} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+# the Via1 groups between the tracks of rows and the Metal1 verticals of
+# places (metal1_verticals): a dict of {row side index} to a list of
+# {centre width cuts}, one a vertical that the track joins. A net with one
+# vertical joins it from every track. For a net with more, the tracks
+# that its columns reach join only its widest vertical, and every other
+# track joins only the others, the first of them the widest as well, so
+# that the narrow verticals and their tracks hang from one group and carry
+# no current.
+proc kaktil::tiler::track_joins {rows places} {
+    set joins [dict create]
+    set linked {}
+    for {set r 0} {$r < [llength $rows]} {incr r} {
+        set row [lindex $rows $r]
+        if {[dict exists $row tap]} {
+            continue
+        }
+        foreach side {above below} {
+            set index -1
+            foreach net [dict get $row $side] {
+                incr index
+                set key [list $r $side $index]
+                dict set joins $key {}
+                if {$net eq "" || ![dict exists $places $net]} {
+                    continue
+                }
+                set list [dict get $places $net]
+                set widest [lindex $list 0]
+                foreach place $list {
+                    if {[lindex $place 1] > [lindex $widest 1]} {
+                        set widest $place
+                    }
+                }
+                set chosen $list
+                if {[llength $list] > 1} {
+                    set carrier [expr {$side eq "above" && $index == [lsearch -exact [dict get $row above] $net]}]
+                    set others [lsearch -all -inline -exact -not $list $widest]
+                    if {$carrier} {
+                        set chosen [list $widest]
+                    } elseif {$net ni $linked} {
+                        lappend linked $net
+                        set chosen [concat $others [list $widest]]
+                    } else {
+                        set chosen $others
+                    }
+                }
+                dict set joins $key [lmap place $chosen {
+                    lassign $place cx width
+                    list $cx $width [via1_count $width]
+                }]
+            }
+        }
+    }
+    return $joins
 }
 
 # the count of Via1 cuts side by side across a Metal1 line of width nm

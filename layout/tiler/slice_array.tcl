@@ -214,26 +214,60 @@ proc kaktil::tiler::slice_net_rows {type w l bits reference} {
 }
 
 # the Metal1 verticals at the right end, from the rows outwards: every
-# signal between two S verticals, and S last at the width that carries
-# the source current
+# signal between two S verticals, the drains and the reference at the width
+# that holds their cuts at the top code, and S last at the width that holds
+# a row's cuts and carries the source current
 proc kaktil::tiler::slice_verticals {bits} {
     set narrow [expr {[kaktil::rule V1.a] + 2 * [kaktil::rule V1.c1]}]
-    set nets {DP DN R}
+    set drain [kaktil::rule kaktil.slice_drain_vertical]
+    set verticals [list [list DP $drain] [list S $narrow] [list DN $drain] [list S $narrow] [list R $drain] [list S $narrow]]
     for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
-        lappend nets G$k
+        lappend verticals [list G$k $narrow] [list S $narrow]
     }
-    set verticals {}
-    foreach net $nets {
-        lappend verticals [list $net $narrow] [list S $narrow]
-    }
-    lset verticals end 1 [kaktil::rule kaktil.source_vertical]
+    lset verticals end 1 [kaktil::rule kaktil.slice_source_vertical]
     return $verticals
+}
+
+# the units of each row on S and on each drain and the reference, as a
+# list of dicts; a dummy carries none
+proc kaktil::tiler::slice_row_units {rows} {
+    set counts {}
+    foreach row $rows {
+        if {[dict exists $row tap]} {
+            continue
+        }
+        set units [dict create S 0]
+        foreach finger [dict get $row fingers] {
+            lassign $finger gate source drain
+            if {$gate ne "S"} {
+                dict incr units $source
+                dict incr units $drain
+            }
+        }
+        lappend counts $units
+    }
+    return $counts
+}
+
+# rows whose currents the rule table's widths and cuts do not carry stop
+proc kaktil::tiler::slice_row_check {name rows} {
+    set r 0
+    foreach units [slice_row_units $rows] {
+        dict for {net count} $units {
+            set most [kaktil::rule [expr {$net eq "S" ? "kaktil.slice_row_units" : "kaktil.slice_drain_units"}]]
+            if {$count > $most} {
+                error "$name: row $r holds $count units on $net, more than the $most that its cuts carry"
+            }
+        }
+        incr r
+    }
 }
 
 proc kaktil::tiler::slice_array {type w l bits reference dir} {
     slice_check $type $w $l $bits $reference
     set name [slice_name $type $w $l $bits $reference]
     set rows [slice_net_rows $type $w $l $bits $reference]
+    slice_row_check $name $rows
     net_cell $name $type $rows $dir [slice_ports $bits $reference] {} [dict create verticals [slice_verticals $bits]]
     return $name
 }
