@@ -399,7 +399,7 @@ The layout stacks the capacitors over the current sources. Every part is a tiler
      - a channel of 10 um around the array, 5 um between the parts under it
      - around and under the array
 
-A slice array holds the slices of one source for both halves. Bit k has 2^k units in each half, and a unit is one finger of the netlist's width and length, so the array holds 2 x 127 fingers in rows. Every finger's source is on S, its drain on DP or DN (its half) and its gate on Gk (its bit). Each bit of each half is placed in point-symmetric pairs of slots about the array's centre, so its centroid lies on the centre, except bit 0: its P and N units take the two slots beside the centre as one point-symmetric pair, so the centroids of P0 and N0 lie half a pitch either side of it, and so do the centroids of all P and all N slots within 1/254 of a pitch. Drains and sources reach Metal2 tracks above each row in the order DP, S, DN, and gates Metal2 tracks below it, only the gates of the bits that the row holds, with an S track between the row's drains and the gate tracks of the next row, so that no track of DP, DN or a gate line runs beside a track of another of them (review P1, P2). The tracks of a net join in Metal1 verticals at one end of the rows, S in a vertical wide enough for the top code's current, and the tap bands join at the other end; each row ends in a dummy finger. The slice array uses Metal1 and Metal2 only. The diode-connected reference bank of a source (16 units of I0 and of IF, *Common-mode feedback and bias*) sits at the centre of its slice array, so that the slices and their reference see one gradient (review P4).
+A slice array holds the slices of one source for both halves. Bit k has 2^k units in each half, and a unit is one finger of the netlist's width and length, so the array holds 2 x 127 fingers in rows. Every finger's source is on S, its drain on DP or DN (its half) and its gate on Gk (its bit). Each bit of each half is placed in point-symmetric pairs of slots about the array's centre, so its centroid lies on the centre, except bit 0: its P and N units take the two slots beside the centre as one point-symmetric pair, so the centroids of P0 and N0 lie half a pitch either side of it, and so do the centroids of all P and all N slots within 1/254 of a pitch. Drains and sources reach Metal2 tracks above each row in the order DP, S, DN, and gates Metal2 tracks below it, only the gates of the bits that the row holds, with an S track between the row's drains and the gate tracks of the next row, so that no track of DP, DN or a gate line runs beside a track of another of them (review P1, P2). The tracks of a net join in Metal1 verticals at one end of the rows, and the tap bands join at the other end. Each row ends in a dummy finger. The verticals and the Via1 groups onto them carry the top code at 3.04 uA a unit, twice the IF unit's current at tt, within the current densities of the kit's technology LEF (1 mA/um on Metal1, 0.4 mA/um2 in Via1), and only the track that a row's columns reach joins the wide S vertical, so that the current of S takes one path. The slice array uses Metal1 and Metal2 only. The diode-connected reference bank of a source (16 units of I0 and of IF, *Common-mode feedback and bias*) sits at the centre of its slice array, so that the slices and their reference see one gradient (review P4).
 
 In the one capacitor array, the sections of C1 fill the slots from the centre outwards and those of C2 the slots around them, so that every section is point-symmetric about the centre and the two capacitors meet along few units, and each net's Metal4 track runs only under the columns that hold its units (review P5); the cap_ratio row and the dummy-neighbour check hold on it. The capacitor array keeps its stack: the top plates on TopMetal1, the MIM, the bottom plates on Metal5, the tracks of the sections on Metal4 under each column, and a Metal3 strip under each column on SH. In the biquad SH is VSS, so the strips are the plane between the capacitors and the slices. A Metal4 plane was not taken, because the array's tracks run on Metal4, and a plane wider than 30 um needs slits in the kit's rules (Slt.c.M4), which the strips of one column (under 11 um) do not. The kit's rule deck names no rule against MIM, Metal5 or Metal1 to Metal4 over Activ or GatPoly (the MIM, Metal and slit rules of the maximal deck that signoff runs were read; the layout rules document is a PDF that could not be read as text here). A stacked test cell, a capacitor array over a slice array with SH on the slice array's S, must pass drc, lvs and pex, and its extraction gives the bottom-plate capacitance to the plane a unit, which sets the sizing's extraction allowance.
 

@@ -79,11 +79,11 @@ namespace eval kaktil::sizing {
         floorplan_under_channel 5
         floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XC1 XC2 XW1 XW2 XCCP XCCN XCG2}
         floorplan_most 54000
-        plane_drain 0.43172e-15
-        plane_track 6.25
+        plane_drain 0.51273e-15
+        plane_track 7.89
         slice_drains {
-            I0 {ground 509.9e-15 across 15.4e-15 tracks 15 length 92.88}
-            IF {ground 388.4e-15 across 73.5e-15 tracks 9 length 85.22}
+            I0 {ground 540.54e-15 across 16.94e-15 tracks 15 length 104.13}
+            IF {ground 407.36e-15 across 74.55e-15 tracks 9 length 96.43}
         }
         shift_most 0.025
     }
@@ -1604,18 +1604,18 @@ proc kaktil::sizing::report {result} {
         lassign $entry part what cell count part_area place
         lappend rows [list $part $what [expr {$cell eq "counted" ? "counted" : "``$cell``"}] $count [format %.0f $part_area] $place]
     }
-    lappend rows [list channels "channels and the space that the columns leave" "" "" [format %.0f [dict get $area channels]] ""]
+    lappend rows [list channels "the channel around the array and the space beside the MIM row" "" "" [format %.0f [dict get $area channels]] ""]
     lappend rows [list total "bounding box" "" "" [format %.0f [dict get $area total]] ""]
     append text [table_rst {part what cell count {area (um2)} place} $rows] \n
     append text "The parts under the array do not add to the total. The placement, with the array in the centre and the parts under it drawn inside it:\n\n::\n\n"
-    foreach line [split [sketch [dict get $area places] [dict get $area width] [dict get $area height] 72] \n] {
+    foreach line [split [string trim [sketch [dict get $area places] [dict get $area width] [dict get $area height] 72] \n] \n] {
         append text "    $line\n"
     }
     append text \n
 
     append text "Extraction allowance\n--------------------\n\n"
     set shifts [dict get $result shifts]
-    append text [format "The sizing draws C1 and C2 [expr {round(100 * ([param extraction] - 1))}]%% below the capacitance that the cutoff needs, for the wiring that extraction adds. The capacitor array's own wiring is not part of it, because the sign-off simulates the extracted array. What the layout adds is the wiring of the drain nets of the slice arrays on node A (I0) and node B (IF): the extraction of the ringed slice arrays in ``signoff run signoff/primitives.toml`` gives the capacitance of DP to every other net and to DN, and the stacked test cell gives what the capacitor array's plane adds over a drain track, %.3f fF over the %.2f um track of the one-bit cell. The stacked test cell also shows that a unit's bottom plate over a slice array gains no capacitance against the array alone (row stack_added), so the bottom plates add nothing to the allowance. A capacitance between DP and DN counts twice on each side. Per side, node A gains %.0f fF (%.0f fF of it under the plane) and node B %.0f fF (%.0f fF). The wiring of M1, M2 and the switches is not counted; the extraction of the layout measures it.\n\n" [expr {[param plane_drain] * 1e15}] [param plane_track] [expr {[dict get $shifts side_a] * 1e15}] [expr {[dict get $shifts plane_a] * 1e15}] [expr {[dict get $shifts side_b] * 1e15}] [expr {[dict get $shifts plane_b] * 1e15}]]
+    append text [format "The sizing draws C1 and C2 [expr {round(100 * ([param extraction] - 1))}]%% below the capacitance that the cutoff needs, for the wiring that extraction adds. The capacitor array's own wiring is not part of it, because the sign-off simulates the extracted array. What the layout adds is the wiring of the drain nets of the slice arrays on node A (I0) and node B (IF): the extraction of the ringed slice arrays in ``signoff run signoff/primitives.toml`` gives the capacitance of DP to every other net and to DN, and the stacked test cell gives what the capacitor array's plane adds over a drain track, %.3f fF over the %.2f um track of the one-bit cell. The stacked test cell also shows that a unit's bottom plate over a slice array gains no capacitance against the array alone (row stack_added), so the bottom plates add nothing to the allowance. A capacitance between DP and DN counts twice on each side. Per side, node A gains %.0f fF (%.0f fF of it from the plane) and node B %.0f fF (%.0f fF). The wiring of M1, M2 and the switches is not counted here, and the extraction of the layout measures it.\n\n" [expr {[param plane_drain] * 1e15}] [param plane_track] [expr {[dict get $shifts side_a] * 1e15}] [expr {[dict get $shifts plane_a] * 1e15}] [expr {[dict get $shifts side_b] * 1e15}] [expr {[dict get $shifts plane_b] * 1e15}]]
     set rows {}
     foreach row [dict get $shifts rows] {
         lassign $row code c1 c2 d1 d2 shift

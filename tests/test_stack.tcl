@@ -31,10 +31,10 @@ check "stack: the sizing's plane figure is that of the stacked test cell" {
 # by hand from the kit's extraction table: a 0.29 um Metal2 track under
 # Metal3 couples 67.225 aF/um2 over its width and 36.907 aF/um from each
 # edge, half of which its neighbours at the least space take, so about
-# 19.5 + 36.9 = 56.4 aF/um; the stacked cell's track is 6.25 um long
+# 19.5 + 36.9 = 56.4 aF/um, over the stacked cell's track
 check "stack: the plane over a drain track against the kit's table" {
     set added [stack_figure [file join $stack_run spec stack tt run.log] drain_added_ff]
-    set hand [expr {(0.29 * 67.225 + 36.907) * 6.25 / 1000}]
+    set hand [expr {(0.29 * 67.225 + 36.907) * [kaktil::sizing::param plane_track] / 1000}]
     set ratio [expr {$added / $hand}]
     expect {$ratio >= 1 / 1.4 && $ratio <= 1.4} "extracted $added fF against $hand fF by hand"
 }
