@@ -1,7 +1,9 @@
-source [file join [file dirname [file normalize [info script]]] pair_halves.tcl]
+source [file join [file dirname [file normalize [info script]]] mirror_groups.tcl]
 
+# the centroid, point and describe of the mirror check serve here too
 namespace eval ::kaktil::slices {
     variable tolerance 10
+    namespace path ::kaktil::mirrors
 }
 
 # the bits and the reference of a slice array from its name,
@@ -34,17 +36,6 @@ proc ::kaktil::slices::groups {bits reference} {
         lappend groups R
     }
     return $groups
-}
-
-proc ::kaktil::slices::centroid {points} {
-    set sum_x 0.0
-    set sum_y 0.0
-    foreach point $points {
-        set sum_x [expr {$sum_x + [lindex $point 0]}]
-        set sum_y [expr {$sum_y + [lindex $point 1]}]
-    }
-    set count [llength $points]
-    return [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
 }
 
 # Judges where the slices of a slice array sit. devices is a list of {x y
@@ -179,16 +170,4 @@ proc ::kaktil::slices::judge {devices ports bits reference} {
         error "$verdict, [join $faults {; }]"
     }
     return $verdict
-}
-
-proc ::kaktil::slices::point {x y} {
-    ::kaktil::pairs::point $x $y
-}
-
-# a net by its port name where it has one
-proc ::kaktil::slices::describe {described net} {
-    if {[dict exists $described $net]} {
-        return [dict get $described $net]
-    }
-    return $net
 }

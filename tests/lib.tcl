@@ -97,31 +97,21 @@ proc kaktil::test::spice_value {line key} {
 }
 
 # bounding box of a built cell in micrometres, as Magic reports it
-# the abutment box of a built cell in um, as Magic reads it
-proc kaktil::test::cell_fixed_bbox {mag} {
-    variable magicrc
-    set script [file join [scratch bbox] fixed.tcl]
-    set out [open $script w]
-    puts $out "load [file rootname [file normalize $mag]]"
-    puts $out "units microns"
-    puts $out "puts \"FIXED \[property FIXED_BBOX\]\""
-    puts $out "quit -noprompt"
-    close $out
-    set output [exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1]
-    if {![regexp {FIXED (\S+) (\S+) (\S+) (\S+)} $output -> x1 y1 x2 y2]} {
-        error "no abutment box for $mag: $output"
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc kaktil::test::cell_bbox {mag} {
+# the bounding box of a built cell, or with fixed = 1 its abutment box,
+# in um as Magic reads it
+proc kaktil::test::cell_bbox {mag {fixed 0}} {
     variable magicrc
     set script [file join [scratch bbox] bbox.tcl]
     set out [open $script w]
     puts $out "load [file rootname [file normalize $mag]]"
-    puts $out "select top cell"
-    puts $out "findbox"
-    puts $out "puts \"BBOX \[box values\]\""
+    if {$fixed} {
+        puts $out "units microns"
+        puts $out "puts \"BBOX \[property FIXED_BBOX\]\""
+    } else {
+        puts $out "select top cell"
+        puts $out "findbox"
+        puts $out "puts \"BBOX \[box values\]\""
+    }
     puts $out "quit -noprompt"
     close $out
     set output [exec magic -dnull -noconsole -rcfile $magicrc $script </dev/null 2>@1]

@@ -47,3 +47,16 @@ check "stack: a missing or garbled bench log fails" {
     expect {[catch {stack_figure $dir/run.log drain_added_ff}]} "a garbled figure passed"
     expect {[catch {stack_figure $dir/absent.log drain_added_ff}]} "a missing log passed"
 }
+
+# by hand from the kit's extraction table, the bottom plate of the one unit
+# to SH: its Metal5 plate of 9.085 + 2 x 0.6 um over the Metal3 strip,
+# 23.122 aF/um2 and 36.971 aF/um of fringe, 53.129 aF.um over 0.6 + 0.021 um
+# to the four dummy plates beside it, and its Metal4 track of 28.06 um (read
+# off the layout) 0.21 um from an SH track, 49.526 aF.um over 0.214 um
+check "stack: the bottom plate to SH against the kit's table" {
+    set bottom [stack_figure [file join $stack_run spec stack tt run.log] bottom_ff]
+    set plate [expr {9.085 + 2 * 0.6}]
+    set hand [expr {($plate * $plate * 23.122 + 4 * $plate * 36.971 + 4 * $plate * 53.129 / 0.621 + 28.06 * 49.526 / 0.214) / 1000}]
+    set ratio [expr {$bottom / $hand}]
+    expect {$ratio >= 1 / 1.4 && $ratio <= 1.4} "extracted $bottom fF against $hand fF by hand"
+}

@@ -23,7 +23,7 @@ foreach {part cell count units} {
     CG2 kaktil_mim_w25p81_l25p81 2 1
 } {
     check "tiled areas: the $part row is $count of the box of $cell" {
-        lassign [cell_fixed_bbox build/mag/$cell.mag] x1 y1 x2 y2
+        lassign [cell_bbox build/mag/$cell.mag 1] x1 y1 x2 y2
         set line [lsearch -inline [split [slurp sizing/tiled_areas.csv] \n] $part,*]
         lassign [split $line ,] - listed listed_count listed_units width height area
         expect {$listed eq $cell && $listed_count == $count && $listed_units == $units} "the $part row: $line"
