@@ -58,19 +58,7 @@ proc ::kaktil::mirrors::judge {devices ports bits} {
     if {[catch {dict size $ports}]} {
         error "the ports '$ports' are not a list of names and nets"
     }
-    set wanted [port_names $bits]
-    set names [lsort [lsearch -all -inline -not -exact [dict keys $ports] B]]
-    if {$names ne [lsort $wanted]} {
-        error "the ports [join $names {, }] are not those of a mirror with bits = $bits ([join $wanted { }])"
-    }
-    set described {}
-    foreach name $wanted {
-        set net [dict get $ports $name]
-        if {[dict exists $described $net]} {
-            error "the ports [dict get $described $net] and $name are on one net"
-        }
-        dict set described $net $name
-    }
+    set described [port_nets $ports [port_names $bits] "a mirror with bits = $bits"]
     set gate [dict get $ports G]
     set source [dict get $ports S]
     set outputs {}
@@ -187,6 +175,24 @@ proc ::kaktil::mirrors::judge {devices ports bits} {
         error "$verdict, [join $faults {; }]"
     }
     return $verdict
+}
+
+# the ports other than B, which must be wanted and each on a net of its
+# own, as a dict of net to port name; cell names the cell in the message
+proc ::kaktil::mirrors::port_nets {ports wanted cell} {
+    set names [lsort [lsearch -all -inline -not -exact [dict keys $ports] B]]
+    if {$names ne [lsort $wanted]} {
+        error "the ports [join $names {, }] are not those of $cell ([join $wanted { }])"
+    }
+    set described {}
+    foreach name $wanted {
+        set net [dict get $ports $name]
+        if {[dict exists $described $net]} {
+            error "the ports [dict get $described $net] and $name are on one net"
+        }
+        dict set described $net $name
+    }
+    return $described
 }
 
 proc ::kaktil::mirrors::point {x y} {

@@ -59,19 +59,7 @@ proc ::kaktil::slices::judge {devices ports bits reference} {
     if {[catch {dict size $ports}]} {
         error "the ports '$ports' are not a list of names and nets"
     }
-    set wanted [port_names $bits $reference]
-    set names [lsort [lsearch -all -inline -not -exact [dict keys $ports] B]]
-    if {$names ne [lsort $wanted]} {
-        error "the ports [join $names {, }] are not those of a slice array with bits = $bits and reference = $reference ([join $wanted { }])"
-    }
-    set described {}
-    foreach name $wanted {
-        set net [dict get $ports $name]
-        if {[dict exists $described $net]} {
-            error "the ports [dict get $described $net] and $name are on one net"
-        }
-        dict set described $net $name
-    }
+    set described [port_nets $ports [port_names $bits $reference] "a slice array with bits = $bits and reference = $reference"]
     set source [dict get $ports S]
     set halves [dict create [dict get $ports DP] P [dict get $ports DN] N]
 
