@@ -26,7 +26,25 @@ proc fill_figures {grid} {
 foreach case {
     {1 1 0 1} {5 2 0 2} {1 16 32 1} {4 16 16 1} {1 1 2 1} {5 1 0 2} {2 7 14 2} {2 11 22 2} {3 4 8 2} {2 1 0 1}
 } {
-    check "cap array: bits, multiplier, base, halves $case fill every section at its weight about the centre" {
+    # every unit's point mirror about the grid's centre is the other half of
+# its section
+proc expect_mirrored {grid} {
+    set rows [llength $grid]
+    set columns [llength [lindex $grid 0]]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set entry [lindex $grid $r $c]
+            if {$entry eq ""} {
+                continue
+            }
+            lassign $entry name half
+            set mirror [lindex $grid [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
+            expect {$mirror eq [list $name [expr {$half eq "P" ? "N" : "P"}]]} "the mirror of $name$half at $r $c is '$mirror'"
+        }
+    }
+}
+
+check "cap array: bits, multiplier, base, halves $case fill every section at its weight about the centre" {
         lassign $case bits multiplier base halves
         set grid [kaktil::tiler::cap_grid $bits $multiplier $base $halves 10890 12925]
         lassign [fill_figures $grid] counts sums
@@ -39,20 +57,8 @@ foreach case {
             expect {[dict get $sums $name] eq {0 0}} "section $name is off the centre by [dict get $sums $name] half-slots"
         }
         # with halves, the point mirror of a P unit is an N unit of its section
-        set rows [llength $grid]
-        set columns [llength [lindex $grid 0]]
         if {$halves == 2} {
-            for {set r 0} {$r < $rows} {incr r} {
-                for {set c 0} {$c < $columns} {incr c} {
-                    set entry [lindex $grid $r $c]
-                    if {$entry eq ""} {
-                        continue
-                    }
-                    lassign $entry name half
-                    set mirror [lindex $grid [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
-                    expect {$mirror eq [list $name [expr {$half eq "P" ? "N" : "P"}]]} "the mirror of $name$half at $r $c is '$mirror'"
-                }
-            }
+            expect_mirrored $grid
         }
     }
 }
@@ -153,20 +159,8 @@ foreach {capacitors halves} {
                 expect {[dict get $sums $prefix$name] eq {0 0}} "section $prefix$name is off the centre by [dict get $sums $prefix$name] half-slots"
             }
         }
-        set rows [llength $grid]
-        set columns [llength [lindex $grid 0]]
         if {$halves == 2} {
-            for {set r 0} {$r < $rows} {incr r} {
-                for {set c 0} {$c < $columns} {incr c} {
-                    set entry [lindex $grid $r $c]
-                    if {$entry eq ""} {
-                        continue
-                    }
-                    lassign $entry name half
-                    set mirror [lindex $grid [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
-                    expect {$mirror eq [list $name [expr {$half eq "P" ? "N" : "P"}]]} "the mirror of $name$half at $r $c is '$mirror'"
-                }
-            }
+            expect_mirrored $grid
         }
     }
 }
