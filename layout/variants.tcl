@@ -124,6 +124,16 @@ set variants(ci) {
     {cap_bank 9.085 9.085 {{2 7 14} {2 11 22}} 2}
     {cap_array 9.085 9.085 1 1 0 1}
     {stack kaktil_caparray_w9p085_l9p085_b1_m1_f0_h1 kaktil_slices_nmos_w1_l1_b1_r0_subring1}
+    {side code_nmos}
+    {side code_pmos}
+    {side bias_nmos}
+    {side loop_nmos}
+    {side loop_pmos}
+    {guard_ring substrate kaktil_side_code_nmos 0.24 1}
+    {guard_ring nwell kaktil_side_code_pmos 0.22 1}
+    {guard_ring substrate kaktil_side_bias_nmos 0.24 1}
+    {guard_ring substrate kaktil_side_loop_nmos 0.24 1}
+    {guard_ring nwell kaktil_side_loop_pmos 0.22 1}
 }
 
 # middle values of the grid, signed off by make sweep

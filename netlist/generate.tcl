@@ -15,6 +15,7 @@ source [file join $root layout tiler mirror.tcl]
 source [file join $root layout tiler cap_array.tcl]
 source [file join $root layout tiler slice_array.tcl]
 source [file join $root layout tiler stack.tcl]
+source [file join $root layout tiler side.tcl]
 source [file join $root layout variants.tcl]
 
 namespace eval kaktil::netlist {
@@ -144,6 +145,13 @@ proc kaktil::netlist::variant {words} {
             set name [kaktil::tiler::slice_name {*}$arguments]
             dict set cells $name [net_rows $type [kaktil::tiler::slice_net_rows {*}$arguments] 1]
             dict set ports $name [kaktil::tiler::slice_ports $bits $reference]
+            return {}
+        }
+        side {
+            lassign $arguments part
+            set name [kaktil::tiler::side_name $part]
+            dict set cells $name [net_rows [kaktil::tiler::side_type $part] [kaktil::tiler::side_rows $part] 1]
+            dict set ports $name [kaktil::tiler::side_ports $part]
             return {}
         }
         cap_array {

@@ -163,7 +163,7 @@ foreach part {common mos_finger mim_unit guard_ring via} {
     namespace eval :: [list source [file join $kaktil::test::root layout leaf $part.tcl]]
 }
 
-foreach part {row guard_ring net_rows pair mirror cap_array slice_array stack} {
+foreach part {row guard_ring net_rows pair mirror cap_array slice_array stack side} {
     namespace eval :: [list source [file join $kaktil::test::root layout tiler $part.tcl]]
 }
 
@@ -190,6 +190,9 @@ proc kaktil::test::variant_name {words} {
         }
         stack {
             return [::kaktil::tiler::stack_name {*}$arguments]
+        }
+        side {
+            return [::kaktil::tiler::side_name {*}$arguments]
         }
         guard_ring {
             lassign $arguments kind cell spacing loops
@@ -218,11 +221,11 @@ proc kaktil::test::variant_name {words} {
     error "unknown leaf cell in $words"
 }
 
-# a row, a pair, a mirror, a slice array and a finger without a body tie
-# leave their body to a ring, so they are signed off only inside one
+# a row, a pair, a mirror, a slice array, a side cell and a finger without
+# a body tie leave their body to a ring, so they are signed off only inside one
 proc kaktil::test::signed_off {words} {
     lassign $words procedure type w l tap
-    return [expr {$procedure ni {row pair mirror slice_array} && !($procedure eq "mos_finger" && $tap ne "" && !$tap)}]
+    return [expr {$procedure ni {row pair mirror slice_array side} && !($procedure eq "mos_finger" && $tap ne "" && !$tap)}]
 }
 
 proc kaktil::test::listed_cells {config} {

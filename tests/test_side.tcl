@@ -1,0 +1,160 @@
+# the side cells: their cover of the biquad's side devices, the matched
+# groups of their plans, their layers and their abutment boxes
+
+source [file join $root check side_cover.tcl]
+
+set side_cells [lmap part $kaktil::tiler::side_parts {
+    kaktil::tiler::ring_name [kaktil::tiler::side_name $part] [expr {[kaktil::tiler::side_type $part] eq "sg13_lv_nmos" ? "substrate" : "nwell"}] 1
+}]
+set side_netlists [lmap cell $side_cells {file join $root netlist $cell.spice}]
+set side_biquad [file join $root netlist kaktil_biquad.spice]
+
+# the side netlists with the loop NMOS cell's replaced by a case
+proc side_with {name} {
+    variable root
+    variable side_netlists
+    return [lmap path $side_netlists {
+        expr {[string match *kaktil_side_loop_nmos_* $path] ? [file join $root tests cases side $name.spice] : $path}
+    }]
+}
+
+check "side cover: every side device of the biquad is in one side cell with its nets, type, sizes and fingers" {
+    set verdict [kaktil::cover::judge $side_biquad $side_netlists]
+    expect {[string match "132 devices in 158 fingers*" $verdict]} $verdict
+}
+
+check "side cover: a dropped device, a length 5 nm long, a device twice and a body on another net fail" {
+    foreach {name words} {
+        drop {1 finger(s) missing: sg13_lv_nmos 1.0/2.0 gate AY on VG2 and VSS body VSS}
+        length {1 finger(s) that the biquad lacks: sg13_lv_nmos 0.55/4.005}
+        twice {1 finger(s) that the biquad lacks: sg13_lv_nmos 2.0/6.0 gate CX on VCM and VSS}
+        body {1 finger(s) missing: sg13_lv_nmos 1.0/2.0 gate AY on VG2 and VSS body VSS}
+    } {
+        expect {[catch {kaktil::cover::judge $side_biquad [side_with $name]} message]} "$name passed"
+        expect {[string first $words $message] >= 0} "$name: $message"
+    }
+}
+
+check "side cover: a garbled size, a missing netlist, no cell and a biquad without a side device fail" {
+    expect {[catch {kaktil::cover::judge $side_biquad [side_with garbled]} message] && [string match "no l= in um on: XM9 *" $message]} "garbled: $message"
+    expect {[catch {kaktil::cover::judge $side_biquad [side_with nokit_missing]} message] && [string match "no netlist *" $message]} "missing: $message"
+    expect {[catch {kaktil::cover::judge $side_biquad {}} message] && $message eq "no side cell netlist"} "none: $message"
+    set dir [scratch side_cover]
+    set text [edited [slurp $side_biquad] [list "XAO VG2 AY VSS VSS" "* XAO VG2 AY VSS VSS"] kaktil_biquad.spice]
+    set path [write_text [file join $dir biquad.spice] $text]
+    expect {[catch {kaktil::cover::judge $path $side_netlists} message] && [string match "*lacks the side devices XAO" $message]} "no XAO: $message"
+}
+
+check "side cover: run alone on the committed netlists, it passes" {
+    set output [exec tclsh [file join $root check side_cover.tcl]]
+    expect {[string match "pass side cover: *" $output]} $output
+}
+
+# the centre of each gate of rows as {x y}, in finger order, and the
+# centroid of a list of them
+proc side_gates {rows} {
+    set layout [kaktil::tiler::net_layout $rows]
+    set figures [dict get $layout rows]
+    return [lmap gate [dict get $layout gates] {
+        lassign $gate r x
+        list $x [dict get [lindex $figures $r] base]
+    }]
+}
+
+proc side_centroid {points} {
+    set x 0.0
+    set y 0.0
+    foreach point $points {
+        set x [expr {$x + [lindex $point 0]}]
+        set y [expr {$y + [lindex $point 1]}]
+    }
+    return [list [expr {$x / [llength $points]}] [expr {$y / [llength $points]}]]
+}
+
+proc side_apart {a b} {
+    return [expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1])}]
+}
+
+check "side bias grid: M, A, B, C and D have their centroids on the centre, P on it and S one row above" {
+    set grid [kaktil::tiler::side_bias_grid]
+    set points [side_gates [kaktil::tiler::side_bias_rows]]
+    set groups [dict create]
+    foreach slot [concat {*}$grid] point $points {
+        dict lappend groups $slot $point
+    }
+    set centre [side_centroid $points]
+    foreach {slot count} {M 10 A 3 B 3 C 6 D 12 P 1 S 1 x 3} {
+        expect {[llength [dict get $groups $slot]] == $count} "$slot holds [llength [dict get $groups $slot]] units"
+    }
+    foreach slot {M A B C D P} {
+        set apart [side_apart [side_centroid [dict get $groups $slot]] $centre]
+        expect {$apart <= 10} "$slot lies $apart nm from the centre"
+    }
+    lassign [side_centroid [dict get $groups S]] sx sy
+    lassign $centre cx cy
+    set bases [lsort -integer -unique [lmap point $points {lindex $point 1}]]
+    expect {abs($sx - $cx) <= 10 && abs($sy - [lindex $bases 2]) <= 10 && $cy == [lindex $bases 1]} "S at $sx $sy, centre $cx $cy"
+    expect {[lindex $bases 2] - [lindex $bases 1] == [lindex $bases 1] - [lindex $bases 0]} "rows at $bases"
+}
+
+check "side bias grid: a triangle moved by one slot is found" {
+    set grid [kaktil::tiler::side_bias_grid]
+    lset grid 1 3 D
+    lset grid 1 4 A
+    set points [side_gates [kaktil::tiler::side_bias_rows]]
+    set found {}
+    foreach slot [concat {*}$grid] point $points {
+        dict lappend found $slot $point
+    }
+    set apart [side_apart [side_centroid [dict get $found A]] [side_centroid $points]]
+    expect {$apart > 10} "A lies $apart nm from the centre"
+}
+
+check "side loops: the sense quartets are common-centroid and each load pair shares its source" {
+    set rows [kaktil::tiler::side_rows loop_pmos]
+    foreach r {2 3} halves {{VG2 AY} {CX VCM}} {
+        set row [lindex $rows $r]
+        set points [side_gates [list $row]]
+        set groups [dict create]
+        foreach finger [dict get $row fingers] point $points {
+            dict lappend groups [lindex $finger 2] $point
+        }
+        lassign $halves a b
+        expect {[llength [dict get $groups $a]] == 2 && [llength [dict get $groups $b]] == 2} "row $r: $groups"
+        set apart [side_apart [side_centroid [dict get $groups $a]] [side_centroid [dict get $groups $b]]]
+        expect {$apart <= 10} "row $r: the halves lie $apart nm apart"
+        set plan [kaktil::tiler::net_plan [dict get $row fingers]]
+        expect {[lsearch -index 2 $plan 0] == 0 && [lsearch -start 1 -index 2 $plan 0] < 0} "row $r is not one island: $plan"
+    }
+    set rows [kaktil::tiler::side_rows loop_nmos]
+    foreach r {2 3} {
+        set plan [kaktil::tiler::net_plan [dict get [lindex $rows $r] fingers]]
+        expect {[lindex $plan 0 1] eq "VSS" && [lindex $plan 1 0] eq "VSS" && [lindex $plan 1 2] == 1} "row $r: $plan"
+    }
+}
+
+check "side cells: the layouts and their rings draw nothing above Metal2" {
+    foreach cell $side_cells {
+        foreach name [list [regsub {_(sub|nw)ring1$} $cell {}] $cell] {
+            set mag [file join $root build mag $name.mag]
+            expect {[file exists $mag]} "no layout $mag"
+            foreach {line layer} [regexp -all -inline -line {^<< (\S+) >>$} [slurp $mag]] {
+                expect {![regexp {^(via[2-4]|metal[3-5]|topmetal|mim|cap|via[tm])} $layer]} "$name draws $layer"
+            }
+        }
+    }
+}
+
+check "side cells: abutment boxes, for the floorplan" {
+    set total 0.0
+    foreach cell $side_cells {
+        lassign [cell_bbox [file join $root build mag $cell.mag] 1] x1 y1 x2 y2
+        set width [expr {$x2 - $x1}]
+        set height [expr {$y2 - $y1}]
+        expect {$width > 0 && $height > 0} "$cell: box $x1 $y1 $x2 $y2"
+        set area [expr {$width * $height}]
+        set total [expr {$total + $area}]
+        puts [format "  %-36s %7.2f x %6.2f um  %7.1f um2" $cell $width $height $area]
+    }
+    puts [format "  %-36s %27.1f um2 against the counted 3075 um2" total $total]
+}

@@ -40,6 +40,7 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 | slice array | `kaktil::tiler::slice_array` in layout/tiler/slice_array.tcl | type, W and L of a finger, bits from 1 to 7, reference (diode-connected units) an even count from 0 to 16 | S, DP, DN, Gk for each bit k, and R with a reference (Metal1 on a net's widest vertical, Metal2 for a net of one track); B (Metal1) where the array carries tap bands |
 | capacitor array | `kaktil::tiler::cap_array` in layout/tiler/cap_array.tcl | W and L of the MIM unit from 1.14 to 10 um, bits from 1 to 5, multiplier (units a half of the least section) from 1 to 16, base (units a half of the fixed section F) from 0 to 32, halves 1 or 2; at most 256 units besides the dummies | Ts and Bs of each section s (0 to bits-1, and F with a base), with P and N for halves 2, and SH (Metal3) |
 | capacitor bank | `kaktil::tiler::cap_bank` in layout/tiler/cap_array.tcl | W and L of the MIM unit as for the array, a list of 1 to 4 capacitors, each {bits multiplier base} within the array's ranges, halves 1 or 2; at most 256 units of all capacitors besides the dummies | the array's ports of each capacitor n prefixed Cn_ (C1_T0P ... C2_BFN), and one SH (Metal3); a bank of one capacitor is the capacitor array of its parameters |
+| side cell | `kaktil::tiler::side` in layout/tiler/side.tcl | part: code_nmos, code_pmos, bias_nmos, loop_nmos or loop_pmos | the biquad's nets of the part that leave the cell (Metal1 on the net's vertical, Metal2 for a net of one track) |
 | stack | `kaktil::tiler::stack` in layout/tiler/stack.tcl | a built capacitor array and a built slice array in its ring, which it must cover | the slice array's ports and the capacitor array's, SH joined to S |
 | guard ring | `kaktil::tiler::guard_ring` in layout/tiler/guard_ring.tcl | kind (substrate or nwell), the enclosed cell, spacing from the cell's box to the ring, loops (1 or 2) | the enclosed cell's ports, and B (Metal1) |
 
@@ -60,6 +61,8 @@ A capacitor bank holds several capacitors in one array, inside one ring of dummy
 A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. For a slice array (KAKTIL_SLICES, bits and reference read from the name) it assigns each device to a half of a bit by its gate and drain, or to the reference, and fails unless every group holds its count, every half of bits 1 and up and the reference lie within 10 nm of the centre of all groups, and the midpoint of P0 and N0 does. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
 
 A stack centres a capacitor array over a slice array. The slice array keeps its wiring on Metal1 and Metal2, under the array's Metal3 strips on SH, and a Via2 joins one S track to the strip above it, so that SH is the slice array's S. The stack bench (bench/stack.sp) drives the plates of the stacked test cell (one unit of 9.085 um over a one-bit NMOS slice array) and the drain track of its slices, against the same array and slice array alone, for the rows stack_shield (the plates to the slices' nets) and stack_added (what the slices add to the bottom plate) and for the sizing's extraction allowance.
+
+The side cells hold the devices of the biquad that no other tiled part holds, drawn as rows of named nets with the biquad's net names and joined in Metal1 verticals, so that they use no Metal3 and can lie under the capacitor array. code_nmos and code_pmos hold the code logic (its inverters, nand and nor flattened, the inner net of a gate named as its instance and net, such as XRNAND_X) with the bit switches and the R switches. Each row holds one size: the IS switches of 4 um, the other NMOS switches of two bits at a time in islands on shared VBF, VB0 and VSS columns, the R switches with the nand, and the inverters and the nor. bias_nmos holds the 36 IREF bias units (0.6/10) in three rows of 13 slots in islands of two, with the PMOS bias unit XMP0 at the centre and the VA unit XVS above it. The diode units (10), the R groups C (6) and D (12) and three dummies are point-symmetric about the centre. The R groups A and B (3 each) are triangles that are each other's image, one and two slots right of the centre in the outer rows and three left of it in the middle row, whose offsets along the row cancel with the island breaks counted, so that every group but XVS has its centroid on the centre. loop_nmos holds the source follower XVY (8 fingers of 10/1), its diode XVX and the loads XAL, XAO and XCL, XCO, each pair on a shared VSS column. loop_pmos holds XFI, the four 8/4 devices on VBP, and the sense devices of each loop in one island in ABBA order, the input devices outside (XAA, XAB, XAD, XAC and XCA, XCB, XCD, XCC), so that the two halves of each have one centroid. check/side_cover.tcl expands every side device of the biquad and every device of the side netlists into fingers (ng times m, each of w/ng) and fails unless both hold the same fingers with the same nets, type, W and L, B being VSS in a substrate ring and VDD in an n-well ring and a finger with gate and diffusions on one net a dummy that is left out.
 
 The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed. The capacitor bench (bench/caparray.sp) holds the 5-bit array, the biquad's C1 array and the bank of C1 and C2 to the row cap_ratio: the capacitance of each section-half is the transcapacitance between its own T and B with every other port at AC ground, and its deviation is taken against the unit fitted over all section-halves of its capacitor (in the bank, C1 and C2 each have their own unit). The mirror bench (bench/mirror.sp) holds the 7-bit I0 mirror to the row mirror_ratio: 10 uA into R with G tied to R, the outputs together at mid-window, against the drawn ratio 127/16.
 
