@@ -50,6 +50,11 @@ check "side cover: run alone on the committed netlists, it passes" {
     expect {[string match "pass side cover: *" $output]} $output
 }
 
+check "side parts: an unknown part stops" {
+    expect {[catch {kaktil::tiler::side_name nokit_part} message] && [string match "side: part = 'nokit_part' is not one of code_nmos*" $message]} $message
+    expect {[catch {kaktil::tiler::side_rows nokit_part} message] && [string match "side: part = 'nokit_part'*" $message]} $message
+}
+
 # the centre of each gate of rows as {x y}, in finger order, and the
 # centroid of a list of them
 proc side_gates {rows} {
