@@ -15,10 +15,12 @@ source [file join $here tiler mirror.tcl]
 source [file join $here tiler cap_array.tcl]
 source [file join $here tiler slice_array.tcl]
 source [file join $here tiler stack.tcl]
+source [file join $here tiler route.tcl]
+source [file join $here tiler busrow.tcl]
 
 proc build_one {words dir} {
     set procedure [lindex $words 0]
-    if {$procedure in {guard_ring row pair mirror cap_array slice_array cap_bank stack}} {
+    if {$procedure in {guard_ring row pair mirror cap_array slice_array cap_bank stack busrow}} {
         set name [kaktil::tiler::$procedure {*}[lrange $words 1 end] $dir]
         kaktil::finish $name $dir
         puts "built $name"

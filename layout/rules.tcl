@@ -28,16 +28,19 @@ namespace eval kaktil {
         M1.f 600
         M2.a 200
         M2.b 210
+        M2.c 5
         M2.c1 50
         M2.d 144000
         M3.a 200
         M3.b 210
+        M3.c 5
         M3.c1 50
         M3.d 144000
         M3.e 240
         M3.f 600
         M4.a 200
         M4.b 210
+        M4.c 5
         M4.c1 50
         M4.d 144000
         M5.a 200
@@ -96,6 +99,8 @@ namespace eval kaktil {
         Metal1 1
         Metal2 2
         Via1 0.4
+        Metal3 2
+        Via2 0.4
     }
 
     # the slice arrays' currents in uA: the sizing's unit current of I0 and
@@ -104,6 +109,7 @@ namespace eval kaktil {
     variable currents {
         kaktil.unit_typical 0.76
         kaktil.unit_most 3.04
+        kaktil.route_branch 100
     }
 }
 
@@ -187,4 +193,18 @@ namespace eval kaktil {
     dict set derived kaktil.net_track [expr {max([rule V1.a] + 2 * [rule V1.c1], \
         int(ceil([rule kaktil.slice_row_units] * $unit / [current Metal2] / [rule grid])) * [rule grid])}]
     unset cut unit name units cuts width carried
+}
+
+# routes between placed cells: a drain or source wire of M1, M2 or a switch
+# carries kaktil.route_branch, a line of Via1 or Via2 cuts carries it at the
+# kit's density over a V1.a square, and every wire is wide enough for a
+# Via2 with its endcap on both sides and for the current (Metal2 and
+# Metal3 DCCURRENTDENSITY)
+namespace eval kaktil {
+    set cut [expr {min([current Via1], [current Via2]) * 1000 * ([rule V1.a] / 1000.0) ** 2}]
+    dict set derived kaktil.route_cuts [expr {int(ceil([current kaktil.route_branch] / $cut))}]
+    set carried [expr {int(ceil([current kaktil.route_branch] / min([current Metal2], [current Metal3]) / [rule grid])) * [rule grid]}]
+    dict set derived kaktil.route_width [expr {max([rule M2.a], [rule M3.a], [rule V2.a] + 2 * [rule V2.c1], [rule V2.a] + 2 * [rule M3.c1], $carried)}]
+    dict set derived kaktil.route_space [expr {max([rule M2.b], [rule M3.b])}]
+    unset cut carried
 }

@@ -124,6 +124,17 @@ set variants(ci) {
     {cap_bank 9.085 9.085 {{2 7 14} {2 11 22}} 2}
     {cap_array 9.085 9.085 1 1 0 1}
     {stack kaktil_caparray_w9p085_l9p085_b1_m1_f0_h1 kaktil_slices_nmos_w1_l1_b1_r0_subring1}
+    {row sg13_lv_pmos 9.75 0.5 10}
+    {guard_ring nwell kaktil_row_pmos_w9p75_l0p5_n10 0.22 1}
+    {row sg13_lv_pmos 9.8 0.13 16}
+    {guard_ring nwell kaktil_row_pmos_w9p8_l0p13_n16 0.22 1}
+    {row sg13_lv_pmos 9.65 0.13 11}
+    {guard_ring nwell kaktil_row_pmos_w9p65_l0p13_n11 0.22 1}
+    {pair sg13_lv_nmos 9.4 0.13 12 1 cc none}
+    {guard_ring substrate kaktil_pair_nmos_w9p4_l0p13_f12_m1_cc_sn 0.24 1}
+    {pair sg13_lv_nmos 9.25 0.13 4 1 cc none}
+    {guard_ring substrate kaktil_pair_nmos_w9p25_l0p13_f4_m1_cc_sn 0.24 1}
+    {busrow kaktil_pair_nmos_w6p65_l0p5_f1_m1_id_sn_subring1 kaktil_row_pmos_w9p75_l0p5_n10_nwring1 kaktil_pair_nmos_w9p4_l0p13_f12_m1_cc_sn_subring1 kaktil_pair_nmos_w9p25_l0p13_f4_m1_cc_sn_subring1 kaktil_row_pmos_w9p8_l0p13_n16_nwring1 kaktil_row_pmos_w9p65_l0p13_n11_nwring1}
 }
 
 # middle values of the grid, signed off by make sweep
@@ -167,16 +178,10 @@ set variants(sweep) {
     {cap_array 9.085 9.085 2 11 22 2}
     {cap_array 5 5 3 4 8 2}
     {cap_array 3 3 2 1 0 1}
-    {row sg13_lv_pmos 9.75 0.5 10}
-    {guard_ring nwell kaktil_row_pmos_w9p75_l0p5_n10 0.22 1}
     {pair sg13_lv_nmos 9.4 0.13 12 1 cc gate}
     {guard_ring substrate kaktil_pair_nmos_w9p4_l0p13_f12_m1_cc_sg 0.24 1}
     {pair sg13_lv_nmos 9.25 0.13 4 1 cc gate}
     {guard_ring substrate kaktil_pair_nmos_w9p25_l0p13_f4_m1_cc_sg 0.24 1}
-    {row sg13_lv_pmos 9.8 0.13 16}
-    {guard_ring nwell kaktil_row_pmos_w9p8_l0p13_n16 0.22 1}
-    {row sg13_lv_pmos 9.65 0.13 11}
-    {guard_ring nwell kaktil_row_pmos_w9p65_l0p13_n11 0.22 1}
     {mim_unit 26 26}
     {mim_unit 25.81 25.81}
 }
