@@ -163,7 +163,7 @@ foreach part {common mos_finger mim_unit guard_ring via} {
     namespace eval :: [list source [file join $kaktil::test::root layout leaf $part.tcl]]
 }
 
-foreach part {row guard_ring net_rows pair mirror cap_array slice_array stack} {
+foreach part {row guard_ring net_rows pair mirror cap_array slice_array stack route busrow} {
     namespace eval :: [list source [file join $kaktil::test::root layout tiler $part.tcl]]
 }
 
@@ -190,6 +190,9 @@ proc kaktil::test::variant_name {words} {
         }
         stack {
             return [::kaktil::tiler::stack_name {*}$arguments]
+        }
+        busrow {
+            return [::kaktil::tiler::busrow_name {*}$arguments]
         }
         guard_ring {
             lassign $arguments kind cell spacing loops

@@ -41,6 +41,7 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 | capacitor array | `kaktil::tiler::cap_array` in layout/tiler/cap_array.tcl | W and L of the MIM unit from 1.14 to 10 um, bits from 1 to 5, multiplier (units a half of the least section) from 1 to 16, base (units a half of the fixed section F) from 0 to 32, halves 1 or 2; at most 256 units besides the dummies | Ts and Bs of each section s (0 to bits-1, and F with a base), with P and N for halves 2, and SH (Metal3) |
 | capacitor bank | `kaktil::tiler::cap_bank` in layout/tiler/cap_array.tcl | W and L of the MIM unit as for the array, a list of 1 to 4 capacitors, each {bits multiplier base} within the array's ranges, halves 1 or 2; at most 256 units of all capacitors besides the dummies | the array's ports of each capacitor n prefixed Cn_ (C1_T0P ... C2_BFN), and one SH (Metal3); a bank of one capacitor is the capacitor array of its parameters |
 | stack | `kaktil::tiler::stack` in layout/tiler/stack.tcl | a built capacitor array and a built slice array in its ring, which it must cover | the slice array's ports and the capacitor array's, SH joined to S |
+| bus row | `kaktil::tiler::busrow` in layout/tiler/busrow.tcl | the built cells of M1 (an interdigitated pair without shared terminals), M2, the C1 switches W10 and W11 (common-centroid pairs without shared terminals) and the C2 switches W20 and W21 (rows), each in its guard ring | INP, INN, BP, BN, OUTP, OUTN and the section nets C1S0P to C2S1N (Metal3, top edge), VG2, CB0, CB1, C0 and VSS (Metal2, left edge), C1 (Metal2, right edge) |
 | guard ring | `kaktil::tiler::guard_ring` in layout/tiler/guard_ring.tcl | kind (substrate or nwell), the enclosed cell, spacing from the cell's box to the ring, loops (1 or 2) | the enclosed cell's ports, and B (Metal1) |
 
 A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
@@ -56,6 +57,10 @@ A slice array holds the binary-weighted slices of one current source for both ha
 A capacitor array places MIM units (edge 0) on a grid inside a ring of dummy units, with both plates of every dummy on SH. Section s holds multiplier x 2^s units and F the base; with halves 2 each section is a P and an N half of that many units each. The units fill point-symmetric pairs of slots column by column, from the middle column outwards and each column from the bottom up, the least section first, so each section's centroid is the array's centre and a column holds few sections; with halves 2 one slot of a pair is P and the other N, P on the left in even columns. With halves 1 a section of odd count takes the centre slot, so only one section may be odd. Every slot is wired alike: the top plate comes down a TopMetal1 stub of the plate's width to a TopVia1 and a Metal5 bar across the slot, and the bottom plate reaches a Metal5 bar along its lower edge; a Via4 in each bar lands on the Metal4 track of its net. A column carries a track for each net that it holds, up to the top of the highest unit's bottom plate, so every unit of a section has its own top-plate track under its whole bottom plate; every top-plate track lies between two SH tracks, and a Metal5 line on SH lies between each bottom plate and the pad of the slot above; the tracks end on Metal3 buses below the array, which carry the ports. The buses are ordered T of P and B of N, SH, T of N and B of P (with halves 1: T, SH, B). A Metal3 strip under each column, tied to SH, shields the tracks and plates from what is routed beneath; TopMetal2 is left free.
 
 A capacitor bank holds several capacitors in one array, inside one ring of dummy units on one SH, and is named by the bits, multiplier and base of each capacitor in turn (kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 holds the biquad's C1 and C2). The sections of the first capacitor fill the slots from the centre as the array's do, and those of the next fill the slots around them, so every section of every capacitor is point-symmetric about the centre and two capacitors meet along few units. Taking the sections in turn by bit instead would set units of the two capacitors side by side across most of the array, and the plates of neighbouring units couple, which between two capacitors is a path between their nodes. A column carries tracks only for the nets of the units that it holds, so no track of one capacitor runs under a unit of another. The buses of each capacitor are ordered as in the array, with an SH bus between two capacitors, so that no bus lies beside a bus of another capacitor; every SH track joins each SH bus.
+
+The router of layout/tiler/route.tcl places built cells by the lower left corner of their abutment box, mirrored left to right within the box where asked, and reads their port labels in the placing cell's coordinates. It draws straight wires of kaktil.route_width on Metal2, Metal3 or Metal4 and joins a port or a track to the metal above it with a line of cuts across the port's centre, the first cut on a given x and the others stepping left or right along the port, with a pad on every metal between. A pad has the endcap enclosure along the line and the least enclosure across it, and the least area of its metal unless a wire covers it. A line on a Metal1 port must lie on the port, and a line on a Metal2 port may run on past the port's end. Every shape carries its net, and the router fails where a shape lies closer than its layer's space to a shape of another net, the placed cells' shapes included (a cell's shape takes the net of a port that a line joined). A wire that carries a drain or source current of kaktil.route_branch (100 uA, the most that M1, M2 and a switch carry in a half) gets kaktil.route_cuts (7) cuts in every line, from the Via1 and Via2 current density of the kit's technology LEF over a V1.a square; a gate, a well or a substrate ring gets one cut. kaktil.route_width (0.29 um) holds a Via2 with its endcap on both sides and is above the width that the current needs on Metal2 and Metal3.
+
+The bus row holds the parts of the biquad that lie under the capacitor array's bus header (*Biquad*, Floorplan). M1 stands on the differential axis with W10 on its left and W11 on its right, the space beside W11 made up to the width of W10. The parts on node BP (M2P, W20N and W21N, each a row in its n-well ring with the ring on its source) stand on the left and those on node BN on the right, mirrored about the axis, M2 nearest it, and kaktil.busrow_gap (5 um) lies between any two boxes. Each port reaches a Metal2 track through a Metal3 drop: drains, sources and wells a channel above the parts (INN, INP and node B), gates and substrate rings a channel below them (C0 and C1, CB1, CB0, VG2 and VSS), one track a net, with BP and BN on one track height either side of the axis. A line of drain or source cuts runs along its port away from every drop that crosses the port's height. The section nets, OUTP and OUTN go straight up from their drain to the top edge, node B leaves from M1's drops, INP from W10's and INN from W11's. The gate lines and VSS run from edge to edge, C0 to the left edge and C1 to the right edge. Where two mirror nets meet their ports or tracks at different heights, as DA and DB of a pair do, the drops of both reach the farther of the two, so both nets have one length. The C1 switches are pairs without shared terminals because the sources of W10P and W10N are INN and INP. check/centroid.tcl and check/ring_check.tcl judge the parts, not the row: the centroid check reads a pair's ports, and the ring check finds the row's nine closed loops but requires every loop to enclose all the devices.
 
 A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. For a slice array (KAKTIL_SLICES, bits and reference read from the name) it assigns each device to a half of a bit by its gate and drain, or to the reference, and fails unless every group holds its count, every half of bits 1 and up and the reference lie within 10 nm of the centre of all groups, and the midpoint of P0 and N0 does. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
 
