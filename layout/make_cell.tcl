@@ -19,10 +19,17 @@ source [file join $here tiler side.tcl]
 source [file join $here tiler route.tcl]
 source [file join $here tiler busrow.tcl]
 
+# a tiler call may end in one more word, the options that its procedure
+# takes after the folder
 proc build_one {words dir} {
     set procedure [lindex $words 0]
     if {$procedure in {guard_ring row pair mirror cap_array slice_array cap_bank stack side busrow}} {
-        set name [kaktil::tiler::$procedure {*}[lrange $words 1 end] $dir]
+        set arguments [list {*}[lrange $words 1 end] $dir]
+        set parameters [info args kaktil::tiler::$procedure]
+        if {[lindex $parameters end] eq "options" && [llength $arguments] == [llength $parameters]} {
+            set arguments [concat [lrange $arguments 0 end-2] [lrange $arguments end end] [lrange $arguments end-1 end-1]]
+        }
+        set name [kaktil::tiler::$procedure {*}$arguments]
         kaktil::finish $name $dir
         puts "built $name"
         return

@@ -31,6 +31,7 @@ namespace eval kaktil {
         M2.c 5
         M2.c1 50
         M2.d 144000
+        M2.e 240
         M3.a 200
         M3.b 210
         M3.c 5
@@ -111,6 +112,16 @@ namespace eval kaktil {
         kaktil.unit_most 3.04
         kaktil.route_branch 100
     }
+
+    # the bus row's DC currents in uA a half at the top code (G = 127,
+    # R = 1) and the sizing's unit current: M1 carries I0, a unit a slice,
+    # and M2 IF less I0, twice a unit less one; the capacitor switches
+    # carry none. kaktil.route_branch covers both.
+    set top 127
+    dict set currents kaktil.m1_branch [expr {$top * [dict get $currents kaktil.unit_typical]}]
+    dict set currents kaktil.m2_branch [expr {$top * (2 - 1) * [dict get $currents kaktil.unit_typical]}]
+    unset top
+    dict set currents kaktil.switch_branch 0
 }
 
 proc kaktil::rule {name} {
@@ -138,6 +149,19 @@ proc kaktil::current {name} {
         }
     }
     error "unknown current figure '$name'"
+}
+
+# the current of one square Via1 cut (V1.a) at the kit's density, in uA,
+# and the count of such cuts that carry current uA
+proc kaktil::via1_cut {} {
+    return [expr {[current Via1] * 1000 * ([rule V1.a] / 1000.0) ** 2}]
+}
+
+proc kaktil::via1_cuts {current} {
+    if {![string is double -strict $current] || $current < 0} {
+        error "current = '$current' is not a current in uA"
+    }
+    return [expr {max(1, int(ceil($current / [via1_cut] - 1e-9)))}]
 }
 
 proc kaktil::rule_names {} {

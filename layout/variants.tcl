@@ -76,7 +76,7 @@ set variants(ci) {
     {guard_ring nwell kaktil_row_pmos_w5p45_l2_n1 0.22 2}
     {guard_ring nwell kaktil_row_pmos_w5p45_l2_n16 0.22 1}
     {guard_ring nwell kaktil_row_pmos_w5p45_l2_n16 0.22 2}
-    {pair sg13_lv_nmos 6.65 0.5 1 1 id none}
+    {pair sg13_lv_nmos 6.65 0.5 1 1 id none {current kaktil.m1_branch}}
     {pair sg13_lv_pmos 9.75 0.5 10 1 cc none}
     {pair sg13_lv_nmos 1 0.13 2 1 cc source}
     {pair sg13_lv_pmos 2 0.5 3 1 cc gate}
@@ -134,7 +134,7 @@ set variants(ci) {
     {guard_ring substrate kaktil_side_bias_nmos 0.24 1}
     {guard_ring substrate kaktil_side_loop_nmos 0.24 1}
     {guard_ring nwell kaktil_side_loop_pmos 0.22 1}
-    {row sg13_lv_pmos 9.75 0.5 10}
+    {row sg13_lv_pmos 9.75 0.5 10 {current kaktil.m2_branch}}
     {guard_ring nwell kaktil_row_pmos_w9p75_l0p5_n10 0.22 1}
     {row sg13_lv_pmos 9.8 0.13 16}
     {guard_ring nwell kaktil_row_pmos_w9p8_l0p13_n16 0.22 1}

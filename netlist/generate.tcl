@@ -130,8 +130,9 @@ proc kaktil::netlist::variant {words} {
         }
         pair {
             lassign $arguments type w l fingers multiplier arrangement share
-            dict set cells [kaktil::tiler::pair_name {*}$arguments] [net_rows $type [kaktil::tiler::pair_net_rows $w $l $fingers $multiplier $arrangement $share]]
-            dict set ports [kaktil::tiler::pair_name {*}$arguments] [kaktil::tiler::pair_ports [lindex $arguments end]]
+            set name [kaktil::tiler::pair_name {*}[lrange $arguments 0 6]]
+            dict set cells $name [net_rows $type [kaktil::tiler::pair_net_rows $w $l $fingers $multiplier $arrangement $share]]
+            dict set ports $name [kaktil::tiler::pair_ports $share]
             return {}
         }
         mirror {

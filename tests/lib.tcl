@@ -171,10 +171,10 @@ proc kaktil::test::variant_name {words} {
     set arguments [lrange $words 1 end]
     switch [lindex $words 0] {
         row {
-            return [::kaktil::tiler::row_name {*}$arguments]
+            return [::kaktil::tiler::row_name {*}[lrange $arguments 0 3]]
         }
         pair {
-            return [::kaktil::tiler::pair_name {*}$arguments]
+            return [::kaktil::tiler::pair_name {*}[lrange $arguments 0 6]]
         }
         mirror {
             return [::kaktil::tiler::mirror_name {*}$arguments]

@@ -147,6 +147,9 @@ proc busrow_area {pieces {side all} {x 0}} {
 
 set probe_dir [scratch busrow_probe]
 set probe_pair kaktil_pair_nmos_w6p65_l0p5_f1_m1_id_sn_subring1
+# the probe's track height, 4 um above the pair
+lassign [dict get [kaktil::tiler::mag_figures [file join $root build mag $probe_pair.mag]] box] probe_x1 probe_y1 probe_x2 probe_y2
+set probe_track [expr {$probe_y2 - $probe_y1 + 4000}]
 foreach file [glob -directory [file join $root build mag] *.mag] {
     file copy -force $file $probe_dir
 }
@@ -163,11 +166,11 @@ check "router: a wire between two labels lies on its layers at the rule width, w
         set xb \[expr {(\$x1 + \$x2) / 2}\]
         set ya \[kaktil::route::tap N a DA \$xa metal3 3 1 1\]
         set yb \[kaktil::route::tap N b DA \$xb metal3 3 -1 1\]
-        kaktil::route::cut_line N \$xa 15000 metal2 metal3 3 1 1
-        kaktil::route::cut_line N \$xb 15000 metal2 metal3 3 -1 1
-        kaktil::route::segment N metal3 \$xa \$ya \$xa 15000
-        kaktil::route::segment N metal3 \$xb \$yb \$xb 15000
-        kaktil::route::segment N metal2 \$xa 15000 \$xb 15000
+        kaktil::route::cut_line N \$xa $probe_track metal2 metal3 3 1 1
+        kaktil::route::cut_line N \$xb $probe_track metal2 metal3 3 -1 1
+        kaktil::route::segment N metal3 \$xa \$ya \$xa $probe_track
+        kaktil::route::segment N metal3 \$xb \$yb \$xb $probe_track
+        kaktil::route::segment N metal2 \$xa $probe_track \$xb $probe_track
         set found \[kaktil::route::clearance\]
         if {\[llength \$found\]} {error \$found}
         kaktil::finish probe_wire \$dir
@@ -182,18 +185,18 @@ check "router: a wire between two labels lies on its layers at the rule width, w
         set found 0
         foreach rect [dict get $paint metal3] {
             lassign $rect x1 y1 x2 y2
-            if {$x1 == $x - $half && $x2 == $x + $half && $y2 == 15000 + $half} {
+            if {$x1 == $x - $half && $x2 == $x + $half && $y2 == $probe_track + $half} {
                 incr found
             }
         }
         expect {$found == 1} "no Metal3 drop of $width nm at x = $x up to the track"
     }
     # the cuts split the track's paint, so its edges are looked for apart
-    foreach edge [list [expr {15000 - $half}] [expr {15000 + $half}]] {
+    foreach edge [list [expr {$probe_track - $half}] [expr {$probe_track + $half}]] {
         set found 0
         foreach rect [dict get $paint metal2] {
             lassign $rect x1 y1 x2 y2
-            if {($y1 == $edge || $y2 == $edge) && $y1 >= 15000 - $half && $y2 <= 15000 + $half && $x1 <= $xa && $x2 >= $xb} {
+            if {($y1 == $edge || $y2 == $edge) && $y1 >= $probe_track - $half && $y2 <= $probe_track + $half && $x1 <= $xa && $x2 >= $xb} {
                 incr found
             }
         }

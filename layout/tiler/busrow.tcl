@@ -18,12 +18,14 @@
 namespace eval kaktil::tiler {
     variable busrow_gap 5000
     variable busrow_ports {INP INN BP BN OUTP OUTN VG2 C0 C1 CB0 CB1 C1S0P C1S0N C1S1P C1S1N C2S0P C2S0N C2S1P C2S1N VSS}
+    # the tracks that run on to the sides of the row
+    variable busrow_sides {C0 left C1 right VG2 both CB0 both CB1 both VSS both}
 }
 
 # total channel width of the devices of a built pair half or row, in um
 proc kaktil::tiler::busrow_width {cell} {
     if {[regexp {^kaktil_pair_[np]mos_w([0-9p]+)_l[0-9p]+_f(\d+)_m(\d+)_(id|cc)_[a-z]+_(?:sub|nw)ring1$} $cell -> w fingers multiplier arrangement]} {
-        set count [expr {$fingers * $multiplier * ($arrangement eq "cc" && $fingers % 2 ? 2 : 1)}]
+        set count [pair_half_fingers $fingers $multiplier $arrangement]
     } elseif {[regexp {^kaktil_row_[np]mos_w([0-9p]+)_l[0-9p]+_n(\d+)_(?:sub|nw)ring1$} $cell -> w count]} {
     } else {
         error "busrow: cell = '$cell' is not a ringed pair or row"
@@ -67,9 +69,54 @@ proc kaktil::tiler::busrow_drop {net instance x taps joins {reach {}} {exit 0}} 
     return [dict create net $net instance $instance x $x taps $taps joins $joins reach $reach exit $exit]
 }
 
+# the drops of the parts, each in its part's own coordinates with the
+# sides as drawn unmirrored
+proc kaktil::tiler::busrow_drops {parts dir} {
+    set pitch [expr {[kaktil::rule kaktil.route_width] + [kaktil::rule kaktil.route_space]}]
+    set cuts [kaktil::rule kaktil.route_cuts]
+    set drops {}
+    foreach part $parts {
+        lassign $part instance cell place nets
+        set labels [port_labels [file join $dir $cell.mag]]
+        set b [lsearch -inline -index 0 $labels B]
+        set c [expr {([lindex $b 2] + [lindex $b 4]) / 2}]
+        set net [lindex [dict get $nets B] 0]
+        if {$place in {centre left right}} {
+            set p [expr {$pitch / 2}]
+            set q [expr {3 * $pitch / 2}]
+            lappend drops [busrow_drop VSS $instance $c {{B 1 0}} {{VSS 1 0}}]
+        }
+        switch -- $place {
+            centre {
+                lappend drops [busrow_drop BP $instance [expr {$c - $p}] [list {GB 1 0} [list DA $cuts -1]] [list [list BP $cuts -1]] {} 1]
+                lappend drops [busrow_drop BN $instance [expr {$c + $p}] [list {GA 1 0} [list DB $cuts 1]] [list [list BN $cuts 1]] {{m1 GB}} 1]
+                lappend drops [busrow_drop INP $instance [expr {$c - $q}] [list [list SA $cuts -1]] [list [list INP $cuts -1]]]
+                lappend drops [busrow_drop INN $instance [expr {$c + $q}] [list [list SB $cuts 1]] [list [list INN $cuts 1]] {{m1 SA} INP}]
+            }
+            left - right {
+                set gate [dict get $nets GA]
+                lappend drops [busrow_drop $gate $instance [expr {$c - $pitch}] {{GA 1 0} {GB 1 0}} [list [list $gate 1 0]]]
+                lappend drops [busrow_drop [dict get $nets DA] $instance [expr {$c - $p}] [list [list DA $cuts -1]] {} {} 1]
+                lappend drops [busrow_drop [dict get $nets DB] $instance [expr {$c + $p}] [list [list DB $cuts 1]] {} [list [list $instance DA]] 1]
+                set exit [expr {$place eq "left"}]
+                lappend drops [busrow_drop INN $instance [expr {$c - $q}] [list [list SA $cuts -1]] [list [list INN $cuts -1]] {INP} [expr {!$exit}]]
+                lappend drops [busrow_drop INP $instance [expr {$c + $q}] [list [list SB $cuts 1]] [list [list INP $cuts 1]] [list [list $instance SA]] $exit]
+            }
+            default {
+                lappend drops [busrow_drop $net $instance $c [list {B 1 0} [list S $cuts -1]] [list [list $net $cuts -1]]]
+                lappend drops [busrow_drop [dict get $nets D] $instance [expr {$c + $pitch}] [list [list D $cuts 1]] {} {} 1]
+                set gate [dict get $nets G]
+                lappend drops [busrow_drop $gate $instance [expr {$c - $pitch}] {{G 1 0}} [list [list $gate 1 0]]]
+            }
+        }
+    }
+    return $drops
+}
+
 proc kaktil::tiler::busrow {m1 m2 w10 w11 w20 w21 dir} {
     variable busrow_gap
     variable busrow_ports
+    variable busrow_sides
     set name [busrow_name $m1 $m2 $w10 $w11 $w20 $w21]
     set parts [busrow_parts $m1 $m2 $w10 $w11 $w20 $w21]
     set pitch [expr {[kaktil::rule kaktil.route_width] + [kaktil::rule kaktil.route_space]}]
@@ -146,43 +193,7 @@ proc kaktil::tiler::busrow {m1 m2 w10 w11 w20 w21 dir} {
     }
     set edge [expr {$top + $pitch}]
 
-    # drops in each part's own coordinates, sides as drawn unmirrored
-    set drops {}
-    foreach part $parts {
-        lassign $part instance cell place nets
-        set labels [port_labels [file join $dir $cell.mag]]
-        set b [lsearch -inline -index 0 $labels B]
-        set c [expr {([lindex $b 2] + [lindex $b 4]) / 2}]
-        set net [lindex [dict get $nets B] 0]
-        if {$place in {centre left right}} {
-            set p [expr {$pitch / 2}]
-            set q [expr {3 * $pitch / 2}]
-            lappend drops [busrow_drop VSS $instance $c {{B 1 0}} {{VSS 1 0}}]
-        }
-        switch -- $place {
-            centre {
-                lappend drops [busrow_drop BP $instance [expr {$c - $p}] [list {GB 1 0} [list DA $cuts -1]] [list [list BP $cuts -1]] {} 1]
-                lappend drops [busrow_drop BN $instance [expr {$c + $p}] [list {GA 1 0} [list DB $cuts 1]] [list [list BN $cuts 1]] {{m1 GB}} 1]
-                lappend drops [busrow_drop INP $instance [expr {$c - $q}] [list [list SA $cuts -1]] [list [list INP $cuts -1]]]
-                lappend drops [busrow_drop INN $instance [expr {$c + $q}] [list [list SB $cuts 1]] [list [list INN $cuts 1]] {{m1 SA} INP}]
-            }
-            left - right {
-                set gate [dict get $nets GA]
-                lappend drops [busrow_drop $gate $instance [expr {$c - $pitch}] {{GA 1 0} {GB 1 0}} [list [list $gate 1 0]]]
-                lappend drops [busrow_drop [dict get $nets DA] $instance [expr {$c - $p}] [list [list DA $cuts -1]] {} {} 1]
-                lappend drops [busrow_drop [dict get $nets DB] $instance [expr {$c + $p}] [list [list DB $cuts 1]] {} [list [list $instance DA]] 1]
-                set exit [expr {$place eq "left"}]
-                lappend drops [busrow_drop INN $instance [expr {$c - $q}] [list [list SA $cuts -1]] [list [list INN $cuts -1]] {INP} [expr {!$exit}]]
-                lappend drops [busrow_drop INP $instance [expr {$c + $q}] [list [list SB $cuts 1]] [list [list INP $cuts 1]] [list [list $instance SA]] $exit]
-            }
-            default {
-                lappend drops [busrow_drop $net $instance $c [list {B 1 0} [list S $cuts -1]] [list [list $net $cuts -1]]]
-                lappend drops [busrow_drop [dict get $nets D] $instance [expr {$c + $pitch}] [list [list D $cuts 1]] {} {} 1]
-                set gate [dict get $nets G]
-                lappend drops [busrow_drop $gate $instance [expr {$c - $pitch}] {{G 1 0}} [list [list $gate 1 0]]]
-            }
-        }
-    }
+    set drops [busrow_drops $parts $dir]
 
     # each drop: its taps, its joins to the tracks and the Metal3 between
     set ends [dict create]
@@ -225,14 +236,15 @@ proc kaktil::tiler::busrow {m1 m2 w10 w11 w20 w21 dir} {
             error "busrow: no drop joins the $net track"
         }
         set xs [dict get $ends $net]
-        if {$net in {C0 VG2 CB0 CB1 VSS}} {
+        set side [expr {[dict exists $busrow_sides $net] ? [dict get $busrow_sides $net] : ""}]
+        if {$side in {left both}} {
             lappend xs $half
             dict lappend exits $net [list metal2 0 [expr {$y - $half}] [expr {2 * $half}] [expr {$y + $half}]]
         }
-        if {$net in {C1 VG2 CB0 CB1 VSS}} {
+        if {$side in {right both}} {
             lappend xs [expr {$total - $half}]
         }
-        if {$net eq "C1"} {
+        if {$side eq "right"} {
             dict lappend exits $net [list metal2 [expr {$total - 2 * $half}] [expr {$y - $half}] $total [expr {$y + $half}]]
         }
         kaktil::route::segment $net metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y

@@ -6,7 +6,9 @@
 # tied to the column beside it. Drains and sources reach Metal2 tracks
 # above the row and gates Metal2 tracks below it, one track a net, through
 # a Via1 on each column or gate; a column that serves two fingers gets two
-# cuts. Every track spans the same length, and Metal3 verticals join the
+# cuts. A row's cuts (a dict of net to Via1 cuts a finger) stack that many
+# cuts along each column of the net, on a track tall enough for them.
+# Every track spans the same length, and Metal3 verticals join the
 # tracks of a net that runs in more than one row, or with the option
 # verticals Metal1 verticals at the right end, the tap bands being joined
 # on Metal1 at the left end.
@@ -61,14 +63,34 @@ proc kaktil::tiler::island_plan {fingers islands} {
     return $plan
 }
 
+# the Via1 cuts a finger that a row stacks along the columns of net
+proc kaktil::tiler::net_cuts {row net} {
+    if {[dict exists $row cuts $net]} {
+        set cuts [dict get $row cuts $net]
+        if {![string is integer -strict $cuts] || $cuts < 1} {
+            error "net_rows: cuts = '$cuts' of $net is not a count of cuts"
+        }
+        return $cuts
+    }
+    return 1
+}
+
+# the height of a track that holds a stack of cuts Via1 cuts
+proc kaktil::tiler::track_height {cuts} {
+    return [expr {max([kaktil::rule kaktil.net_track], $cuts * [kaktil::rule V1.a] + ($cuts - 1) * [kaktil::rule V1.b] + 2 * [kaktil::rule V1.c1])}]
+}
+
 # the drawn plan in nanometres. rows: dicts of w, l, fingers ({gate source
-# drain} each), above and below (the nets of its tracks in order). Returns
-# the fingers as {row x mirrored left_dummy right_dummy gate left right},
-# x the left edge of the finger's box; columns as {row x net fingers};
-# gates as {row x net}; and each row's base, tracks and width.
+# drain} each), above and below (the nets of its tracks in order), and
+# cuts. Returns the fingers as {row x mirrored left_dummy right_dummy gate
+# left right}, x the left edge of the finger's box; columns as {row x net
+# fingers cuts}, cuts those a finger stacks; gates as {row x net}; and
+# each row's base, tracks and width. A track taller than kaktil.net_track
+# keeps the wide-line space M2.e to its neighbours.
 proc kaktil::tiler::net_layout {rows} {
     set track [kaktil::rule kaktil.net_track]
     set space [kaktil::rule M2.b]
+    set after $space
     set placed {}
     set columns {}
     set gates {}
@@ -83,6 +105,7 @@ proc kaktil::tiler::net_layout {rows} {
             set y1 [expr {$y0 + [kaktil::rule kaktil.ring_width]}]
             lappend figures [dict create tap [dict get $row tap] y0 $y0 y1 $y1]
             set top [expr {$y1 + $gap - $space}]
+            set after $space
             incr r
             continue
         }
@@ -97,9 +120,16 @@ proc kaktil::tiler::net_layout {rows} {
         # rows of one kind keep one pitch
         set above {}
         set places [expr {[dict exists $row above_places] ? [dict get $row above_places] : [llength [dict get $row above]]}]
+        set y0 [dict get $finger strap0]
+        set wide 0
         for {set t 0} {$t < $places} {incr t} {
-            set y0 [expr {[dict get $finger strap0] + $t * ($track + $space)}]
-            lappend above [list $y0 [expr {$y0 + $track}]]
+            set height [track_height [net_cuts $row [lindex [dict get $row above] $t]]]
+            if {$t > 0} {
+                incr y0 [expr {$wide || $height > $track ? [kaktil::rule M2.e] : $space}]
+            }
+            lappend above [list $y0 [expr {$y0 + $height}]]
+            incr y0 $height
+            set wide [expr {$height > $track}]
         }
         set below {}
         set places [expr {[dict exists $row below_places] ? [dict get $row below_places] : [llength [dict get $row below]]}]
@@ -109,9 +139,10 @@ proc kaktil::tiler::net_layout {rows} {
         }
         set low [expr {min([dict get $finger gate_bar0], [lindex $below end 0])}]
         if {[info exists top]} {
-            set base [expr {$top + $space - $low}]
+            set base [expr {$top + $after - $low}]
         }
         set top [expr {$base + max([dict get $finger pad1], [lindex $above end 1])}]
+        set after [expr {$wide ? [kaktil::rule M2.e] : $space}]
 
         set plan [net_plan [dict get $row fingers]]
         if {[dict exists $row islands]} {
@@ -132,9 +163,9 @@ proc kaktil::tiler::net_layout {rows} {
             if {$shared} {
                 lset columns end 3 [expr {[lindex $columns end 3] + 1}]
             } else {
-                lappend columns [list $r $column $left 1]
+                lappend columns [list $r $column $left 1 [net_cuts $row $left]]
             }
-            lappend columns [list $r [expr {$column + $pitch}] $right 1]
+            lappend columns [list $r [expr {$column + $pitch}] $right 1 [net_cuts $row $right]]
             lappend gates [list $r [expr {$column + $pitch / 2}] $gate]
             incr x [expr {$pitch * (1 + $first + $last)}]
         }
@@ -169,19 +200,23 @@ proc kaktil::tiler::track {name rows figures r side net} {
     return [list $y0 $y1 $far]
 }
 
-# a pad of n Via1 cuts side by side on Metal1, centred at x, over y0..y1;
-# returns its half width
-proc kaktil::tiler::via1_pad {x y0 y1 n} {
+# a pad of n Via1 cuts side by side on Metal1, high of them stacked,
+# centred at x, over y0..y1; returns its half width
+proc kaktil::tiler::via1_pad {x y0 y1 n {high 1}} {
     set cut [kaktil::rule V1.a]
     set gap [kaktil::rule V1.b]
     set border [dict get $kaktil::vias metal1 border]
     set span [expr {$n * $cut + ($n - 1) * $gap}]
+    set stack [expr {$high * $cut + ($high - 1) * $gap}]
     set x0 [expr {$x - $span / 2}]
     kaktil::rect metal1 [expr {$x0 - [kaktil::rule V1.c]}] $y0 [expr {$x0 + $span + [kaktil::rule V1.c]}] $y1
-    set cy [expr {($y0 + $y1) / 2}]
-    for {set i 0} {$i < $n} {incr i} {
-        set cx [expr {$x0 + $i * ($cut + $gap)}]
-        kaktil::rect via1 [expr {$cx - $border}] [expr {$cy - $cut / 2 - $border}] [expr {$cx + $cut + $border}] [expr {$cy + $cut / 2 + $border}]
+    set c0 [expr {($y0 + $y1) / 2 - $stack / 2}]
+    for {set j 0} {$j < $high} {incr j} {
+        set cy [expr {$c0 + $j * ($cut + $gap)}]
+        for {set i 0} {$i < $n} {incr i} {
+            set cx [expr {$x0 + $i * ($cut + $gap)}]
+            kaktil::rect via1 [expr {$cx - $border}] [expr {$cy - $border}] [expr {$cx + $cut + $border}] [expr {$cy + $cut + $border}]
+        }
     }
     return [expr {$span / 2 + [kaktil::rule V1.c]}]
 }
@@ -289,7 +324,7 @@ proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
     # columns up to their tracks, gates down to theirs
     set reach 0
     foreach entry [dict get $layout columns] {
-        lassign $entry r x net count
+        lassign $entry r x net count high
         set figure [lindex $figures $r]
         set base [dict get $figure base]
         set finger [dict get $figure finger]
@@ -301,7 +336,7 @@ proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
         } elseif {$y0 > $top} {
             kaktil::rect metal1 [expr {$x - $half}] [expr {$base + $top}] [expr {$x + $half}] [expr {$base + $y0}]
         }
-        set reach [expr {max($reach, [via1_pad $x [expr {$base + $y0}] [expr {$base + $y1}] $count])}]
+        set reach [expr {max($reach, [via1_pad $x [expr {$base + $y0}] [expr {$base + $y1}] $count $high])}]
     }
     foreach entry [dict get $layout gates] {
         lassign $entry r x net

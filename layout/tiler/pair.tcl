@@ -72,8 +72,20 @@ proc kaktil::tiler::pair_tracks {share index} {
     return [list $above $below]
 }
 
-# the rows of a pair for layout/tiler/net_rows.tcl
-proc kaktil::tiler::pair_net_rows {w l fingers multiplier arrangement share} {
+# the fingers of one half
+proc kaktil::tiler::pair_half_fingers {fingers multiplier arrangement} {
+    return [expr {$fingers * $multiplier * ($arrangement eq "cc" && $fingers % 2 ? 2 : 1)}]
+}
+
+# the Via1 cuts a finger that carry current uA a half through the drain
+# and source joins of a pair, from the rule table
+proc kaktil::tiler::pair_cuts {fingers multiplier arrangement current} {
+    return [kaktil::via1_cuts [expr {double($current) / [pair_half_fingers $fingers $multiplier $arrangement]}]]
+}
+
+# the rows of a pair for layout/tiler/net_rows.tcl, cuts Via1 cuts a
+# finger on every drain and source column
+proc kaktil::tiler::pair_net_rows {w l fingers multiplier arrangement share {cuts 1}} {
     set rows {}
     set r 0
     foreach row [pair_rows $fingers $multiplier $arrangement] {
@@ -95,16 +107,26 @@ proc kaktil::tiler::pair_net_rows {w l fingers multiplier arrangement share} {
                 dict set reach $net $index
             }
         }
-        lappend rows [dict create w $w l $l fingers $nets above $above below $below reach $reach]
+        set row [dict create w $w l $l fingers $nets above $above below $below reach $reach]
+        if {$cuts > 1} {
+            dict set row cuts [dict create {*}[concat {*}[lmap net $above {list $net $cuts}]]]
+        }
+        lappend rows $row
         incr r
     }
     return $rows
 }
 
-proc kaktil::tiler::pair {type w l fingers multiplier arrangement share dir} {
+# options may hold current, the rule table's name of the DC current of a
+# half in uA, which sets the Via1 cuts of the drain and source joins
+proc kaktil::tiler::pair {type w l fingers multiplier arrangement share dir {options {}}} {
     pair_check $type $w $l $fingers $multiplier $arrangement $share
     set name [pair_name $type $w $l $fingers $multiplier $arrangement $share]
-    set rows [pair_net_rows $w $l $fingers $multiplier $arrangement $share]
+    set cuts 1
+    if {[dict exists $options current]} {
+        set cuts [pair_cuts $fingers $multiplier $arrangement [kaktil::current [dict get $options current]]]
+    }
+    set rows [pair_net_rows $w $l $fingers $multiplier $arrangement $share $cuts]
     set ports [pair_ports $share]
     net_cell $name $type $rows $dir $ports [lsearch -all -inline -glob $ports *B]
     return $name
