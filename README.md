@@ -47,7 +47,7 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 
 A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
 
-Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. Metal3 verticals at the ends join the tracks of a net that runs in more than one row. With the option verticals (slice arrays), Metal1 verticals right of the tap bands join them instead, in a given order and width with Via1 cuts across each vertical, the bands join in a Metal1 vertical at their left end, and a net's port lies on its widest vertical, so the cell uses no layer above Metal2.
+Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. A row may instead stack several cuts a finger along each column of a net, on a track of that net tall enough for them, and such a track keeps the wide-line space M2.e to the tracks beside it. Metal3 verticals at the ends join the tracks of a net that runs in more than one row. With the option verticals (slice arrays), Metal1 verticals right of the tap bands join them instead, in a given order and width with Via1 cuts across each vertical, the bands join in a Metal1 vertical at their left end, and a net's port lies on its widest vertical, so the cell uses no layer above Metal2.
 
 A pair puts half A and half B in ABAB or ABBA order. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. The tracks of the two halves take turns in order from row to row, and the verticals of half A stand on the left and those of half B on the right. The stubs of both halves to one terminal reach the farther of that terminal's two tracks, so every stub of a terminal has one length, and each half's stub crosses the other half's track once.
 
@@ -61,7 +61,9 @@ A capacitor bank holds several capacitors in one array, inside one ring of dummy
 
 The router of layout/tiler/route.tcl places built cells by the lower left corner of their abutment box, mirrored left to right within the box where asked, and reads their port labels in the placing cell's coordinates. It draws straight wires of kaktil.route_width on Metal2, Metal3 or Metal4 and joins a port or a track to the metal above it with a line of cuts across the port's centre, the first cut on a given x and the others stepping left or right along the port, with a pad on every metal between. A pad has the endcap enclosure along the line and the least enclosure across it, and the least area of its metal unless a wire covers it. A line on a Metal1 port must lie on the port, and a line on a Metal2 port may run on past the port's end. Every shape carries its net, and the router fails where a shape lies closer than its layer's space to a shape of another net, the placed cells' shapes included (a cell's shape takes the net of a port that a line joined). A wire that carries a drain or source current of kaktil.route_branch (100 uA, the most that M1, M2 and a switch carry in a half) gets kaktil.route_cuts (7) cuts in every line, from the Via1 and Via2 current density of the kit's technology LEF over a V1.a square; a gate, a well or a substrate ring gets one cut. kaktil.route_width (0.29 um) holds a Via2 with its endcap on both sides and is above the width that the current needs on Metal2 and Metal3.
 
-The bus row holds the parts of the biquad that lie under the capacitor array's bus header (*Biquad*, Floorplan). M1 stands on the differential axis with W10 on its left and W11 on its right, the space beside W11 made up to the width of W10. The parts on node BP (M2P, W20N and W21N, each a row in its n-well ring with the ring on its source) stand on the left and those on node BN on the right, mirrored about the axis, M2 nearest it, and kaktil.busrow_gap (5 um) lies between any two boxes. Each port reaches a Metal2 track through a Metal3 drop: drains, sources and wells a channel above the parts (INN, INP and node B), gates and substrate rings a channel below them (C0 and C1, CB1, CB0, VG2 and VSS), one track a net, with BP and BN on one track height either side of the axis. A line of drain or source cuts runs along its port away from every drop that crosses the port's height. The section nets, OUTP and OUTN go straight up from their drain to the top edge, node B leaves from M1's drops, INP from W10's and INN from W11's. The gate lines and VSS run from edge to edge, C0 to the left edge and C1 to the right edge. Where two mirror nets meet their ports or tracks at different heights, as DA and DB of a pair do, the drops of both reach the farther of the two, so both nets have one length. The C1 switches are pairs without shared terminals because the sources of W10P and W10N are INN and INP. check/centroid.tcl and check/ring_check.tcl judge the parts, not the row: the centroid check reads a pair's ports, and the ring check finds the row's nine closed loops but requires every loop to enclose all the devices.
+The bus row holds the parts of the biquad that lie under the capacitor array's bus header (*Biquad*, Floorplan). M1 stands on the differential axis with W10 on its left and W11 on its right, the space beside W11 made up to the width of W10. The parts on node BP (M2P, W20N and W21N, each a row in its n-well ring with the ring on its source) stand on the left and those on node BN on the right, mirrored about the axis, M2 nearest it, and kaktil.busrow_gap (5 um) lies between any two boxes. Each port reaches a Metal2 track through a Metal3 drop: drains, sources and wells a channel above the parts (INN, INP and node B), gates and substrate rings a channel below them (C0 and C1, CB1, CB0, VG2 and VSS), one track a net, with BP and BN on one track height either side of the axis. A line of drain or source cuts runs along its port away from every drop that crosses the port's height. The section nets, OUTP and OUTN go straight up from their drain to the top edge, node B leaves from M1's drops, INP from W10's and INN from W11's. The gate lines and VSS run from edge to edge, C0 to the left edge and C1 to the right edge. Where two mirror nets meet their ports or tracks at different heights, as DA and DB of a pair do, the drops of both reach the farther of the two, so both nets have one length. The C1 switches are pairs without shared terminals because the sources of W10P and W10N are INN and INP.
+
+The bus row's parts carry the DC currents of the biquad at the top code (G = 127, R = 1) within the kit's current densities (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, Via1 and Via2 0.4 mA/um2 over a V1.a square, so 14.44 uA a cut). M1 carries I0 and M2 carries IF less I0, 127 units of the sizing's 0.76 uA each, so 96.52 uA a half (kaktil.m1_branch and kaktil.m2_branch in the rule table); the capacitor switches carry none. A pair or a row variant takes the option current, the rule table's name of its current, and the tiler derives its Via1 cuts from it: the M1 pair stacks 7 cuts on each drain and source column on Metal2 tracks 2.75 um high, and the M2 row stacks 2 cuts on each drain column, which carries two of its ten fingers (19.30 uA), on a drain bar 0.70 um high. Without the option a pair or a row keeps one cut a finger. check/busrow_currents.tcl computes the current of every column, stub, cut stack and track of the M1 pair and the M2 row from the tiler's plan, and of every line of cuts, drop and track of the bus row from its drops (kaktil::tiler::busrow_drops): each net's drops and tracks make a tree from the net's port, a line carries the port currents beyond it, a drop or a track at most half the sum of the currents of its lines, and a net whose wiring closes a loop stops. The figures are compared with the technology LEF of the kit's standard cells. check/centroid.tcl and check/ring_check.tcl judge the parts, not the row: the centroid check reads a pair's ports, and the ring check finds the row's nine closed loops but requires every loop to enclose all the devices.
 
 A guard ring wraps a built cell in a closed ring of segments, straights and corners abutted on their diffusion, sized from the cell's box, the spacing and the rule table. An n-well ring paints one n-well over the ring and the enclosed cell, so that a PMOS cell's well merges with it. check/ring_check.tcl reads the built layout in Magic and fails on any tap loop that is not closed. check/centroid.tcl extracts a flattened copy of a pair in Magic, assigns each device to a half by its drain and gate nets, and fails unless the centroids of the halves coincide within 10 nm (common-centroid) or lie one finger apart along the row within 10 nm and level across it (interdigitated). For a mirror it assigns each mirror device to its group through the cascodes on its inner node and fails unless the reference and the outputs, and every group with the array's centre, coincide within 10 nm. For a slice array (KAKTIL_SLICES, bits and reference read from the name) it assigns each device to a half of a bit by its gate and drain, or to the reference, and fails unless every group holds its count, every half of bits 1 and up and the reference lie within 10 nm of the centre of all groups, and the midpoint of P0 and N0 does. check/array_check.tcl extracts a flattened copy of a capacitor array, takes each MIM unit's section from its top-plate net (both plates on SH make a dummy), and fails unless every unit has a unit or dummy on its four sides and its four corners and the centroid of every section lies within 10 nm of the centre of all units.
 
