@@ -163,3 +163,54 @@ check "side cells: abutment boxes, for the floorplan" {
     }
     puts [format "  %-36s %27.1f um2 against the counted 3075 um2" total $total]
 }
+
+# two rows of 1/0.13 fingers: A is the drain of the first and the gate of
+# the second, B the drain of the first only, C a gate of both
+proc side_two_rows {share} {
+    set rows [list [kaktil::tiler::side_row 1 0.13 {{C VSS B} {C VSS A}}] [kaktil::tiler::side_row 1 0.13 {{A VSS D} {C VSS D}}]]
+    if {$share} {
+        set rows [kaktil::tiler::side_meet $rows 0 A]
+    }
+    return $rows
+}
+
+check "shared track: two rows meet on one track of A, which then needs no vertical, and the rows close up by a track" {
+    set apart [kaktil::tiler::net_layout [side_two_rows 0]]
+    set close [kaktil::tiler::net_layout [side_two_rows 1]]
+    set rows [side_two_rows 1]
+    lassign [kaktil::tiler::track side $rows [dict get $close rows] 0 above A] a0
+    lassign [kaktil::tiler::track side $rows [dict get $close rows] 1 below A] b0
+    set base0 [dict get [lindex [dict get $close rows] 0] base]
+    set base1 [dict get [lindex [dict get $close rows] 1] base]
+    expect {$base0 + $a0 == $base1 + $b0} "A at [expr {$base0 + $a0}] and [expr {$base1 + $b0}]"
+    expect {[kaktil::tiler::vertical_nets $rows] eq {VSS C}} "verticals [kaktil::tiler::vertical_nets $rows]"
+    expect {"A" in [kaktil::tiler::vertical_nets [side_two_rows 0]]} "A without a shared track has no vertical"
+    set saved [expr {[dict get [lindex [dict get $apart rows] 1] base] - $base1}]
+    expect {$saved == [kaktil::rule kaktil.net_track] + [kaktil::rule M2.b]} "the rows closed up by $saved nm"
+}
+
+check "shared track: a net that is not last on both sides, held by one row only, or with stacked cuts stops" {
+    set rows [side_two_rows 1]
+    lset rows 0 [dict replace [lindex $rows 0] above {A B}]
+    expect {[catch {kaktil::tiler::net_layout $rows} message] && [string match "*shares A, which is not its last*" $message]} $message
+    set rows [side_two_rows 1]
+    lset rows 1 [dict replace [lindex $rows 1] below {A C}]
+    expect {[catch {kaktil::tiler::net_layout $rows} message] && [string match "*row 1 does not end its gate tracks in A*" $message]} $message
+    expect {[catch {kaktil::tiler::side_meet [side_two_rows 0] 0 B} message] && [string match "*do not both hold B*" $message]} $message
+    set rows [side_two_rows 1]
+    lset rows 0 [dict replace [lindex $rows 0] cuts {A 2}]
+    expect {[catch {kaktil::tiler::net_layout $rows} message] && [string match "*shares A*" $message]} $message
+}
+
+# spans of P and Q apart by M1.e share a column, 1 nm closer do not; R
+# spans both and takes a column of its own; a net without a span stops
+check "stacked verticals: nets of rows apart share a column, and one just too close does not" {
+    set e [kaktil::rule M1.e]
+    set options [dict create verticals {{P 290} {Q 290} {R 290}} stack 1]
+    lassign [kaktil::tiler::metal1_verticals test $options {P Q R} 0 [dict create P {0 1000} Q [list [expr {1000 + $e}] 3000] R {0 3000}]] places x
+    expect {[lindex [dict get $places P] 0 0] == [lindex [dict get $places Q] 0 0]} "P and Q: $places"
+    expect {[lindex [dict get $places R] 0 0] != [lindex [dict get $places P] 0 0] && $x == 290 + $e + 290} "R: $places, right edge $x"
+    lassign [kaktil::tiler::metal1_verticals test $options {P Q} 0 [dict create P {0 1000} Q [list [expr {1000 + $e - 1}] 3000]]] places x
+    expect {[lindex [dict get $places P] 0 0] != [lindex [dict get $places Q] 0 0]} "P and Q 1 nm too close: $places"
+    expect {[catch {kaktil::tiler::metal1_verticals test $options {P Q} 0 [dict create P {0 1000}]} message] && [string match "*Q has no tracks*" $message]} $message
+}

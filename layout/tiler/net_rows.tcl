@@ -81,8 +81,9 @@ proc kaktil::tiler::track_height {cuts} {
 }
 
 # the drawn plan in nanometres. rows: dicts of w, l, fingers ({gate source
-# drain} each), above and below (the nets of its tracks in order), and
-# cuts. Returns the fingers as {row x mirrored left_dummy right_dummy gate
+# drain} each), above and below (the nets of its tracks in order), cuts,
+# and shares, a net whose last drain track is also the last gate track of
+# the next row, so that the two rows meet on one track of it. Returns the fingers as {row x mirrored left_dummy right_dummy gate
 # left right}, x the left edge of the finger's box; columns as {row x net
 # fingers cuts}, cuts those a finger stacks; gates as {row x net}; and
 # each row's base, tracks and width. A track taller than kaktil.net_track
@@ -97,9 +98,13 @@ proc kaktil::tiler::net_layout {rows} {
     set figures {}
     set base 0
     set r 0
+    set meeting ""
     unset -nocomplain top
     foreach row $rows {
         if {[dict exists $row tap]} {
+            if {$meeting ne ""} {
+                error "net_rows: a tap band follows row [expr {$r - 1}], which shares a track"
+            }
             set gap [kaktil::tiler::ring_least [dict get $row tap]]
             set y0 [expr {$top + $gap}]
             set y1 [expr {$y0 + [kaktil::rule kaktil.ring_width]}]
@@ -138,11 +143,26 @@ proc kaktil::tiler::net_layout {rows} {
             lappend below [list [expr {$y1 - $track}] $y1]
         }
         set low [expr {min([dict get $finger gate_bar0], [lindex $below end 0])}]
-        if {[info exists top]} {
+        if {$meeting ne ""} {
+            lassign $meeting net y0
+            if {[lindex [dict get $row below] [expr {[llength $below] - 1}]] ne $net} {
+                error "net_rows: row $r does not end its gate tracks in $net, which the row before shares"
+            }
+            set base [expr {$y0 - [lindex $below end 0]}]
+        } elseif {[info exists top]} {
             set base [expr {$top + $after - $low}]
         }
         set top [expr {$base + max([dict get $finger pad1], [lindex $above end 1])}]
         set after [expr {$wide ? [kaktil::rule M2.e] : $space}]
+        set meeting ""
+        if {[dict exists $row shares]} {
+            set net [dict get $row shares]
+            if {[lindex [dict get $row above] [expr {[llength $above] - 1}]] ne $net || [net_cuts $row $net] > 1
+                || [lindex $above end 1] < [dict get $finger pad1]} {
+                error "net_rows: row $r shares $net, which is not its last plain drain track"
+            }
+            set meeting [list $net [expr {$base + [lindex $above end 0]}]]
+        }
 
         set plan [net_plan [dict get $row fingers]]
         if {[dict exists $row islands]} {
@@ -364,7 +384,7 @@ proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
         lappend [expr {$net in $right ? "on_right" : "on_left"}] $net
     }
     if {$metal1} {
-        lassign [metal1_verticals $name $options [concat $on_left $on_right] [expr {$band1 + [kaktil::rule M1.e]}]] places x1
+        lassign [metal1_verticals $name $options [concat $on_left $on_right] [expr {$band1 + [kaktil::rule M1.e]}] [track_spans $rows $figures]] places x1
         set joins [track_joins $rows $places]
         set on_left {}
         set on_right {}
@@ -469,19 +489,28 @@ proc kaktil::tiler::net_cell {name type rows dir ports right {options {}}} {
     return $box
 }
 
-# the nets of rows that run in more than one row, in the order first met
+# the nets of rows that run on more than one track, in the order first
+# met; a track that two rows share counts once
 proc kaktil::tiler::vertical_nets {rows} {
-    set rows_of [dict create]
+    set tracks_of [dict create]
+    set shared ""
     for {set r 0} {$r < [llength $rows]} {incr r} {
-        if {[dict exists [lindex $rows $r] tap]} {
+        set row [lindex $rows $r]
+        if {[dict exists $row tap]} {
             continue
         }
-        foreach net [concat [dict get [lindex $rows $r] above] [dict get [lindex $rows $r] below]] {
-            dict lappend rows_of $net $r
+        foreach net [concat [dict get $row above] [dict get $row below]] {
+            if {$net ne ""} {
+                dict lappend tracks_of $net $r
+            }
         }
+        if {$shared ne "" && [dict exists $tracks_of $shared]} {
+            dict set tracks_of $shared [lrange [dict get $tracks_of $shared] 0 end-1]
+        }
+        set shared [expr {[dict exists $row shares] ? [dict get $row shares] : ""}]
     }
     set nets {}
-    dict for {net list} $rows_of {
+    dict for {net list} $tracks_of {
         if {[llength $list] > 1} {
             lappend nets $net
         }
@@ -549,10 +578,41 @@ proc kaktil::tiler::via1_count {width} {
     return [expr {max(1, ($width - 2 * [kaktil::rule V1.c] + [kaktil::rule V1.b]) / ([kaktil::rule V1.a] + [kaktil::rule V1.b]))}]
 }
 
+# the span {y0 y1} of the tracks of each net of rows, from the figures of
+# net_layout
+proc kaktil::tiler::track_spans {rows figures} {
+    set spans [dict create]
+    foreach row $rows figure $figures {
+        if {[dict exists $figure tap]} {
+            continue
+        }
+        set base [dict get $figure base]
+        foreach side {above below} {
+            foreach net [dict get $row $side] heights [dict get $figure $side] {
+                if {$net eq ""} {
+                    continue
+                }
+                lassign $heights y0 y1
+                set y0 [expr {$base + $y0}]
+                set y1 [expr {$base + $y1}]
+                if {[dict exists $spans $net]} {
+                    lassign [dict get $spans $net] low high
+                    set y0 [expr {min($low, $y0)}]
+                    set y1 [expr {max($high, $y1)}]
+                }
+                dict set spans $net [list $y0 $y1]
+            }
+        }
+    }
+    return $spans
+}
+
 # the places of the Metal1 verticals of options, from x outwards, for the
 # nets that need one: a dict of net to {centre width} each, and the right
-# edge of the last
-proc kaktil::tiler::metal1_verticals {name options needed x} {
+# edge of the last. With the option stack, a net of one vertical takes the
+# first place of its width whose verticals all end M1.e above or below its
+# spans (track_spans), so that verticals of rows apart share a column.
+proc kaktil::tiler::metal1_verticals {name options needed x {spans {}}} {
     set kept {}
     foreach entry [dict get $options verticals] {
         lassign $entry net width
@@ -571,15 +631,52 @@ proc kaktil::tiler::metal1_verticals {name options needed x} {
             error "$name: the net $net runs in more than one row and has no vertical"
         }
     }
+    set stack [expr {[dict exists $options stack] && [dict get $options stack]}]
+    set counts [dict create]
+    foreach entry $kept {
+        dict incr counts [lindex $entry 0]
+    }
     set places [dict create]
+    set columns {}
     set first 1
     foreach entry $kept {
         lassign $entry net width
+        if {$stack && [dict get $counts $net] == 1} {
+            if {![dict exists $spans $net]} {
+                error "$name: the net $net has no tracks to span"
+            }
+            lassign [dict get $spans $net] y0 y1
+            set found -1
+            set k 0
+            foreach column $columns {
+                lassign $column centre size taken
+                set free [expr {$size == $width}]
+                foreach span $taken {
+                    if {$y0 < [lindex $span 1] + [kaktil::rule M1.e] && [lindex $span 0] < $y1 + [kaktil::rule M1.e]} {
+                        set free 0
+                    }
+                }
+                if {$free} {
+                    set found $k
+                    break
+                }
+                incr k
+            }
+            if {$found >= 0} {
+                lset columns $found 2 [concat [lindex $columns $found 2] [list [list $y0 $y1]]]
+                dict lappend places $net [list [lindex $columns $found 0] $width]
+                continue
+            }
+        }
         if {!$first} {
             incr x [kaktil::rule M1.e]
         }
         set first 0
-        dict lappend places $net [list [expr {$x + $width / 2}] $width]
+        set centre [expr {$x + $width / 2}]
+        dict lappend places $net [list $centre $width]
+        if {$stack && [dict get $counts $net] == 1} {
+            lappend columns [list $centre $width [list [dict get $spans $net]]]
+        }
         incr x $width
     }
     return [list $places $x]

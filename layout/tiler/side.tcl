@@ -4,7 +4,9 @@
 # A and of the common mode. Nets carry the biquad's names; the internal
 # net of a gate carries its instance and net, as XRNAND_X. Every cell
 # joins its nets in Metal1 verticals and uses no Metal3, so that it can
-# lie under the capacitor array.
+# lie under the capacitor array. The rows are ordered so that verticals of
+# rows apart stack in one column, and a net that is the drain of one row
+# and a gate of the next meets both on one track.
 
 namespace eval kaktil::tiler {
     variable side_parts {code_nmos code_pmos bias_nmos loop_nmos loop_pmos}
@@ -43,6 +45,20 @@ proc kaktil::tiler::side_row {w l fingers {islands {}}} {
         dict set row islands $islands
     }
     return $row
+}
+
+# rows with net moved to the last drain track of row r and the last gate
+# track of the next row, so that the two rows meet on one track of it
+proc kaktil::tiler::side_meet {rows r net} {
+    set row [lindex $rows $r]
+    set next [lindex $rows [expr {$r + 1}]]
+    if {$net ni [dict get $row above] || $net ni [dict get $next below]} {
+        error "side: rows $r and [expr {$r + 1}] do not both hold $net"
+    }
+    dict set row above [concat [lsearch -all -inline -exact -not [dict get $row above] $net] [list $net]]
+    dict set row shares $net
+    dict set next below [concat [lsearch -all -inline -exact -not [dict get $next below] $net] [list $net]]
+    return [lreplace $rows $r [expr {$r + 1}] $row $next]
 }
 
 # the bit switches of bits first to last in one row of 1/0.13 fingers:
@@ -112,16 +128,36 @@ proc kaktil::tiler::side_bias_finger {slot} {
 
 # each row of the grid in islands of two units on a shared VSS with the
 # centre alone, and every row with places for as many tracks as the
-# fullest, so that the rows keep one pitch
+# fullest, so that the rows keep one pitch. IREF, the diode's drain above
+# a row and its gate below the next, takes the last place of both and so
+# one track between them.
 proc kaktil::tiler::side_bias_rows {} {
     set grid [side_bias_grid]
     set rows {}
     foreach slots $grid {
         lappend rows [side_row 0.6 10 [lmap slot $slots {side_bias_finger $slot}] [mirror_islands [llength $slots]]]
     }
+    set last [expr {[llength $rows] - 1}]
     foreach side {above below} {
         set most [tcl::mathfunc::max {*}[lmap row $rows {llength [dict get $row $side]}]]
-        set rows [lmap row $rows {dict set row ${side}_places $most}]
+        set r 0
+        set rows [lmap row $rows {
+            set nets [dict get $row $side]
+            if {($side eq "above" && $r < $last) || ($side eq "below" && $r > 0)} {
+                set nets [lsearch -all -inline -exact -not $nets IREF]
+                while {[llength $nets] < $most - 1} {
+                    lappend nets ""
+                }
+                lappend nets IREF
+            }
+            dict set row $side $nets
+            dict set row ${side}_places $most
+            if {$side eq "above" && $r < $last} {
+                dict set row shares IREF
+            }
+            incr r
+            set row
+        }]
     }
     return $rows
 }
@@ -144,31 +180,31 @@ proc kaktil::tiler::side_rows {part} {
             for {set k 0} {$k < $side_bits} {incr k} {
                 lappend wide [list G$k LIS$k VCM]
             }
-            return [list \
+            return [side_meet [list \
                 [side_row 4 0.13 $wide] \
                 [side_row 1 0.13 [side_bit_switches 0 3]] \
-                [side_row 1 0.13 $range] \
-                [side_row 0.5 0.13 $inverters]]
+                [side_row 0.5 0.13 $inverters] \
+                [side_row 1 0.13 $range]] 2 SRBB]
         }
         code_pmos {
             set gates {
                 {C0 VDD CB0} {C1 VDD CB1} {R1 VDD SRC} {SRB VDD SRBB} {SRC VDD SRBC} {SRD VDD SRBD}
                 {R1 VDD SRB} {R0 VDD SRB}
             }
-            return [list \
-                [side_row 1 0.13 [side_bit_switches_pmos]] \
+            return [side_meet [list \
+                [side_row 2 0.13 {{R1 VDD XRNOR_X} {R0 XRNOR_X SRD}}] \
                 [side_row 1 0.13 $gates] \
-                [side_row 2 0.13 {{R1 VDD XRNOR_X} {R0 XRNOR_X SRD}}]]
+                [side_row 1 0.13 [side_bit_switches_pmos]]] 0 SRD]
         }
         bias_nmos {
             return [side_bias_rows]
         }
         loop_nmos {
-            return [list \
-                [side_row 10 1 [lrepeat 8 {VX VA VDD}]] \
+            return [side_meet [list \
                 [side_row 0.55 4 {{VX VSS VX}}] \
+                [side_row 10 1 [lrepeat 8 {VX VA VDD}]] \
                 [side_row 1 2 {{AY VSS AY} {AY VSS VG2}}] \
-                [side_row 2 6 {{CX VSS CX} {CX VSS VCM}}]]
+                [side_row 2 6 {{CX VSS CX} {CX VSS VCM}}]] 0 VX]
         }
         loop_pmos {
             return [list \
@@ -186,7 +222,7 @@ proc kaktil::tiler::side_nets {rows} {
     set nets {}
     foreach row $rows {
         foreach net [concat [dict get $row above] [dict get $row below]] {
-            if {$net ni $nets} {
+            if {$net ne "" && $net ni $nets} {
                 lappend nets $net
             }
         }
@@ -214,6 +250,6 @@ proc kaktil::tiler::side_verticals {rows} {
 proc kaktil::tiler::side {part dir} {
     set name [side_name $part]
     set rows [side_rows $part]
-    net_cell $name [side_type $part] $rows $dir [side_ports $part] {} [dict create verticals [side_verticals $rows]]
+    net_cell $name [side_type $part] $rows $dir [side_ports $part] {} [dict create verticals [side_verticals $rows] stack 1]
     return $name
 }
