@@ -79,6 +79,7 @@ namespace eval kaktil::sizing {
         floorplan_under_channel 5
         floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XC1 XC2 XW1 XW2 XCCP XCCN XCG2}
         floorplan_most 54000
+        floorplan_trials 200000
         plane_drain 0.51273e-15
         plane_track 7.89
         slice_drains {
@@ -88,18 +89,20 @@ namespace eval kaktil::sizing {
         shift_most 0.025
     }
 
-    # the tiled parts of the floorplan with their place
+    # the tiled parts of the floorplan with their place: the centre, the
+    # bus header, under the array where the packer finds room for them, or
+    # the MIM row
     variable floorplan_parts {
         C {centre "C1 and C2, one capacitor array with one ring of dummy units"}
+        BUS {bus "M1, M2 and the capacitor switches in one wired row, each part in its guard ring"}
         I0 {under "slices of I0 with their reference, in a substrate ring"}
         IF {under "slices of IF with their reference, in an n-well ring"}
         IS {under "slices of IS, in a substrate ring"}
-        M1 {bus "M1, one pair in a substrate ring"}
-        M2 {bus "M2, a row a half, each in an n-well ring of its own"}
-        W10 {bus "C1 switches of the 0.5x section, one pair in a substrate ring"}
-        W11 {bus "C1 switches of the 1x section, one pair in a substrate ring"}
-        W20 {bus "C2 switches of the 0.5x section, a row a half, each in an n-well ring of its own"}
-        W21 {bus "C2 switches of the 1x section, a row a half, each in an n-well ring of its own"}
+        CODEN {under "code logic, bit switches and R switches of NMOS, in a substrate ring"}
+        CODEP {under "code logic and IF switches of PMOS, in an n-well ring"}
+        BIAS {under "the IREF bias units on one centroid, in a substrate ring"}
+        LOOPN {under "NMOS of the loop of node A and of the common-mode amplifier, in a substrate ring"}
+        LOOPP {under "PMOS of the loop of node A and of the common-mode amplifier, in an n-well ring"}
         CC {row "the two capacitors Cc of the common-mode loop"}
         CG2 {row "the capacitor on the gate line of M2, as two squares of its area"}
     }
@@ -938,11 +941,110 @@ proc kaktil::sizing::extraction_shifts {cap} {
     return [dict create side_a $side_a side_b $side_b plane_a $plane_a plane_b $plane_b rows $rows]
 }
 
-# floorplan area estimate in um2: the capacitor array in the centre, the
-# pairs and switches under it in a row along its bus header, the slice
-# arrays and the counted devices under it above them, a channel around
-# it, and the MIM parts in a row beyond the channel on the header's side;
-# the block is the bounding box
+# the lowest place, then the leftmost, for a box of w by h among the
+# places {name x y width height} in a box of the given width and height,
+# the channel between boxes; "" where there is none. The corners tried are
+# the lower left and every x right of a place with every y above one.
+proc kaktil::sizing::lowest_place {places w h width height channel} {
+    set xs {0.0}
+    set ys {0.0}
+    foreach place $places {
+        lassign $place name x y pw ph
+        lappend xs [expr {$x + $pw + $channel}]
+        lappend ys [expr {$y + $ph + $channel}]
+    }
+    foreach y [lsort -real -unique $ys] {
+        if {$y + $h > $height + 1e-9} {
+            break
+        }
+        foreach x [lsort -real -unique $xs] {
+            if {$x + $w > $width + 1e-9} {
+                break
+            }
+            set free 1
+            foreach place $places {
+                lassign $place name px py pw ph
+                if {$x < $px + $pw + $channel - 1e-9 && $px < $x + $w + $channel - 1e-9
+                    && $y < $py + $ph + $channel - 1e-9 && $py < $y + $h + $channel - 1e-9} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                return [list $x $y]
+            }
+        }
+    }
+    return ""
+}
+
+# a search for places of all boxes in a box of the given width and height:
+# the boxes in every order, each turned or not, each at its lowest place;
+# returns the places, or "" where the search finds none within its trials
+proc kaktil::sizing::fit_boxes {boxes width height channel trials {places {}}} {
+    upvar 1 $trials left
+    if {[llength $boxes] == 0} {
+        return $places
+    }
+    set k 0
+    foreach box $boxes {
+        lassign $box name w h
+        set rest [lreplace $boxes $k $k]
+        incr k
+        foreach turn [expr {$w == $h ? {0} : {0 1}}] {
+            if {[incr left -1] < 0} {
+                return ""
+            }
+            lassign [expr {$turn ? [list $h $w] : [list $w $h]}] bw bh
+            set spot [lowest_place $places $bw $bh $width $height $channel]
+            if {$spot eq ""} {
+                continue
+            }
+            set found [fit_boxes $rest $width $height $channel left [concat $places [list [list $name {*}$spot $bw $bh]]]]
+            if {$found ne ""} {
+                return $found
+            }
+            if {$left < 0} {
+                return ""
+            }
+        }
+    }
+    return ""
+}
+
+# packs boxes under a box of the given width and height, the largest
+# first: a box joins those under it where the search (fit_boxes) places
+# them all within the trials, and goes beside it otherwise; returns
+# {places beside}
+proc kaktil::sizing::under_pack {boxes width height channel trials} {
+    set sorted [lsort -real -decreasing -index 3 [lmap box [lsort -index 0 $boxes] {
+        lassign $box name w h
+        list $name $w $h [expr {$w * $h}]
+    }]]
+    set chosen {}
+    set places {}
+    set beside {}
+    foreach entry $sorted {
+        set box [lrange $entry 0 2]
+        set left $trials
+        set found [fit_boxes [concat $chosen [list $box]] $width $height $channel left]
+        if {$found eq ""} {
+            lappend beside $box
+        } else {
+            lappend chosen $box
+            set places $found
+        }
+    }
+    return [list $places $beside]
+}
+
+# floorplan area estimate in um2: the capacitor array in the centre with
+# the bus row under its header, the other parts under it where they fit,
+# a channel around the array and its bus row, and the MIM parts in a row
+# beyond the channel on the header's side; parts that do not fit under
+# the array take the MIM row's leftover width, and then further rows below
+# it or a column beside the array, whichever gives the smaller block. The
+# block is the bounding box.
 proc kaktil::sizing::floorplan {sizes cap widths} {
     variable folder
     variable floorplan_parts
@@ -952,56 +1054,132 @@ proc kaktil::sizing::floorplan {sizes cap widths} {
     lassign [counted_area [file join $folder .. netlist kaktil_biquad.spice] [param floorplan_tiled]] counted devices
 
     lassign [dict get $parts C] cell count array_w array_h
-    set sides [dict create bus {} under {} row {}]
+    lassign [dict get $parts BUS] cell count bus_w bus_h
+    set sides [dict create under {} row {}]
+    set areas [dict create]
+    dict for {part entry} $floorplan_parts {
+        lassign $entry place what
+        lassign [dict get $parts $part] cell count w h
+        if {$place ni {centre bus}} {
+            for {set k 1} {$k <= $count} {incr k} {
+                dict lappend sides $place [list [expr {$count > 1 ? "$part/$k" : $part}] $w $h]
+            }
+        }
+        dict set areas $part [expr {$count * $w * $h}]
+    }
+    set side_area 0.0
+    foreach part {CODEN CODEP BIAS LOOPN LOOPP} {
+        set side_area [expr {$side_area + [dict get $areas $part]}]
+    }
+
+    # the bus row along the header, the rest under the array above it
+    set base [expr {$bus_h + $inner}]
+    if {$base >= $array_h} {
+        error "the bus row ($bus_h um high) leaves no room under the $array_h um array"
+    }
+    lassign [under_pack [dict get $sides under] $array_w [expr {$array_h - $base}] $inner [param floorplan_trials]] under beside
+    set inside [expr {max($array_w, $bus_w)}]
+    set width [expr {$inside + 2 * $channel}]
+
+    # the MIM row, then the parts beside the array in its leftover width
+    lassign [row_pack [dict get $sides row] $width $channel] row_h row
+    set used [expr {[lindex $row end 1] + [lindex $row end 3]}]
+    set rest {}
+    foreach box [lsort -real -decreasing -index 2 [lmap box $beside {lassign $box name w h; list $name $w $h [expr {$w * $h}]}]] {
+        lassign $box name w h
+        set fits 0
+        foreach turn {0 1} {
+            lassign [expr {$turn ? [list $h $w] : [list $w $h]}] bw bh
+            if {!$fits && $used + $channel + $bw <= $width + 1e-9 && $bh <= $row_h + 1e-9} {
+                lappend row [list $name [expr {$used + $channel}] 0.0 $bw $bh]
+                set used [expr {$used + $channel + $bw}]
+                set fits 1
+            }
+        }
+        if {!$fits} {
+            lappend rest [list $name $w $h]
+        }
+    }
+
+    # the rest in rows below the MIM row, each laid flat, or in a column
+    # beside the array
+    set below_h 0.0
+    set below {}
+    set column_w 0.0
+    set column {}
+    if {[llength $rest]} {
+        set flat [lmap box $rest {
+            lassign $box name w h
+            expr {$h > $w && $h <= $width ? [list $name $h $w] : $box}
+        }]
+        set below [shelf_pack $flat $width 1e9 $channel]
+        if {$below eq ""} {
+            error "[join [lmap box $rest {lindex $box 0}] {, }] are wider than the $width um block"
+        }
+        foreach place $below {
+            set below_h [expr {max($below_h, [lindex $place 2] + [lindex $place 4])}]
+        }
+        set upright [lmap box $rest {
+            lassign $box name w h
+            expr {$w > $h && $w <= $array_h ? [list $name $h $w] : $box}
+        }]
+        lassign [columns $upright $array_h $channel] column_w column
+        set by_rows [expr {$width * ($below_h + $channel + $row_h + 2 * $channel + $array_h)}]
+        set by_column [expr {($width + $column_w + $channel) * ($row_h + 2 * $channel + $array_h)}]
+        if {$by_column < $by_rows} {
+            set below {}
+            set below_h 0.0
+        } else {
+            set column {}
+            set column_w 0.0
+        }
+    }
+
+    # places from the lower left corner of the block: the rows below, the
+    # MIM row, the channel and the array with its header down, the bus row
+    # centred under it and the parts under it above the bus row
+    set row_y [expr {[llength $below] ? $below_h + $channel : 0.0}]
+    set array_y [expr {$row_y + $row_h + $channel}]
+    set array_x [expr {$channel + ($inside - $array_w) / 2}]
+    set places [list [list C $array_x $array_y $array_w $array_h] [list BUS [expr {$channel + ($inside - $bus_w) / 2}] $array_y $bus_w $bus_h]]
+    foreach place $under {
+        lassign $place name x y w h
+        lappend places [list $name [expr {$array_x + $x}] [expr {$array_y + $base + $y}] $w $h]
+    }
+    foreach place $row {
+        lassign $place name x y w h
+        lappend places [list $name $x [expr {$row_y + $y}] $w $h]
+    }
+    foreach place $below {
+        lappend places $place
+    }
+    foreach place $column {
+        lassign $place name x y w h
+        lappend places [list $name [expr {$width + $x}] [expr {$array_y + $y}] $w $h]
+    }
+    set width [expr {$width + ($column_w > 0 ? $column_w + $channel : 0.0)}]
+    set height [expr {$array_y + $array_h + $channel}]
+    set total [expr {$width * $height}]
+
+    # each part with the place that it took
+    set under_names [lmap place $under {lindex $place 0}]
+    set row_names [lmap place $row {lindex $place 0}]
     set table {}
     set parts_area 0.0
     dict for {part entry} $floorplan_parts {
         lassign $entry place what
-        lassign [dict get $parts $part] cell count w h
-        for {set k 1} {$k <= $count} {incr k} {
-            if {$place ne "centre"} {
-                dict lappend sides $place [list [expr {$count > 1 ? "$part/$k" : $part}] $w $h]
-            }
+        lassign [dict get $parts $part] cell count
+        if {$place eq "under"} {
+            set place [expr {$part in $under_names ? "under" : ($part in $row_names ? "row" : ([llength $column] ? "column" : "below"))}]
         }
-        set area [expr {$count * $w * $h}]
         if {$place ni {bus under}} {
-            set parts_area [expr {$parts_area + $area}]
+            set parts_area [expr {$parts_area + [dict get $areas $part]}]
         }
-        lappend table [list $part $what $cell $count $area $place]
+        lappend table [list $part $what $cell $count [dict get $areas $part] $place]
     }
-
-    # the counted devices as one block, 2 wide by 3 high
-    set side_w [expr {sqrt($counted * 2.0 / 3.0)}]
-    dict lappend sides under [list side $side_w [expr {$counted / $side_w}]]
-    lappend table [list side "bias, loop of node A, common-mode amplifier and code logic, $devices devices counted" counted 1 $counted under]
-
-    # the pairs and switches in a row along the array's bus header, the
-    # rest in shelves above them
-    lassign [row_pack [dict get $sides bus] $array_w $inner] bus_h bus
-    set base [expr {$bus_h + $inner}]
-    set under $bus
-    foreach place [shelves [dict get $sides under] $array_w [expr {$array_h - $base}] $inner] {
-        lassign $place name x y w h
-        lappend under [list $name $x [expr {$base + $y}] $w $h]
-    }
-    set width [expr {$array_w + 2 * $channel}]
-    lassign [row_pack [dict get $sides row] $width $channel] row_h row
-
-    # places from the lower left corner of the block: the row of MIM parts
-    # at the bottom, then the channel and the array with its header down
-    set array_y [expr {$row_h + $channel}]
-    set places [list [list C $channel $array_y $array_w $array_h]]
-    foreach place $under {
-        lassign $place name x y w h
-        lappend places [list $name [expr {$channel + $x}] [expr {$array_y + $y}] $w $h]
-    }
-    foreach place $row {
-        lappend places $place
-    }
-    set height [expr {$array_y + $array_h + $channel}]
-    set total [expr {$width * $height}]
-    return [dict create total $total width $width height $height table $table places $places under [lmap place $under {lindex $place 0}] \
-        parts $parts_area channels [expr {$total - $parts_area}] counted $counted devices $devices]
+    return [dict create total $total width $width height $height table $table places $places under $under_names \
+        beside [lmap box $beside {lindex $box 0}] parts $parts_area channels [expr {$total - $parts_area}] \
+        counted $counted devices $devices side_area $side_area bus_over [expr {max(0.0, $bus_w - $array_w)}]]
 }
 
 # a sketch of the placement in characters, about the given columns wide
@@ -1598,16 +1776,16 @@ proc kaktil::sizing::report {result} {
     append text [format "A current that differs by %.0f%% between the halves gives by hand a ratio of %.4f, half the mismatch. With the worst line the common-mode output noise power of the bias and of the loop may reach %.0f times the core's differential noise power before it costs 1 dB, and at a mismatch m that figure scales as (%.0f%% / m)^2.\n\n" [expr {100 * [param leak_mismatch]}] [expr {[param leak_mismatch] / 2}] [expr {(pow(10, 0.1) - 1) / ($worst * $worst)}] [expr {100 * [param leak_mismatch]}]]
 
     append text "Floorplan estimate\n------------------\n\n"
-    append text [format "The floorplan places the parts that the layout will tile, each at the abutment box of its built cell (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the layouts that make builds). The one capacitor array of C1 and C2 sits in the centre with its bus header down. Under the header lie M1, M2 and the capacitor switches in one row, and above them, under the MIM units, the three slice arrays and the devices that no tiled part holds (the bias, the loop of node A, the common-mode amplifier and the code logic), packed in shelves with %g um between the parts, a part turned on its side where that lets them fit. Those devices are counted from netlist/kaktil_biquad.spice, each finger at its pitch and height and twice over for routing and rings, as one block two wide by three high. A channel of %g um runs around the array and carries the supply rails and the ports, and the MIM parts stand in a row beyond it on the header's side, next to M2 and the outputs. The estimate is the bounding box without pads, %.1f um by %.1f um, and must be at most %.0f um2, the specification's 60,000 um2 less 10%%.\n\n" [param floorplan_under_channel] [param floorplan_channel] [dict get $area width] [dict get $area height] [param floorplan_most]]
+    append text [format "The floorplan places the parts that the layout will tile, each at the abutment box of its built cell (sizing/tiled_areas.csv, written by sizing/tiled_areas.tcl from the layouts that make builds). The one capacitor array of C1 and C2 sits in the centre with its bus header down, and the bus row (M1, M2 and the capacitor switches, wired) lies under the header. The slice arrays and the side cells (the code logic, the bias units and the loops of node A and of the common mode) lie under the array above the bus row, %g um apart, where they fit. They are taken largest first, and a part stays under the array where a search of every order and turning of the parts there, each at its lowest place, finds places for all of them within %d trials. A channel of %g um runs around the array and the bus row and carries the supply rails and the ports, so the block is as wide as the wider of the two plus the channels. The MIM parts stand in a row beyond the channel on the header's side, next to M2 and the outputs. A part that does not fit under the array takes the MIM row's leftover width, or else a row below the MIM row or a column beside the array, whichever gives the smaller block. The estimate is the bounding box without pads, %.1f um by %.1f um, and must be at most %.0f um2, the specification's 60,000 um2 less 10%%.\n\n" [param floorplan_under_channel] [param floorplan_trials] [param floorplan_channel] [dict get $area width] [dict get $area height] [param floorplan_most]]
     set rows {}
     foreach entry [dict get $area table] {
         lassign $entry part what cell count part_area place
-        lappend rows [list $part $what [expr {$cell eq "counted" ? "counted" : "``$cell``"}] $count [format %.0f $part_area] $place]
+        lappend rows [list $part $what "``$cell``" $count [format %.0f $part_area] $place]
     }
-    lappend rows [list channels "the channel around the array and the space beside the MIM row" "" "" [format %.0f [dict get $area channels]] ""]
+    lappend rows [list channels "the channels and the space left beside the parts" "" "" [format %.0f [dict get $area channels]] ""]
     lappend rows [list total "bounding box" "" "" [format %.0f [dict get $area total]] ""]
     append text [table_rst {part what cell count {area (um2)} place} $rows] \n
-    append text "The parts under the array do not add to the total. The placement, with the array in the centre and the parts under it drawn inside it:\n\n::\n\n"
+    append text [format "The parts under the array and the bus row do not add to the total. The bus row is %.2f um wider than the array and widens the block by as much. The side cells take %.0f um2, where the %d devices that they hold, counted from netlist/kaktil_biquad.spice at each finger's pitch and height and twice over for routing and rings, come to %.0f um2. The placement, with the array in the centre and the parts under it drawn inside it:\n\n::\n\n" [dict get $area bus_over] [dict get $area side_area] [dict get $area devices] [dict get $area counted]]
     foreach line [split [string trim [sketch [dict get $area places] [dict get $area width] [dict get $area height] 72] \n] \n] {
         append text "    $line\n"
     }

@@ -3,8 +3,9 @@
 # that cell, its units, and the width, height and area of its abutment
 # box. The slice arrays hold both halves and the reference's units; the
 # one capacitor array holds C1 and C2 at the unit and base counts of
-# sizing/sizes.csv; the parts beside it take the sizes of
-# netlist/kaktil_biquad.spice.
+# sizing/sizes.csv; the bus row and the MIM parts take the sizes of
+# netlist/kaktil_biquad.spice, the bus row's units being its nine ringed
+# parts; a side cell's units are its fingers.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout leaf common.tcl]
@@ -17,6 +18,10 @@ source [file join $root layout tiler slice_array.tcl]
 source [file join $root layout tiler guard_ring.tcl]
 source [file join $root layout tiler cap_array.tcl]
 source [file join $root layout tiler stack.tcl]
+source [file join $root layout tiler mirror.tcl]
+source [file join $root layout tiler side.tcl]
+source [file join $root layout tiler route.tcl]
+source [file join $root layout tiler busrow.tcl]
 
 namespace eval kaktil::tiled {
     # the slice array that tiles each source, and its ring
@@ -25,6 +30,8 @@ namespace eval kaktil::tiled {
         IF {sg13_lv_pmos 5.45 2 7 16 nwell}
         IS {sg13_lv_nmos 0.3 2 7 0 substrate}
     }
+    # the part of each side cell
+    variable side_parts {CODEN code_nmos CODEP code_pmos BIAS bias_nmos LOOPN loop_nmos LOOPP loop_pmos}
 }
 
 # the abutment box of a .mag file in nanometres
@@ -92,25 +99,39 @@ proc kaktil::tiled::device {text instance} {
     return $device
 }
 
-# the parts beside the capacitor array, each as {part cell count units}:
-# the tiler's pair for M1 and the C1 switches, whose halves share a bulk,
-# a row a half in an n-well ring of its own for M2 and the C2 switches,
-# whose halves have bulks of their own, and MIM units for the capacitors,
-# one wider than the leaf's most taken as equal squares of one area
-proc kaktil::tiled::part_rows {text} {
-    set rows {}
-    foreach {part instance kind count} {M1 XM1P pair 1 M2 XM2P row 2 W10 XW10P pair 1 W11 XW11P pair 1 W20 XW20P row 2 W21 XW21P row 2} {
+# the cells of the bus row's parts M1, M2, W10, W11, W20 and W21: the
+# tiler's pair for M1 and the C1 switches, whose halves share a bulk but
+# no terminal, and a row a half in an n-well ring of its own for M2 and
+# the C2 switches, whose halves have bulks of their own
+proc kaktil::tiled::bus_cells {text} {
+    set cells {}
+    foreach {instance kind} {XM1P pair XM2P row XW10P pair XW11P pair XW20P row XW21P row} {
         set device [device $text $instance]
         dict with device {}
         set finger [format %g [expr {round(double($w) / $ng * 1000) / 1000.0}]]
         if {$kind eq "pair"} {
             set arrangement [expr {$ng == 1 ? "id" : "cc"}]
-            set share [expr {$part eq "M1" ? "none" : "gate"}]
-            set cell [kaktil::tiler::ring_name [kaktil::tiler::pair_name $model $finger $l $ng 1 $arrangement $share] substrate 1]
+            lappend cells [kaktil::tiler::ring_name [kaktil::tiler::pair_name $model $finger $l $ng 1 $arrangement none] substrate 1]
         } else {
-            set cell [kaktil::tiler::ring_name [kaktil::tiler::row_name $model $finger $l $ng] nwell 1]
+            lappend cells [kaktil::tiler::ring_name [kaktil::tiler::row_name $model $finger $l $ng] nwell 1]
         }
-        lappend rows [list $part $cell $count $ng]
+    }
+    return $cells
+}
+
+# the parts beside the slice arrays, each as {part cell count units}: the
+# bus row, the side cells, and MIM units for the capacitors, one wider
+# than the leaf's most taken as equal squares of one area
+proc kaktil::tiled::part_rows {text} {
+    variable side_parts
+    set rows [list [list BUS [kaktil::tiler::busrow_name {*}[bus_cells $text]] 1 9]]
+    dict for {part side} $side_parts {
+        set kind [expr {[kaktil::tiler::side_type $side] eq "sg13_lv_nmos" ? "substrate" : "nwell"}]
+        set fingers 0
+        foreach row [kaktil::tiler::side_rows $side] {
+            incr fingers [llength [dict get $row fingers]]
+        }
+        lappend rows [list $part [kaktil::tiler::ring_name [kaktil::tiler::side_name $side] $kind 1] 1 $fingers]
     }
     foreach {part instance count} {CC XCCP 2 CG2 XCG2 1} {
         set device [device $text $instance]

@@ -1,6 +1,6 @@
 # the router of layout/tiler/route.tcl on probe cells, and the bus row that
 # make builds into build/mag: the symmetry of its wiring, its devices
-# against the biquad's and its area against the floorplan's
+# against the biquad's and its area against its parts' and the floorplan's
 
 namespace eval variants [list source [file join $root layout variants.tcl]]
 set busrow_words [lsearch -inline -index 0 $variants::variants(ci) busrow]
@@ -364,35 +364,36 @@ check "bus row: the device comparison finds a missing finger and a swapped gate"
     expect {[busrow_devices {{XA D S G B sg13_lv_nmos w=2u l=0.13u ng=1}}] ne $merged} "a swapped gate passed"
 }
 
-# the floorplan's parts of the row (sizing/tiled_areas.csv) side by side
-# 5 um apart, against the built row
-check "bus row $busrow_cell: its area beside the floorplan's row" {
-    set parts [dict create]
-    foreach line [lrange [split [string trim [slurp [file join $root sizing tiled_areas.csv]]] \n] 2 end] {
-        lassign [split $line ,] part cell count units width height area
-        dict set parts $part [list $count $width $height $area]
-    }
+# the row's parts as built, side by side 5 um apart, against the built
+# row, and the floorplan's part BUS (sizing/tiled_areas.csv) as the row
+check "bus row $busrow_cell: its area beside its parts in a row and in the floorplan" {
+    namespace eval :: [list source [file join $root sizing tiled_areas.tcl]]
     set widths 0
     set tallest 0
     set sum 0
     set pieces 0
-    foreach part {M1 M2 W10 W11 W20 W21} {
-        expect {[dict exists $parts $part]} "sizing/tiled_areas.csv has no $part"
-        lassign [dict get $parts $part] count width height area
-        set widths [expr {$widths + $count * $width}]
+    foreach part [kaktil::tiler::busrow_parts {*}[kaktil::tiled::bus_cells [slurp [file join $root netlist kaktil_biquad.spice]]]] {
+        lassign [dict get [kaktil::tiler::mag_figures [file join $root build mag [lindex $part 1].mag]] box] x1 y1 x2 y2
+        set width [expr {($x2 - $x1) / 1000.0}]
+        set height [expr {($y2 - $y1) / 1000.0}]
+        set widths [expr {$widths + $width}]
         set tallest [expr {max($tallest, $height)}]
-        set sum [expr {$sum + $area}]
-        incr pieces $count
+        set sum [expr {$sum + $width * $height}]
+        incr pieces
     }
+    expect {$pieces == 9} "$pieces parts"
     set floorplan_width [expr {$widths + ($pieces - 1) * 5.0}]
     lassign [dict get [kaktil::tiler::mag_figures $busrow_mag] box] b1 c1 b2 c2
     set width [expr {($b2 - $b1) / 1000.0}]
     set height [expr {($c2 - $c1) / 1000.0}]
-    puts [format "      bus row %.2f x %.2f um = %.0f um2; floorplan parts %.0f um2, in a row 5 um apart %.2f x %.2f um = %.0f um2 (x%.2f)" \
+    puts [format "      bus row %.2f x %.2f um = %.0f um2; parts %.0f um2, in a row 5 um apart %.2f x %.2f um = %.0f um2 (x%.2f)" \
         $width $height [expr {$width * $height}] $sum $floorplan_width $tallest [expr {$floorplan_width * $tallest}] \
         [expr {$width * $height / ($floorplan_width * $tallest)}]]
     expect {$width * $height >= $sum} "the row is smaller than its parts"
-    expect {$width * $height <= 3 * $floorplan_width * $tallest} "the row is more than three times the floorplan's"
+    expect {$width * $height <= 3 * $floorplan_width * $tallest} "the row is more than three times its parts in a row"
+    set line [lsearch -inline [split [slurp [file join $root sizing tiled_areas.csv]] \n] BUS,*]
+    lassign [split $line ,] part cell count units listed_width listed_height
+    expect {$cell eq $busrow_cell && abs($listed_width - $width) < 0.001 && abs($listed_height - $height) < 0.001} "the floorplan's BUS: $line"
 }
 
 # by hand from the kit's technology LEF: a Via1 or Via2 cut of 0.19 um

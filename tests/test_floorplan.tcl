@@ -61,6 +61,41 @@ check "floorplan: shelves just past the array fail" {
     expect {[catch {kaktil::sizing::shelves {{a 100.5 60.5}} 100 60 10}]} "a box too large on both sides passed"
 }
 
+# lowest places in a 100 by 60 um box beside a part of 50 by 20 um with
+# 10 um channels: 40 um fits right of it, 50 um only above it, and a part
+# 1 um too tall for the space above fits nowhere
+check "floorplan: lowest places by hand" {
+    set placed {{a 0.0 0.0 50 20}}
+    expect {[kaktil::sizing::lowest_place $placed 40 30 100 60 10] eq {60.0 0.0}} "40 by 30: [kaktil::sizing::lowest_place $placed 40 30 100 60 10]"
+    expect {[kaktil::sizing::lowest_place $placed 50 30 100 60 10] eq {0.0 30.0}} "50 by 30: [kaktil::sizing::lowest_place $placed 50 30 100 60 10]"
+    expect {[kaktil::sizing::lowest_place $placed 50 31 100 60 10] eq ""} "50 by 31 found a place"
+}
+
+# two parts of 60 by 40 um under an 85 um wide array stack to 90 um with
+# a 10 um channel and fit side by side in no turning, so both lie under
+# it at 90.01 um and the smaller goes beside it at 89.9 um, whichever
+# comes first; no trials place nothing
+check "floorplan: parts under the array or beside it, just past the height, in both orders" {
+    foreach boxes {{{a 60 40} {b 60 40.01}} {{b 60 40.01} {a 60 40}}} {
+        lassign [kaktil::sizing::under_pack $boxes 85 90.01 10 1000] places beside
+        expect {[llength $places] == 2 && $beside eq ""} "at 90.01 um: $places, beside $beside"
+        lassign [kaktil::sizing::under_pack $boxes 85 89.9 10 1000] places beside
+        expect {[lsort -index 0 $places] eq {{b 0.0 0.0 60 40.01}} && $beside eq {{a 60 40}}} "at 89.9 um: $places, beside $beside"
+    }
+    lassign [kaktil::sizing::under_pack {{a 60 40}} 100 90 10 0] places beside
+    expect {$places eq "" && $beside eq {{a 60 40}}} "no trials: $places, beside $beside"
+}
+
+# a part of 35 by 40 um fits under a 100 by 35 um array beside one of 50
+# by 35 um only turned; one trial is too few
+check "floorplan: a part turned where only that fits" {
+    set trials 1000
+    set places [kaktil::sizing::fit_boxes {{a 50 35} {b 35 40}} 100 35 10 trials]
+    expect {$places eq {{a 0.0 0.0 50 35} {b 60.0 0.0 40 35}}} "places $places"
+    set trials 1
+    expect {[kaktil::sizing::fit_boxes {{a 50 35} {b 35 40}} 100 35 10 trials] eq ""} "one trial placed both"
+}
+
 # a table of the twelve parts, the array 100 by 80 um
 proc floorplan_table {dir lines} {
     set out [open $dir/tiled_areas.csv w]
@@ -73,7 +108,7 @@ proc floorplan_table {dir lines} {
 
 proc floorplan_parts {} {
     set lines {}
-    foreach {part count w h} {C 1 100 80 I0 1 40 30 IF 1 40 30 IS 1 20 20 M1 1 5 10 M2 2 5 10 W10 1 5 10 W11 1 5 10 W20 2 5 10 W21 2 5 10 CC 2 20 20 CG2 1 30 30} {
+    foreach {part count w h} {C 1 100 80 I0 1 40 30 IF 1 40 30 IS 1 20 20 BUS 1 110 10 CODEN 1 10 10 CODEP 1 10 10 BIAS 1 120 5 LOOPN 1 10 10 LOOPP 1 10 10 CC 2 20 20 CG2 1 30 30} {
         lappend lines "$part,cell_$part,$count,1,$w,$h,[expr {$w * $h}]"
     }
     return $lines
@@ -95,11 +130,12 @@ check "floorplan: a garbled or short table stops the floorplan" {
     expect {$none} "a count of 0 passed"
 }
 
-# by hand: the block is the array with a 10 um channel on each side,
-# 120 um wide, and the row of MIM parts below the bottom channel, CC, CC
-# and CG2 (20 + 10 + 20 + 10 + 30 = 90 um of the 120), 30 um high, so 30 +
-# 20 + 80 = 130 um high; the nine pairs and switches (9 x 5 + 8 x 5 = 85 um)
-# and everything else lie under the array
+# by hand: the bus row, 110 um wide, sets the block at 130 um with a
+# 10 um channel on each side; the slice arrays and four side cells lie
+# under the 100 by 80 um array above the bus row and its 5 um channel;
+# BIAS, 120 um wide, goes beside it, not into the 40 um that the MIM row
+# of CC, CC and CG2 (20 + 10 + 20 + 10 + 30 = 90 um) leaves, but into a
+# row below it, so the block is 5 + 10 + 30 + 10 + 80 + 10 = 145 um high
 check "floorplan: the bounding box of the parts by hand" {
     set dir [scratch floorplan_box]
     file mkdir $dir/sizing $dir/netlist
@@ -110,10 +146,26 @@ check "floorplan: the bounding box of the parts by hand" {
     set refused [catch {kaktil::sizing::floorplan {} {} {}} area]
     set kaktil::sizing::folder $kept
     expect {!$refused} "floorplan failed: $area"
-    near [dict get $area width] 120 1e-9 "width"
-    near [dict get $area height] 130 1e-9 "height"
-    near [dict get $area total] 15600 1e-6 "total"
-    expect {[lsort [dict get $area under]] eq [lsort {I0 IF IS M1 M2/1 M2/2 W10 W11 W20/1 W20/2 W21/1 W21/2 side}]} "under: [dict get $area under]"
+    near [dict get $area width] 130 1e-9 "width"
+    near [dict get $area height] 145 1e-9 "height"
+    near [dict get $area total] 18850 1e-6 "total"
+    expect {[lsort [dict get $area under]] eq [lsort {I0 IF IS CODEN CODEP LOOPN LOOPP}]} "under: [dict get $area under]"
+    expect {[dict get $area beside] eq "BIAS"} "beside: [dict get $area beside]"
+    expect {[lindex [lsearch -inline -index 0 [dict get $area table] BIAS] end] eq "below"} "BIAS: [lsearch -inline -index 0 [dict get $area table] BIAS]"
+    near [dict get $area bus_over] 10 1e-9 "bus row past the array"
+}
+
+# a bus row as tall as the array leaves nothing under it
+check "floorplan: a bus row that fills the array stops the floorplan" {
+    set dir [scratch floorplan_bus]
+    file mkdir $dir/sizing $dir/netlist
+    file copy -force [file join $root tests cases floorplan netlist.spice] $dir/netlist/kaktil_biquad.spice
+    set kept $kaktil::sizing::folder
+    set kaktil::sizing::folder $dir/sizing
+    floorplan_table $dir/sizing [lmap line [floorplan_parts] {expr {[string match BUS,* $line] ? "BUS,cell_BUS,1,1,110,75,8250" : $line}}]
+    set refused [catch {kaktil::sizing::floorplan {} {} {}} message]
+    set kaktil::sizing::folder $kept
+    expect {$refused && [string match "*leaves no room*" $message]} "passed: $message"
 }
 
 # DP: 3.0 + 1.5 + 0.25 + 0.5 = 5.25 fF in all, 0.25 fF of it to DN

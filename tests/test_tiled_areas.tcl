@@ -1,5 +1,5 @@
-# the areas a unit of the tiled current-source slice arrays, from the
-# layouts that make builds into build/mag
+# the areas of the floorplan's tiled parts, from the layouts that make
+# builds into build/mag
 
 check "tiled areas: sizing/tiled_areas.tcl gives the committed figures" {
     set dir [scratch tiled]
@@ -19,7 +19,8 @@ foreach {part cell count units} {
     IF kaktil_slices_pmos_w5p45_l2_b7_r16_nwring1 1 270
     IS kaktil_slices_nmos_w0p3_l2_b7_r0_subring1 1 254
     C kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 1 180
-    M2 kaktil_row_pmos_w9p75_l0p5_n10_nwring1 2 10
+    BUS kaktil_busrow_w6p65_w97p5_w112p8_w37_w156p8_w106p15 1 9
+    BIAS kaktil_side_bias_nmos_subring1 1 39
     CG2 kaktil_mim_w25p81_l25p81 2 1
 } {
     check "tiled areas: the $part row is $count of the box of $cell" {
@@ -33,13 +34,17 @@ foreach {part cell count units} {
     }
 }
 
-# the parts beside the array take the netlist's sizes: XW10P of 112.8 um
-# in 12 fingers is a pair of 9.4 um fingers, and XCG2 of 36.5 um square,
-# above the 30 um of a MIM unit, is two squares of 25.81 um
+# the bus row and the MIM parts take the netlist's sizes: XW10P of 112.8
+# um in 12 fingers is a pair of 9.4 um fingers without shared terminals,
+# and XCG2 of 36.5 um square, above the 30 um of a MIM unit, is two
+# squares of 25.81 um
 namespace eval :: [list source [file join $root sizing tiled_areas.tcl]]
 check "tiled areas: the netlist's devices give the part cells" {
-    set rows [kaktil::tiled::part_rows [slurp netlist/kaktil_biquad.spice]]
-    expect {[lsearch -inline -index 0 $rows W10] eq {W10 kaktil_pair_nmos_w9p4_l0p13_f12_m1_cc_sg_subring1 1 12}} "W10: [lsearch -inline -index 0 $rows W10]"
+    set text [slurp netlist/kaktil_biquad.spice]
+    set rows [kaktil::tiled::part_rows $text]
+    expect {[lindex [kaktil::tiled::bus_cells $text] 2] eq "kaktil_pair_nmos_w9p4_l0p13_f12_m1_cc_sn_subring1"} "W10: [lindex [kaktil::tiled::bus_cells $text] 2]"
+    expect {[lsearch -inline -index 0 $rows BUS] eq {BUS kaktil_busrow_w6p65_w97p5_w112p8_w37_w156p8_w106p15 1 9}} "BUS: [lsearch -inline -index 0 $rows BUS]"
+    expect {[lsearch -inline -index 0 $rows CODEN] eq {CODEN kaktil_side_code_nmos_subring1 1 58}} "CODEN: [lsearch -inline -index 0 $rows CODEN]"
     expect {[lsearch -inline -index 0 $rows CG2] eq {CG2 kaktil_mim_w25p81_l25p81 2 1}} "CG2: [lsearch -inline -index 0 $rows CG2]"
 }
 
