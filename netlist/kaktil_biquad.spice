@@ -132,12 +132,14 @@ XOIF6 LIF6 G6 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XSIS6 VCM G6 LIS6 VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XOIS6 LIS6 GB6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* C1 between A+ and A-, C2 between B+ and B-: the P half of each section
+* C1 between A+ and A-, C2 between B+ and B-, in one capacitor array with
+* one ring of dummy units: the P half of each section
 * runs from the positive node to a switch onto the negative node, the N
 * half the other way; the base F has no switch. The C2 switches have
 * their n-wells on their node-B terminals.
-XC1 INP C1S0P INN C1S0N INP C1S1P INN C1S1N INP INN INN INP VSS kaktil_caparray_w9p085_l9p085_b2_m7_f14_h2
-XC2 BP C2S0P BN C2S0N BP C2S1P BN C2S1N BP BN BN BP VSS kaktil_caparray_w9p085_l9p085_b2_m11_f22_h2
+XCAP INP C1S0P INN C1S0N INP C1S1P INN C1S1N INP INN INN INP
++ BP C2S0P BN C2S0N BP C2S1P BN C2S1N BP BN BN BP VSS
++ kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2
 XW10P C1S0P C0 INN VSS sg13_lv_nmos w=112.8u l=0.13u ng=12
 XW10N C1S0N C0 INP VSS sg13_lv_nmos w=112.8u l=0.13u ng=12
 XW11P C1S1P C1 INN VSS sg13_lv_nmos w=37u l=0.13u ng=4
@@ -260,7 +262,9 @@ XAB AY VA AT VDD sg13_lv_pmos w=2u l=1u ng=1
 XAD AY VA AT VDD sg13_lv_pmos w=2u l=1u ng=1
 XAL AY AY VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XAO VG2 AY VSS VSS sg13_lv_nmos w=1u l=2u ng=1
-XCG2 VG2 VSS cap_cmim w=36.5u l=36.5u
+* the gate-line capacitor as two squares, as the MIM row holds it
+XCG2A VG2 VSS cap_cmim w=25.81u l=25.81u
+XCG2B VG2 VSS cap_cmim w=25.81u l=25.81u
 
 * common-mode feedback: OUTP and OUTN against VOCM (VA) on four PMOS
 * devices on one tail of one bias unit, driving the IS gate line VCM;

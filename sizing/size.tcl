@@ -77,7 +77,7 @@ namespace eval kaktil::sizing {
         offset_sigma_bound 1.23
         floorplan_channel 10
         floorplan_under_channel 5
-        floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XC1 XC2 XW1 XW2 XCCP XCCN XCG2}
+        floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XCAP XW1 XW2 XCCP XCCN XCG2}
         floorplan_most 54000
         plane_drain 0.51273e-15
         plane_track 7.89

@@ -112,7 +112,7 @@ proc kaktil::tiled::part_rows {text} {
         }
         lappend rows [list $part $cell $count $ng]
     }
-    foreach {part instance count} {CC XCCP 2 CG2 XCG2 1} {
+    foreach {part instance count} {CC XCCP 2 CG2 XCG2A 2} {
         set device [device $text $instance]
         set area [expr {[dict get $device w] * [dict get $device l]}]
         set units [expr {int(ceil($area / 900.0))}]

@@ -2,7 +2,7 @@
 # at tt against the closed form and the sizing's supply figure
 
 variable biquad_netlist [file join $root netlist kaktil_biquad.spice]
-variable biquad_arrays {kaktil_caparray_w9p085_l9p085_b2_m7_f14_h2 kaktil_caparray_w9p085_l9p085_b2_m11_f22_h2}
+variable biquad_arrays {kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2}
 
 # the instance lines of a netlist's subcircuits as {subcircuit line}
 proc instance_lines {text} {

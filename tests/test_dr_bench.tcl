@@ -194,7 +194,7 @@ proc dr_deck_tt {dir} {
     expect {[string first "foreach dr_k 1 2 3\n" $text] >= 0} "bench/dr.sp has no loop over three tones"
     set text [string map [list "foreach dr_k 1 2 3\n" "foreach dr_k 1\n"] $text]
     set head [list ".lib cornerMOSlv.lib mos_tt" ".lib cornerCAP.lib cap_typ" ".temp 27" ".param vdd=1.2"]
-    foreach cell {kaktil_caparray_w9p085_l9p085_b2_m7_f14_h2 kaktil_caparray_w9p085_l9p085_b2_m11_f22_h2 kaktil_biquad} {
+    foreach cell {kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2 kaktil_biquad} {
         lappend head ".include [file join $root netlist $cell.spice]"
     }
     set lines [split $text \n]

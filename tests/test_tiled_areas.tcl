@@ -34,8 +34,8 @@ foreach {part cell count units} {
 }
 
 # the parts beside the array take the netlist's sizes: XW10P of 112.8 um
-# in 12 fingers is a pair of 9.4 um fingers, and XCG2 of 36.5 um square,
-# above the 30 um of a MIM unit, is two squares of 25.81 um
+# in 12 fingers is a pair of 9.4 um fingers, and XCG2A and XCG2B of
+# 25.81 um square are two MIM units of that side
 namespace eval :: [list source [file join $root sizing tiled_areas.tcl]]
 check "tiled areas: the netlist's devices give the part cells" {
     set rows [kaktil::tiled::part_rows [slurp netlist/kaktil_biquad.spice]]
