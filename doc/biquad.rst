@@ -432,7 +432,7 @@ The shifts of the tt table codes for the open 1x section of C1 are those that th
 Netlist and benches
 -------------------
 
-netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler's C1 and C2 arrays (kaktil_caparray_w9p085_l9p085_b2_m7_f14_h2 and kaktil_caparray_w9p085_l9p085_b2_m11_f22_h2) as subcircuits, and no m= on a subcircuit of the project's own. The figures below come from ``signoff run signoff/biquad.toml`` on the schematic (the arrays extracted, the rest as drawn in the netlist), which has no wiring capacitance: the sizing added 5% of capacitance for extraction, so the schematic's cutoffs at the table's codes lie about 5% high.
+netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler's one capacitor array of C1 and C2 (kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2) as a subcircuit, the gate-line capacitor as two squares of 25.81 um as the MIM row holds it, and no m= on a subcircuit of the project's own. The figures below come from ``signoff run signoff/biquad.toml`` on the schematic (the array extracted, the rest as drawn in the netlist), which has no wiring capacitance: the sizing added 5% of capacitance for extraction, so the schematic's cutoffs at the table's codes lie about 5% high.
 
 .. list-table:: Codes selected by tune (C, R, G) and their cutoff errors (%), worse of shunt and open
    :header-rows: 1
@@ -531,7 +531,7 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
      - 228
      - printed only
 
-The dynamic range is the output at 1% THD (rms) over the integrated output noise (rms); at tt it matches the sizing's study bench (58.1 dB), and the netlist's noise power at tt is 1.024 times the closed form's. The reference design's IIP3 of 13 dBm belongs to its voltage-mode filter in another node; twotone prints the current-mode figure above and, only to set it beside that number, its power in 50 Ohm (-30.2 dBm at tt). Over 40 mismatch samples at tt (mc), the cutoff of the 10 MHz table code has a mean of 10.279 MHz and a sigma/mean of 0.31% against the specification's 2%; the bias block's references set it (0.33% with mismatch on the bias references alone, 0.08% on the slices alone, in side runs of 100 samples). Two biquads (iq) differ by at most 0.0037 dB at 1 MHz over the same samples, against the stretch row's 0.1 dB. At 1 MHz, a tenth of the 10 MHz cutoff, that row measures mostly the match of the DC gains. Over 0.1 to 1 times the cutoff the two differ by up to 0.082 dB at the 10 MHz table code and 0.338 dB at the 0.7 MHz table code (sample 6; 13 of 40 samples exceed 0.1 dB), because the spread of the cutoff moves the gain near the band edge: the 0.7 MHz cutoff spreads by 0.90% (sigma/mean over the same samples, row cutoff_spread_0p7, at most 2%), and two Butterworth responses 1% apart differ by 0.086 dB at the cutoff. The project's stretch row iq_band (0.1 dB, the largest over the samples and both codes) is missed on the schematic. The output common mode lies +2.05 mV from VOCM on average, with a sigma of 1.48 mV and at most +4.81 mV over the samples (mc). Its systematic offset over the selected codes (cmfb, without mismatch) runs from -0.53 to +2.16 mV at tt, -0.33 to +2.85 mV at slow and -0.73 to +1.47 mV at fast, and from -1.22 to +3.28 mV at ff, 85 C and 1.08 V (``signoff sim signoff/biquad.toml cmfb --corner fast --at temp=85 --at vdd=1.08``), largest at the 10 MHz code. Both benches read VA as v(xdut.va), so the layout must label VA in the top cell; the sizing's window check takes -1.22 to +3.28 mV plus three times 1.23 sigma (*Sizing*, Design inputs). `make mc` runs 300 samples (doc/mc_report.rst).
+The dynamic range is the output at 1% THD (rms) over the integrated output noise (rms); at tt it matches the sizing's study bench (58.1 dB), and the netlist's noise power at tt is 1.024 times the closed form's. The reference design's IIP3 of 13 dBm belongs to its voltage-mode filter in another node; twotone prints the current-mode figure above and, only to set it beside that number, its power in 50 Ohm (-30.2 dBm at tt). Over 40 mismatch samples at tt (mc), the cutoff of the 10 MHz table code has a mean of 10.282 MHz and a sigma/mean of 0.36% against the specification's 2%; the bias block's references set it (0.33% with mismatch on the bias references alone, 0.08% on the slices alone, in side runs of 100 samples). Two biquads (iq) differ by at most 0.0033 dB at 1 MHz over the same samples, against the stretch row's 0.1 dB. At 1 MHz, a tenth of the 10 MHz cutoff, that row measures mostly the match of the DC gains. Over 0.1 to 1 times the cutoff the two differ by up to 0.103 dB at the 10 MHz table code (sample 13, the only one above 0.1 dB there) and 0.255 dB at the 0.7 MHz table code (sample 29; 13 of 40 samples exceed 0.1 dB), because the spread of the cutoff moves the gain near the band edge: the 0.7 MHz cutoff spreads by 0.85% (sigma/mean over the same samples, row cutoff_spread_0p7, at most 2%), and two Butterworth responses 1% apart differ by 0.086 dB at the cutoff. The project's stretch row iq_band (0.1 dB, the largest over the samples and both codes) is missed on the schematic. The output common mode lies +1.74 mV from VOCM on average, with a sigma of 1.62 mV and at most +6.48 mV over the samples (mc), and +2.10 mV with a sigma of 1.55 mV over the 300 samples of ``make mc``. Its systematic offset over the selected codes (cmfb, without mismatch) runs from -0.53 to +2.16 mV at tt, -0.33 to +2.85 mV at slow and -0.73 to +1.47 mV at fast, and from -1.22 to +3.28 mV at ff, 85 C and 1.08 V (``signoff sim signoff/biquad.toml cmfb --corner fast --at temp=85 --at vdd=1.08``), largest at the 10 MHz code. Both benches read VA as v(xdut.va), so the layout must label VA in the top cell; the sizing's window check takes -1.22 to +3.28 mV plus three times 1.073 times the sigma of the 300 samples, its 95% upper bound (*Sizing*, Design inputs). A second draw of 40 samples alone would not do: the one before this netlist gave a sigma of 1.48 mV, this one 1.62 mV, and with its bound of 1.23 the second leaves a margin of about 29.9 mV. ``make mc`` runs the 300 samples (doc/mc_report.rst).
 
 The table's codes at tt give +5.21, +5.60, +5.89, +4.18 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; the wiring capacitance of the layout lowers these errors.
 
@@ -647,7 +647,7 @@ Status
      - ``biquad:spec:capstep`` (layout)
    * - output window at every corner and selected code, VOCM at least 30 mV inside it with the loop's offset
      - the sizing test
-     - met (30.4 mV)
+     - met (30.9 mV)
      - none
    * - M2 gate leaves the output device of the amplifier of node A at least 0.15 V
      - the sizing test (with node A at 0.30 +-50 mV, not with VA per corner, *Design review*, B1)
@@ -655,7 +655,7 @@ Status
      - none
    * - each reference of the bias block at least 16 units
      - the netlist (16 units in each gate-line reference; the master of 10 and R groups of 3 units are smaller, *Design review*, B5), and mc with the bias block
-     - met on the schematic at tt (sigma/mean 0.31% over 40 samples)
+     - met on the schematic at tt (sigma/mean 0.36% over 40 samples)
      - ``biquad:spec:cutoff_spread`` (layout)
    * - overshoot as d2 / d1, after a step of G x 0.75 uA x R / 10 in both directions
      - cmfb
@@ -687,11 +687,11 @@ Status
      - ``biquad:spec:load_shift``, ``biquad:spec:load_settling`` (layout)
    * - cutoff spread of the 0.7 MHz table code, sigma/mean at most 2% over 40 samples
      - mc, row cutoff_spread_0p7
-     - met on the schematic (0.90%)
+     - met on the schematic (0.85%)
      - ``biquad:spec:cutoff_spread_0p7`` (layout)
    * - gain difference of two biquads over 0.1 to 1 times the cutoff at most 0.1 dB (stretch)
      - iq, row iq_band
-     - missed on the schematic (0.338 dB at 0.7 MHz); a stretch row gates nothing
+     - missed on the schematic (0.255 dB at 0.7 MHz); a stretch row gates nothing
      - none
    * - DC gain against the hand figure from the operating point
      - table prints gain_dc of each code; tests/test_dc_gain.tcl at tt

@@ -605,7 +605,7 @@ A second simulation of the netlist found that the floor of 1.25 units does not h
    * - F10
      - Three sigma from 40 samples understates the random offset: the 95% upper bound of sigma is 1.23 times the estimate.
      - minor
-     - The window check takes three times 1.23 sigma, and the systematic range over every selected code at tt, slow, fast and ff at 85 C and 1.08 V (-1.22 to +3.28 mV).
+     - The window check takes three times the 95% upper bound of sigma, and the systematic range over every selected code at tt, slow, fast and ff at 85 C and 1.08 V (-1.22 to +3.28 mV). Sigma comes from the 300 samples of ``make mc`` (bound 1.073), because two draws of 40 samples (1.48 and 1.62 mV, before and after the netlist took the one capacitor array) moved the margin by 1 mV at the bound of 1.23.
      - The sizing check of the VOCM margin.
    * - F11
      - The statistic of iq_band was not defined, and the cutoff spread rows allow far more band mismatch than 0.1 dB.
@@ -724,7 +724,7 @@ With the tiled cells, the floorplan above came to 59,000 to 74,000 um2, over its
    * - S8
      - XCG2 is one device of 36.5 um in the netlist against two squares of 25.81 um in the row, whose perimeter differs by 41%, so lvs fails. The Cc pins put the top plate on the outputs.
      - minor
-     - The netlist is split when the biquad's layout is drawn.
+     - The netlist holds the one capacitor array of C1 and C2 (XCAP) and the gate-line capacitor as two squares of 25.81 um (XCG2A, XCG2B). Cc keeps its top plate on the outputs. The dummy edge of each MIM cell joins its bottom plate at the top level, so that LVS drops the dummies as shorted.
      - Open: lvs of the biquad's layout.
    * - S9
      - The n-wells of node B are not extracted by the kit's Magic file, about 0.1 pF (an assumed order of magnitude).

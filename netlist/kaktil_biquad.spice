@@ -137,9 +137,7 @@ XOIS6 LIS6 GB6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * runs from the positive node to a switch onto the negative node, the N
 * half the other way; the base F has no switch. The C2 switches have
 * their n-wells on their node-B terminals.
-XCAP INP C1S0P INN C1S0N INP C1S1P INN C1S1N INP INN INN INP
-+ BP C2S0P BN C2S0N BP C2S1P BN C2S1N BP BN BN BP VSS
-+ kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2
+XCAP INP C1S0P INN C1S0N INP C1S1P INN C1S1N INP INN INN INP BP C2S0P BN C2S0N BP C2S1P BN C2S1N BP BN BN BP VSS kaktil_caparray_w9p085_l9p085_b2_m7_f14_b2_m11_f22_h2
 XW10P C1S0P C0 INN VSS sg13_lv_nmos w=112.8u l=0.13u ng=12
 XW10N C1S0N C0 INP VSS sg13_lv_nmos w=112.8u l=0.13u ng=12
 XW11P C1S1P C1 INN VSS sg13_lv_nmos w=37u l=0.13u ng=4

@@ -73,8 +73,8 @@ namespace eval kaktil::sizing {
         bias_current 70e-6
         offset_low -1.22e-3
         offset_high 3.28e-3
-        offset_sigma 1.481e-3
-        offset_sigma_bound 1.23
+        offset_sigma 1.549e-3
+        offset_sigma_bound 1.073
         floorplan_channel 10
         floorplan_under_channel 5
         floorplan_tiled {XM1 XM2 XI0 XIF XIS XRF XR0 XCAP XW1 XW2 XCCP XCCN XCG2}
@@ -1316,7 +1316,7 @@ proc kaktil::sizing::sizes_csv {result} {
 
 # the output common mode lies at VOCM plus the loop's offset: the
 # systematic offset over the corners and selected codes, and three sigma of
-# the random offset at the 95% upper bound of a sigma from 40 samples
+# the random offset at the 95% upper bound of a sigma from 300 samples
 proc kaktil::sizing::offset_random {} {
     expr {3 * [param offset_sigma_bound] * [param offset_sigma]}
 }
@@ -1441,13 +1441,13 @@ proc kaktil::sizing::report {result} {
         thd_guess "amplitude of the first tone as a fraction of the bias current" {}
         offset_low "least systematic offset of the output common mode against VOCM" V
         offset_high "largest systematic offset of the output common mode against VOCM" V
-        offset_sigma "sigma of the random offset of the output common mode, 40 samples at tt" V
-        offset_sigma_bound "95% upper bound of a sigma from 40 samples, as a multiple of it" x
+        offset_sigma "sigma of the random offset of the output common mode, 300 samples at tt (make mc)" V
+        offset_sigma_bound "95% upper bound of a sigma from 300 samples, as a multiple of it" x
     } {
         lappend rows [list $what [param $name] $unit]
     }
     append text [table_rst {input value unit} $rows] \n
-    append text [format "The output common mode lies at VOCM plus the offset of the common-mode loop. The systematic offset comes from the cmfb bench at every selected code at tt, slow and fast and from its run at ff, 85 C and 1.08 V, and the random offset from the mc bench at the 10 MHz table code over 40 samples at tt (*Biquad*, Netlist and benches). The window check takes the output common mode from %+.2f mV to %+.2f mV about VOCM, the systematic range widened by three times the upper bound of sigma (%.2f mV).\n\n" [expr {1e3 * [offset_least]}] [expr {1e3 * [offset_most]}] [expr {1e3 * [offset_random]}]]
+    append text [format "The output common mode lies at VOCM plus the offset of the common-mode loop. The systematic offset comes from the cmfb bench at every selected code at tt, slow and fast and from its run at ff, 85 C and 1.08 V, and the random offset from the mc bench at the 10 MHz table code over 300 samples at tt (``make mc``, *Biquad*, Netlist and benches). The window check takes the output common mode from %+.2f mV to %+.2f mV about VOCM, the systematic range widened by three times the upper bound of sigma (%.2f mV).\n\n" [expr {1e3 * [offset_least]}] [expr {1e3 * [offset_most]}] [expr {1e3 * [offset_random]}]]
     append text "The output at 1% THD is measured at every corner on the study bench (*Dynamic range*), so the plan's fraction of the bias current serves only as the amplitude of the first tone.\n\n"
 
     append text "Devices\n-------\n\n"

@@ -78,13 +78,13 @@ check "sizing checks: g Ron just inside and just past its limit" {
 }
 
 # the worst row decides, whichever order the rows come in; the window's
-# low edge may reach VOCM (0.27 V) less the worst offset (-6.68 mV) and the
-# 30 mV margin, 0.2333 V
+# low edge may reach VOCM (0.27 V) less the worst offset (-6.21 mV) and the
+# 30 mV margin, 0.23379 V
 foreach {prefix key inside outside} {
     "largest code step" step 0.05 0.0501
     "fold source room at the selected" fold_room 0.0 -0.001
     "I0 room" sink_room 0.0 -0.001
-    "VOCM margin" window_low 0.2333 0.2334
+    "VOCM margin" window_low 0.2337 0.2338
     "least M2 gate" vg2 0.15 0.149
     "attenuation at three times" att_low 17.3 17.29
     "attenuation at three times" att_high 20.2 20.21
@@ -152,4 +152,13 @@ check "sizing checks: a row without its node figures fails" {
 }
 check "sizing checks: a garbled figure fails" {
     expect {[catch {kaktil::sizing::checks [sizing_result rows [list [with_row step 0.03x]]]}]} "a garbled step was accepted"
+}
+
+# the bound of a sigma from n samples by the Wilson-Hilferty form of the
+# chi-square quantile: 1.232 for 40 samples, 1.0725 for 300
+check "sizing: the 95% upper bound of the offset's sigma against the chi-square quantile" {
+    set z -1.6448536
+    set k 299.0
+    set quantile [expr {$k * pow(1 - 2 / (9 * $k) + $z * sqrt(2 / (9 * $k)), 3)}]
+    near [kaktil::sizing::param offset_sigma_bound] [expr {sqrt($k / $quantile)}] 0.001 "offset_sigma_bound"
 }
