@@ -71,14 +71,10 @@ proc ::kaktil::mirrors::judge {devices ports bits} {
     set mirrors {}
     set beside {}
     foreach device $devices {
-        if {[llength $device] != 5 || ![string is double -strict [lindex $device 0]]
-            || ![string is double -strict [lindex $device 1]]} {
-            error "a device that is not x y gate diffusion diffusion: $device"
-        }
-        lassign $device x y device_gate one other
-        if {$device_gate eq $one && $device_gate eq $other} {
+        if {[dummy $device]} {
             continue
         }
+        lassign $device x y device_gate one other
         if {$device_gate eq $gate} {
             lappend mirrors $device
             continue
@@ -175,6 +171,17 @@ proc ::kaktil::mirrors::judge {devices ports bits} {
         error "$verdict, [join $faults {; }]"
     }
     return $verdict
+}
+
+# whether a device {x y gate diffusion diffusion} is a dummy, with its gate
+# and both diffusions on one net; a garbled entry stops
+proc ::kaktil::mirrors::dummy {device} {
+    if {[llength $device] != 5 || ![string is double -strict [lindex $device 0]]
+        || ![string is double -strict [lindex $device 1]]} {
+        error "a device that is not x y gate diffusion diffusion: $device"
+    }
+    lassign $device x y gate one other
+    return [expr {$gate eq $one && $gate eq $other}]
 }
 
 # the ports other than B, which must be wanted and each on a net of its

@@ -65,14 +65,10 @@ proc ::kaktil::slices::judge {devices ports bits reference} {
 
     set members {}
     foreach device $devices {
-        if {[llength $device] != 5 || ![string is double -strict [lindex $device 0]]
-            || ![string is double -strict [lindex $device 1]]} {
-            error "a device that is not x y gate diffusion diffusion: $device"
-        }
-        lassign $device x y gate one other
-        if {$gate eq $one && $gate eq $other} {
+        if {[dummy $device]} {
             continue
         }
+        lassign $device x y gate one other
         set nets [lmap net [list $gate $one $other] {describe $described $net}]
         set where "the device at [point $x $y] with gate [lindex $nets 0] and diffusions [lindex $nets 1] and [lindex $nets 2]"
         if {$one eq $source} {
