@@ -133,7 +133,7 @@ proc kaktil::tiled::part_rows {text} {
         }
         lappend rows [list $part [kaktil::tiler::ring_name [kaktil::tiler::side_name $side] $kind 1] 1 $fingers]
     }
-    foreach {part instance count} {CC XCCP 2 CG2 XCG2 1} {
+    foreach {part instance count} {CC XCCP 2 CG2 XCG2A 2} {
         set device [device $text $instance]
         set area [expr {[dict get $device w] * [dict get $device l]}]
         set units [expr {int(ceil($area / 900.0))}]
