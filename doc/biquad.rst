@@ -383,27 +383,27 @@ The layout stacks the capacitors over the current sources. Every part is a tiler
    * - the slices of I0 (NMOS 0.55/4), IF (PMOS 5.45/2) and IS (NMOS 0.3/2), 254 units each
      - three slice arrays, each in its guard ring and with tap bands within the latch-up reach
      - under the capacitor array
-   * - M1 and the C1 switches, whose halves share the substrate
-     - one pair each, in a substrate ring
-     - under the array's bus header, in one row with M2 and the C2 switches
-   * - M2 and the C2 switches, whose halves have bulks of their own (BP and BN)
-     - a row a half, each in an n-well ring of its own
-     - under the array's bus header
-   * - the bias block, the loop of node A, the common-mode amplifier and the code logic
-     - rows and pairs
+   * - M1, M2 and the capacitor switches
+     - one wired bus row: M1 and the C1 switches a pair each in a substrate ring, M2 and the C2 switches a row a half, each in an n-well ring of its own (BP and BN)
+     - under the array's bus header, 11.09 um wider than the array, so that the block is as wide as the bus row and its channels
+   * - the code logic and its switches, the loop of node A and the common-mode amplifier
+     - four side cells of rows of named nets, NMOS and PMOS apart, each in its guard ring
      - under the array, beside the slice arrays
+   * - the IREF bias units, on one centroid in three rows of 13 slots
+     - one side cell in a substrate ring, 164.72 um long
+     - beyond the MIM row, because it is longer than the array is wide
    * - the two capacitors Cc and the capacitor on the gate line of M2
      - MIM units (the gate-line capacitor as two squares of its area, because a unit is at most 30 um on a side)
      - in a row beyond the channel on the side of the bus header, next to M2 and the outputs
    * - routing, the supply rails and the ports
-     - a channel of 10 um around the array, 5 um between the parts under it
+     - a channel of 10 um around the array and the bus row and between the parts beside it, 5 um between the parts under it
      - around and under the array
 
 A slice array holds the slices of one source for both halves. Bit k has 2^k units in each half, and a unit is one finger of the netlist's width and length, so the array holds 2 x 127 fingers in rows. Every finger's source is on S, its drain on DP or DN (its half) and its gate on Gk (its bit). Each bit of each half is placed in point-symmetric pairs of slots about the array's centre, so its centroid lies on the centre, except bit 0: its P and N units take the two slots beside the centre as one point-symmetric pair, so the centroids of P0 and N0 lie half a pitch either side of it, and so do the centroids of all P and all N slots within 1/254 of a pitch. Drains and sources reach Metal2 tracks above each row in the order DP, S, DN, and gates Metal2 tracks below it, only the gates of the bits that the row holds, with an S track between the row's drains and the gate tracks of the next row, so that no track of DP, DN or a gate line runs beside a track of another of them (review P1, P2). The tracks of a net join in Metal1 verticals at one end of the rows, and the tap bands join at the other end. Each row ends in a dummy finger. The verticals and the Via1 groups onto them carry the top code at 3.04 uA a unit, twice the IF unit's current at tt, within the current densities of the kit's technology LEF (1 mA/um on Metal1, 0.4 mA/um2 in Via1), and only the track that a row's columns reach joins the wide S vertical, so that the current of S takes one path. The slice array uses Metal1 and Metal2 only. The diode-connected reference bank of a source (16 units of I0 and of IF, *Common-mode feedback and bias*) sits at the centre of its slice array, so that the slices and their reference see one gradient (review P4).
 
 In the one capacitor array, the sections of C1 fill the slots from the centre outwards and those of C2 the slots around them, so that every section is point-symmetric about the centre and the two capacitors meet along few units, and each net's Metal4 track runs only under the columns that hold its units (review P5); the cap_ratio row and the dummy-neighbour check hold on it. The capacitor array keeps its stack: the top plates on TopMetal1, the MIM, the bottom plates on Metal5, the tracks of the sections on Metal4 under each column, and a Metal3 strip under each column on SH. In the biquad SH is VSS, so the strips are the plane between the capacitors and the slices. A Metal4 plane was not taken, because the array's tracks run on Metal4, and a plane wider than 30 um needs slits in the kit's rules (Slt.c.M4), which the strips of one column (under 11 um) do not. The kit's rule deck names no rule against MIM, Metal5 or Metal1 to Metal4 over Activ or GatPoly (the MIM, Metal and slit rules of the maximal deck that signoff runs were read; the layout rules document is a PDF that could not be read as text here). A stacked test cell, a capacitor array over a slice array with SH on the slice array's S, must pass drc, lvs and pex, and its extraction gives the bottom-plate capacitance to the plane a unit, which sets the sizing's extraction allowance.
 
-Every part under the array keeps its wiring on Metal1 and Metal2. Under the MIM units the array's Metal3 strips on VSS lie between the parts and the capacitors. Under the bus header the Metal3 buses of node A, node B and the sections lie directly above the parts, so only the pairs and switches, whose nets those buses are, sit there (review S5). The switches therefore reach their section buses in a few micrometres, and the route resistance of each section net, once the layout is extracted, counts in the g Ron check of the switches (review S2). The parts beside the array are the MIM devices, which cannot lie under the array's MIM. *Sizing* (Floorplan estimate) places the tiled cells of these parts and gives the area without pads, which must be at most 54,000 um2 (the specification's 60,000 um2 less 10%), and *Sizing* (Extraction allowance) gives what the drain tracks of the slice arrays add to node A and node B.
+Every part under the array keeps its wiring on Metal1 and Metal2. Under the MIM units the array's Metal3 strips on VSS lie between the parts and the capacitors. Under the bus header the Metal3 buses of node A, node B and the sections lie directly above the parts, so only the pairs and switches, whose nets those buses are, sit there (review S5). The switches therefore reach their section buses in a few micrometres, and the route resistance of each section net, once the layout is extracted, counts in the g Ron check of the switches (review S2). The parts beside the array are the MIM devices, which cannot lie under the array's MIM, and the bias cell, which is longer than the array is wide. *Sizing* (Floorplan estimate) places the tiled cells of these parts and gives the area without pads, which must be at most 54,000 um2 (the specification's 60,000 um2 less 10%), and *Sizing* (Extraction allowance) gives what the drain tracks of the slice arrays add to node A and node B.
 
 Planted faults
 --------------

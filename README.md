@@ -47,7 +47,7 @@ The variants that are built are listed in layout/variants.tcl: the ends of every
 
 A row places tap-0 fingers on one diffusion, box to box, with every other finger mirrored, so each inner contact column is shared by two fingers and carries a source and a drain in turn. Only the two end fingers draw a dummy, each tied to the column beside it. The gates join on the fingers' gate bar below the row, the sources on a Metal1 bar above it, and the drains on a Metal2 bar through a Via1 on each drain column. All fingers of a row are in parallel.
 
-Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. A row may instead stack several cuts a finger along each column of a net, on a track of that net tall enough for them, and such a track keeps the wide-line space M2.e to the tracks beside it. Metal3 verticals at the ends join the tracks of a net that runs in more than one row. With the option verticals (slice arrays), Metal1 verticals right of the tap bands join them instead, in a given order and width with Via1 cuts across each vertical, the bands join in a Metal1 vertical at their left end, and a net's port lies on its widest vertical, so the cell uses no layer above Metal2.
+Pairs and mirrors are drawn as rows of named nets (layout/tiler/net_rows.tcl). Every finger of a row is a tap-0 finger with its gate contacted below. Neighbouring fingers share a contact column where it carries one net for both, and elsewhere the diffusion breaks by one column's diffusion and Act.b, so only the row ends carry dummies. Drains and sources reach Metal2 tracks above each row and gates Metal2 tracks below it, one track a net and every track as long as the others, through a Via1 on each column or gate. A column that serves two fingers gets two cuts, so a device has one cut a finger on every terminal. A row may instead stack several cuts a finger along each column of a net, on a track of that net tall enough for them, and such a track keeps the wide-line space M2.e to the tracks beside it. Metal3 verticals at the ends join the tracks of a net that runs in more than one row. With the option verticals (slice arrays), Metal1 verticals right of the tap bands join them instead, in a given order and width with Via1 cuts across each vertical, the bands join in a Metal1 vertical at their left end, and a net's port lies on its widest vertical, so the cell uses no layer above Metal2. With the option stack (side cells), the verticals of nets whose tracks lie M1.e apart in height share one column. A row may share a net with the next row (row key shares): the net's last drain track of the row is then the last gate track of the next, so the two rows meet on one track of it, and a net on no other track needs no vertical.
 
 A pair puts half A and half B in ABAB or ABBA order. A common-centroid pair with an odd count per half is tiled in two rows, AB over BA, and each row then holds that count of both halves, so each half has twice the count. The tracks of the two halves take turns in order from row to row, and the verticals of half A stand on the left and those of half B on the right. The stubs of both halves to one terminal reach the farther of that terminal's two tracks, so every stub of a terminal has one length, and each half's stub crosses the other half's track once.
 
@@ -69,7 +69,7 @@ A guard ring wraps a built cell in a closed ring of segments, straights and corn
 
 A stack centres a capacitor array over a slice array. The slice array keeps its wiring on Metal1 and Metal2, under the array's Metal3 strips on SH, and a Via2 joins one S track to the strip above it, so that SH is the slice array's S. The stack bench (bench/stack.sp) drives the plates of the stacked test cell (one unit of 9.085 um over a one-bit NMOS slice array) and the drain track of its slices, against the same array and slice array alone, for the rows stack_shield (the plates to the slices' nets) and stack_added (what the slices add to the bottom plate) and for the sizing's extraction allowance.
 
-The side cells hold the devices of the biquad that no other tiled part holds, drawn as rows of named nets with the biquad's net names and joined in Metal1 verticals, so that they use no Metal3 and can lie under the capacitor array. code_nmos and code_pmos hold the code logic (its inverters, nand and nor flattened, the inner net of a gate named as its instance and net, such as XRNAND_X) with the bit switches and the R switches. Each row holds one size: the IS switches of 4 um, the other NMOS switches of two bits at a time in islands on shared VBF, VB0 and VSS columns, the R switches with the nand, and the inverters and the nor. bias_nmos holds the 36 IREF bias units (0.6/10) in three rows of 13 slots in islands of two, with the PMOS bias unit XMP0 at the centre and the VA unit XVS above it. The diode units (10), the R groups C (6) and D (12) and three dummies are point-symmetric about the centre. The R groups A and B (3 each) are triangles that are each other's image, one and two slots right of the centre in the outer rows and three left of it in the middle row, whose offsets along the row cancel with the island breaks counted, so that every group but XVS has its centroid on the centre. loop_nmos holds the source follower XVY (8 fingers of 10/1), its diode XVX and the loads XAL, XAO and XCL, XCO, each pair on a shared VSS column. loop_pmos holds XFI, the four 8/4 devices on VBP, and the sense devices of each loop in one island in ABBA order, the input devices outside (XAA, XAB, XAD, XAC and XCA, XCB, XCD, XCC), so that the two halves of each have one centroid. check/side_cover.tcl expands every side device of the biquad and every device of the side netlists into fingers (ng times m, each of w/ng) and fails unless both hold the same fingers with the same nets, type, W and L, B being VSS in a substrate ring and VDD in an n-well ring and a finger with gate and diffusions on one net a dummy that is left out.
+The side cells hold the devices of the biquad that no other tiled part holds, drawn as rows of named nets with the biquad's net names and joined in Metal1 verticals, so that they use no Metal3 and can lie under the capacitor array. code_nmos and code_pmos hold the code logic (its inverters, nand and nor flattened, the inner net of a gate named as its instance and net, such as XRNAND_X) with the bit switches and the R switches. Each row holds one size: the IS switches of 4 um, the other NMOS switches of two bits at a time in islands on shared VBF, VB0 and VSS columns, the R switches with the nand, and the inverters and the nor. bias_nmos holds the 36 IREF bias units (0.6/10) in three rows of 13 slots in islands of two, with the PMOS bias unit XMP0 at the centre and the VA unit XVS above it. The diode units (10), the R groups C (6) and D (12) and three dummies are point-symmetric about the centre. The R groups A and B (3 each) are triangles that are each other's image, one and two slots right of the centre in the outer rows and three left of it in the middle row, whose offsets along the row cancel with the island breaks counted, so that every group but XVS has its centroid on the centre. IREF takes the last track above each bias row but the top one and the last below the next, so the rows meet on one IREF track and keep one pitch. loop_nmos holds the source follower XVY (8 fingers of 10/1), its diode XVX and the loads XAL, XAO and XCL, XCO, each pair on a shared VSS column. loop_pmos holds XFI, the four 8/4 devices on VBP, and the sense devices of each loop in one island in ABBA order, the input devices outside (XAA, XAB, XAD, XAC and XCA, XCB, XCD, XCC), so that the two halves of each have one centroid. The code and loop rows are ordered so that their verticals stack. code_nmos holds, from the bottom, the IS switches, the switches of bits 0 to 3, the inverters and the R switches with the switches of bits 4 to 6, the last two rows meeting on SRBB. code_pmos holds the nor, the nand with the inverters and the IF switches, the first two meeting on SRD, and loop_nmos holds the diode XVX below XVY, meeting it on VX. check/side_cover.tcl expands every side device of the biquad and every device of the side netlists into fingers (ng times m, each of w/ng) and fails unless both hold the same fingers with the same nets, type, W and L, B being VSS in a substrate ring and VDD in an n-well ring and a finger with gate and diffusions on one net a dummy that is left out.
 
 The tiler's variants are signed off in their rings. Their netlists are written by netlist/generate.tcl from layout/variants.tcl and committed. The capacitor bench (bench/caparray.sp) holds the 5-bit array, the biquad's C1 array and the bank of C1 and C2 to the row cap_ratio: the capacitance of each section-half is the transcapacitance between its own T and B with every other port at AC ground, and its deviation is taken against the unit fitted over all section-halves of its capacitor (in the bank, C1 and C2 each have their own unit). The mirror bench (bench/mirror.sp) holds the 7-bit I0 mirror to the row mirror_ratio: 10 uA into R with G tied to R, the outputs together at mid-window, against the drawn ratio 127/16.
 
