@@ -743,3 +743,69 @@ With the tiled cells, the floorplan above came to 59,000 to 74,000 um2, over its
      - Open: the layout places them with their arrays.
 
 The reviewer found sound the 5 um spacing against the kit's n-well rules, the latch-up reach, the bias of the node-B n-wells, the heat, the packing and its arithmetic, the split of the gate-line capacitor, the reach of the MIM row and the static code logic.
+
+Review of the floorplan from tiled parts
+----------------------------------------
+
+The estimate came to 57,419 um2 once it counted the five side cells and the wired bus row in place of the counted side devices and the separate bus parts, against its own target of 54,000 um2 (*Sizing*, Floorplan estimate). A fresh reviewer read the specification, the Ports and Floorplan sections of *Biquad*, the estimate with its table and sketch, and the tiled boxes, and worked by hand calculation and a packing search of its own, without the netlist, the cells or the sizing code. Its findings, G1 to G10, and the dispositions follow. None changes the estimate yet, and every fix belongs to the biquad's layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covering test
+   * - G1
+     - With the bus header taken as 47.2 um high (from a square slot pitch), the parts above the bus row sit partly under the header's Metal3 buses, and with the floor raised over the header the block comes to 63,219 um2, over the specification's 60,000 um2.
+     - serious as found, not confirmed
+     - The slot pitch is 10.89 um by 12.925 um, and the array's box by hand puts the 27 buses in 15.54 um below the slots (tests/test_cap_array.tcl), so the bus row of 25.92 um is the taller and the parts above it do not reach under the header. The bus row itself reaches about 10.4 um under the lowest slots, whose Metal3 strips on VSS its Metal3 wires would short, as they would the header's buses (G7).
+     - Open: a check that no part other than the bus row overlaps the header, and a bus row with no Metal3 inside the array's outline.
+   * - G2
+     - The eight IF units that feed the I0 reference lie in the loop's PMOS cell, away from the IF array, so a threshold gradient of 0.5 mV at gm/ID = 15 /V moves the I0 to IF ratio by about 0.75% and Q with it, a systematic error that cutoff_spread does not hold.
+     - moderate
+     - Place the feeders at the centre of the IF array with its reference (review S11).
+     - Open: the layout's placement.
+   * - G3
+     - The R switches sit in the code cell under the array and the bias units in the bias row below the MIM row, so the master gate line and the three group gate lines run about 250 um through the side channel beside VCM, the M2 gate line and the outputs.
+     - moderate
+     - Draw the R switches at the ends of the bias rows, so that only R[1:0] and the IF reference leave the bias cell.
+     - Open: the side cells.
+   * - G4
+     - A 5 um gap holds about 9 Metal2 tracks, and at least 16 bit and gate lines must cross from the code cell to the I0 and IF arrays, besides the drains of node A and node B, with shields about 15.5 um.
+     - moderate
+     - Count the nets and shields of each channel and size the gaps from the count, or take the drains of node A and node B out through the side channels (review S3).
+     - Open: the layout's routing.
+   * - G5
+     - The n-well that M2 and the C2 switches of a half share on node B adds about 122 fF for an assumed well of 1,000 um2, 4.4% of C2 at the least C code, a cutoff shift of about -2.2% that differs between C codes, and its junction is nonlinear on a swinging node.
+     - moderate
+     - Add the wells of node B to the extraction allowance and to the bench netlist, each well no larger than its devices need (review S9).
+     - Open: the extraction of the biquad's layout.
+   * - G6
+     - Seven parts have 645,120 orders and turnings, above the search's 200,000 trials, so its answer that a part does not fit is not proven and can send a part beside the array when a placement exists.
+     - moderate
+     - Search exactly over bottom-left stable places with repeated states dropped, or report whether the search was exhaustive and fail the estimate on a truncated answer.
+     - Open: the estimate's packing.
+   * - G7
+     - The bus row is 5.5 um wider than the header on each side, and the M2 drains (OUTP, OUTN) run under the buses of node A and node B.
+     - minor
+     - Fold the bus row to the array's width, with the node-A buses over M1 and the C1 switches and the node-B buses over M2 and the C2 switches, and take the M2 drains out at the lower edge.
+     - Open: the bus row.
+   * - G8
+     - Both Cc stand at one end of the MIM row, so one output runs about 80 um further to its Cc than the other.
+     - minor
+     - Place each half's Cc below its own M2, with the two CG2 squares between them.
+     - Open: the layout's placement.
+   * - G9
+     - A Metal2 S track of 0.2 um and 100 um carries 48.6 uA spread over a row of 16 units, about 1.25 mV at the far end, 1.9% between the near and far units at gm/ID = 15 /V.
+     - minor
+     - Set the S track's width for a drop of at most 0.3 mV (about 0.8 um) or feed S from both ends (review S10).
+     - Open: the slice arrays.
+   * - G10
+     - The text rounds the block to 183.6 by 312.8 um, the table mixes parts that add to the total with parts that lie within it, and the side cells' units (161) differ from the devices counted (151) without a word on the dummies.
+     - minor
+     - None yet.
+     - None.
+
+The reviewer found sound the estimate's arithmetic, the placement of the seven parts at the estimate's own floor, the need for the bias row (IF, I0, IS and the bias cell have no placement together under the array), the local mirror ratios, one centroid for the bias units, the latch-up reach and the well spacing, the current density of the slice arrays' S, the side channels' room for VCM, the M2 gate line and the bias lines, and the shielding by the VSS strips. Its levers by hand, on the estimate as it stands: the bus row folded to the array's width gives 53,950 um2, and with 5 um instead of 10 um between the MIM and bias rows 53,087 um2. Cc and CG2 built from 32 of the 58 dummy slots of the array's ring remove the MIM row and give 49,211 um2, but need the dummy-neighbour check to accept units of other nets beside the capacitors.
