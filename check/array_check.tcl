@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here ring_loops.tcl]
 source [file join $here pair_halves.tcl]
 source [file join $here verdict.tcl]
+source [file join $here mirror_groups.tcl]
 
 namespace eval ::kaktil::arrays {
     variable tolerance 10
@@ -265,16 +266,6 @@ proc ::kaktil::arrays::neighbours {units ports} {
     return "units $count, dummies $dummies, grid [lindex $columns 2] x [lindex $rows 2] at [::kaktil::pairs::nm [lindex $columns 1]] x [::kaktil::pairs::nm [lindex $rows 1]] nm, each unit ringed"
 }
 
-proc ::kaktil::arrays::centroid {points} {
-    set sum_x 0.0
-    set sum_y 0.0
-    foreach point $points {
-        set sum_x [expr {$sum_x + [lindex $point 0]}]
-        set sum_y [expr {$sum_y + [lindex $point 1]}]
-    }
-    return [list [expr {$sum_x / [llength $points]}] [expr {$sum_y / [llength $points]}]]
-}
-
 # the sections of an array's ports: a dict of top-plate net to section,
 # from the ports T<s>, T<s>P and T<s>N, each with a prefix C<n>_ in an
 # array of several capacitors, whose sections are then C<n>_<s>
@@ -339,7 +330,7 @@ proc ::kaktil::arrays::centroids {units ports} {
         if {[llength $points] == 0} {
             error "section $section has no units"
         }
-        lassign [centroid $points] x y
+        lassign [::kaktil::mirrors::centroid $points] x y
         set dx [expr {$x - $centre_x}]
         set dy [expr {$y - $centre_y}]
         set distance [expr {max(abs($dx), abs($dy))}]

@@ -23,10 +23,7 @@ proc fill_figures {grid} {
     return [list $counts $sums]
 }
 
-foreach case {
-    {1 1 0 1} {5 2 0 2} {1 16 32 1} {4 16 16 1} {1 1 2 1} {5 1 0 2} {2 7 14 2} {2 11 22 2} {3 4 8 2} {2 1 0 1}
-} {
-    # every unit's point mirror about the grid's centre is the other half of
+# every unit's point mirror about the grid's centre is the other half of
 # its section
 proc expect_mirrored {grid} {
     set rows [llength $grid]
@@ -44,7 +41,10 @@ proc expect_mirrored {grid} {
     }
 }
 
-check "cap array: bits, multiplier, base, halves $case fill every section at its weight about the centre" {
+foreach case {
+    {1 1 0 1} {5 2 0 2} {1 16 32 1} {4 16 16 1} {1 1 2 1} {5 1 0 2} {2 7 14 2} {2 11 22 2} {3 4 8 2} {2 1 0 1}
+} {
+    check "cap array: bits, multiplier, base, halves $case fill every section at its weight about the centre" {
         lassign $case bits multiplier base halves
         set grid [kaktil::tiler::cap_grid $bits $multiplier $base $halves 10890 12925]
         lassign [fill_figures $grid] counts sums

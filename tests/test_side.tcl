@@ -2,6 +2,7 @@
 # groups of their plans, their layers and their abutment boxes
 
 source [file join $root check side_cover.tcl]
+source [file join $root check mirror_groups.tcl]
 
 set side_cells [lmap part $kaktil::tiler::side_parts {
     kaktil::tiler::ring_name [kaktil::tiler::side_name $part] [expr {[kaktil::tiler::side_type $part] eq "sg13_lv_nmos" ? "substrate" : "nwell"}] 1
@@ -55,8 +56,7 @@ check "side parts: an unknown part stops" {
     expect {[catch {kaktil::tiler::side_rows nokit_part} message] && [string match "side: part = 'nokit_part'*" $message]} $message
 }
 
-# the centre of each gate of rows as {x y}, in finger order, and the
-# centroid of a list of them
+# the centre of each gate of rows as {x y}, in finger order
 proc side_gates {rows} {
     set layout [kaktil::tiler::net_layout $rows]
     set figures [dict get $layout rows]
@@ -64,16 +64,6 @@ proc side_gates {rows} {
         lassign $gate r x
         list $x [dict get [lindex $figures $r] base]
     }]
-}
-
-proc side_centroid {points} {
-    set x 0.0
-    set y 0.0
-    foreach point $points {
-        set x [expr {$x + [lindex $point 0]}]
-        set y [expr {$y + [lindex $point 1]}]
-    }
-    return [list [expr {$x / [llength $points]}] [expr {$y / [llength $points]}]]
 }
 
 proc side_apart {a b} {
@@ -87,15 +77,15 @@ check "side bias grid: M, A, B, C and D have their centroids on the centre, P on
     foreach slot [concat {*}$grid] point $points {
         dict lappend groups $slot $point
     }
-    set centre [side_centroid $points]
+    set centre [::kaktil::mirrors::centroid $points]
     foreach {slot count} {M 10 A 3 B 3 C 6 D 12 P 1 S 1 x 3} {
         expect {[llength [dict get $groups $slot]] == $count} "$slot holds [llength [dict get $groups $slot]] units"
     }
     foreach slot {M A B C D P} {
-        set apart [side_apart [side_centroid [dict get $groups $slot]] $centre]
+        set apart [side_apart [::kaktil::mirrors::centroid [dict get $groups $slot]] $centre]
         expect {$apart <= 10} "$slot lies $apart nm from the centre"
     }
-    lassign [side_centroid [dict get $groups S]] sx sy
+    lassign [::kaktil::mirrors::centroid [dict get $groups S]] sx sy
     lassign $centre cx cy
     set bases [lsort -integer -unique [lmap point $points {lindex $point 1}]]
     expect {abs($sx - $cx) <= 10 && abs($sy - [lindex $bases 2]) <= 10 && $cy == [lindex $bases 1]} "S at $sx $sy, centre $cx $cy"
@@ -111,7 +101,7 @@ check "side bias grid: a triangle moved by one slot is found" {
     foreach slot [concat {*}$grid] point $points {
         dict lappend found $slot $point
     }
-    set apart [side_apart [side_centroid [dict get $found A]] [side_centroid $points]]
+    set apart [side_apart [::kaktil::mirrors::centroid [dict get $found A]] [::kaktil::mirrors::centroid $points]]
     expect {$apart > 10} "A lies $apart nm from the centre"
 }
 
@@ -126,7 +116,7 @@ check "side loops: the sense quartets are common-centroid and each load pair sha
         }
         lassign $halves a b
         expect {[llength [dict get $groups $a]] == 2 && [llength [dict get $groups $b]] == 2} "row $r: $groups"
-        set apart [side_apart [side_centroid [dict get $groups $a]] [side_centroid [dict get $groups $b]]]
+        set apart [side_apart [::kaktil::mirrors::centroid [dict get $groups $a]] [::kaktil::mirrors::centroid [dict get $groups $b]]]
         expect {$apart <= 10} "row $r: the halves lie $apart nm apart"
         set plan [kaktil::tiler::net_plan [dict get $row fingers]]
         expect {[lsearch -index 2 $plan 0] == 0 && [lsearch -start 1 -index 2 $plan 0] < 0} "row $r is not one island: $plan"
