@@ -7,6 +7,7 @@ namespace eval kaktil {
         Gat.a 130
         Gat.c 180
         Gat.d 70
+        NW.b1 1800
         NW.c 310
         NW.e 240
         NW.f 240
@@ -90,6 +91,7 @@ namespace eval kaktil {
         kaktil.pad_space {170 Cnt.e}
         kaktil.via_pad {400 {M1.d M2.d M3.d M4.d M5.d}}
         kaktil.mim_strip {1700 MIM.a}
+        kaktil.busrow_gap {5000 NW.b1}
     }
     variable derived {}
 

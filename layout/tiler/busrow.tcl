@@ -16,7 +16,6 @@
 # farther of the two, so that both nets have one length.
 
 namespace eval kaktil::tiler {
-    variable busrow_gap 5000
     variable busrow_ports {INP INN BP BN OUTP OUTN VG2 C0 C1 CB0 CB1 C1S0P C1S0N C1S1P C1S1N C2S0P C2S0N C2S1P C2S1N VSS}
     # the tracks that run on to the sides of the row
     variable busrow_sides {C0 left C1 right VG2 both CB0 both CB1 both VSS both}
@@ -114,7 +113,7 @@ proc kaktil::tiler::busrow_drops {parts dir} {
 }
 
 proc kaktil::tiler::busrow {m1 m2 w10 w11 w20 w21 dir} {
-    variable busrow_gap
+    set busrow_gap [kaktil::rule kaktil.busrow_gap]
     variable busrow_ports
     variable busrow_sides
     set name [busrow_name $m1 $m2 $w10 $w11 $w20 $w21]
@@ -261,7 +260,7 @@ proc kaktil::tiler::busrow {m1 m2 w10 w11 w20 w21 dir} {
         if {![dict exists $exits $net]} {
             error "busrow: net $net does not leave the row"
         }
-        kaktil::route::pin $net {*}[lindex [dict get $exits $net] 0] [incr index]
+        kaktil::pin $net {*}[lindex [dict get $exits $net] 0] [incr index]
     }
     kaktil::abutment 0 0 $total $edge
     return $name

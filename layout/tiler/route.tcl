@@ -238,10 +238,6 @@ proc kaktil::route::tap {net instance name x to count side {covered 0}} {
     return $y
 }
 
-proc kaktil::route::pin {net layer x1 y1 x2 y2 index} {
-    kaktil::pin $net $layer $x1 $y1 $x2 $y2 $index
-}
-
 # distance between two rectangles, 0 where they touch or overlap
 proc kaktil::route::distance {a b} {
     lassign $a a1 b1 a2 b2
