@@ -79,7 +79,7 @@ The biquad is sized as code in sizing/. sizing/gmid.tcl sweeps sg13_lv_nmos and 
 
 ## Biquad
 
-netlist/kaktil_biquad.spice is the biquad's netlist, of kit devices only (sg13_lv_nmos, sg13_lv_pmos and cap_cmim), with the C1 and C2 capacitor arrays of the tiler as subcircuits: the folded core, the 7-bit slices of I0, IF and IS switched at their gate lines, the capacitor switches, the bias block with the range code, the loop that holds node A, the common-mode feedback and the CMOS logic of the code inputs (doc/biquad.rst). `signoff run signoff/biquad.toml` runs its benches on the schematic until the layout exists:
+netlist/kaktil_biquad.spice is the biquad's netlist, of kit devices only (sg13_lv_nmos, sg13_lv_pmos and cap_cmim), with the tiler's one capacitor array of C1 and C2 as a subcircuit: the folded core, the 7-bit slices of I0, IF and IS switched at their gate lines, the capacitor switches, the bias block with the range code, the loop that holds node A, the common-mode feedback and the CMOS logic of the code inputs (doc/biquad.rst). `signoff run signoff/biquad.toml` runs its benches on the schematic until the layout exists:
 
 | bench | deck | what it prints |
 |---|---|---|
