@@ -689,7 +689,7 @@ With the tiled cells, the floorplan above came to 59,000 to 74,000 um2, over its
    * - S1
      - The drain tracks of the I0 slice array put 0.51 pF on each node A, 7.3% of C1 per side at the 1x code, and the plane adds more. If the 5% allowance had to cover the plates as well, the tt table code at 10 MHz would move to about -7.3% and fail table_10.
      - serious
-     - The allowance leaves out the array's own wiring, which no bench on the schematic includes (S12), and the stacked test cell shows that the slices under it add nothing to a unit's plates, so the allowance covers the wiring outside the array. The sizing now takes the drain wiring of the extracted I0 and IF slice arrays and what the plane adds over a track (stacked test cell), and gives the cutoff shift that the 5% leaves at each C code, -2.0% at C code 0 to +2.1% at C code 3 (*Sizing*, Extraction allowance). A per-node allowance and wider spacing of the drain tracks were not taken. They are settled against the extracted layout.
+     - The allowance leaves out the array's own wiring (S12), and the stacked test cell shows that the slices under it add nothing to a unit's plates, so the allowance covers the wiring outside the array. The sizing now takes the drain wiring of the extracted I0 and IF slice arrays and what the plane adds over a track (stacked test cell), and gives the cutoff shift that the 5% leaves at each C code, -2.0% at C code 0 to +2.1% at C code 3 (*Sizing*, Extraction allowance). A per-node allowance and wider spacing of the drain tracks were not taken. They are settled against the extracted layout.
      - The sizing check of the extraction shift (within 2.5%); tests/test_stack.tcl holds the sizing's figures to the sign-off's extraction. Open: the table rows on the extracted layout.
    * - S2
      - The switches sat up to 220 um from the bus header, and 11 Ohm of route on a switch of 43 Ohm takes g Ron from 0.0499 to about 0.063.
