@@ -533,7 +533,7 @@ netlist/kaktil_biquad.spice holds the biquad in kit devices only, with the tiler
 
 The dynamic range is the output at 1% THD (rms) over the integrated output noise (rms); at tt it matches the sizing's study bench (58.1 dB), and the netlist's noise power at tt is 1.024 times the closed form's. The reference design's IIP3 of 13 dBm belongs to its voltage-mode filter in another node; twotone prints the current-mode figure above and, only to set it beside that number, its power in 50 Ohm (-30.2 dBm at tt). Over 40 mismatch samples at tt (mc), the cutoff of the 10 MHz table code has a mean of 10.282 MHz and a sigma/mean of 0.36% against the specification's 2%; the bias block's references set it (0.33% with mismatch on the bias references alone, 0.08% on the slices alone, in side runs of 100 samples). Two biquads (iq) differ by at most 0.0033 dB at 1 MHz over the same samples, against the stretch row's 0.1 dB. At 1 MHz, a tenth of the 10 MHz cutoff, that row measures mostly the match of the DC gains. Over 0.1 to 1 times the cutoff the two differ by up to 0.103 dB at the 10 MHz table code (sample 13, the only one above 0.1 dB there) and 0.255 dB at the 0.7 MHz table code (sample 29; 13 of 40 samples exceed 0.1 dB), because the spread of the cutoff moves the gain near the band edge: the 0.7 MHz cutoff spreads by 0.85% (sigma/mean over the same samples, row cutoff_spread_0p7, at most 2%), and two Butterworth responses 1% apart differ by 0.086 dB at the cutoff. The project's stretch row iq_band (0.1 dB, the largest over the samples and both codes) is missed on the schematic. The output common mode lies +1.74 mV from VOCM on average, with a sigma of 1.62 mV and at most +6.48 mV over the samples (mc), and +2.10 mV with a sigma of 1.55 mV over the 300 samples of ``make mc``. Its systematic offset over the selected codes (cmfb, without mismatch) runs from -0.53 to +2.16 mV at tt, -0.33 to +2.85 mV at slow and -0.73 to +1.47 mV at fast, and from -1.22 to +3.28 mV at ff, 85 C and 1.08 V (``signoff sim signoff/biquad.toml cmfb --corner fast --at temp=85 --at vdd=1.08``), largest at the 10 MHz code. Both benches read VA as v(xdut.va), so the layout must label VA in the top cell; the sizing's window check takes -1.22 to +3.28 mV plus three times 1.073 times the sigma of the 300 samples, its 95% upper bound (*Sizing*, Design inputs). A second draw of 40 samples alone would not do: the one before this netlist gave a sigma of 1.48 mV, this one 1.62 mV, and with its bound of 1.23 the second leaves a margin of about 29.9 mV. ``make mc`` runs the 300 samples (doc/mc_report.rst).
 
-The table's codes at tt give +5.21, +5.60, +5.89, +4.18 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; with the drawn capacitor array in place of its schematic, the 5 and 10 MHz codes fail the ±6% at tt.
+The table's codes at tt give +5.21, +5.60, +5.89, +4.18 and +2.92% for 0.7, 1.5, 2.5, 5 and 10 MHz against the limit of 6%. The margin at 2.5 MHz is 0.1% on the schematic; with the drawn capacitor array in place of its schematic, the 5 and 10 MHz codes fail the ±6% at tt, and with every drawn part in place of its schematic, before any routing between them, the 1.5 and 2.5 MHz codes fail it as well.
 
 .. list-table:: Planted faults on the netlist
    :header-rows: 1

@@ -742,10 +742,10 @@ With the tiled cells, the floorplan above came to 59,000 to 74,000 um2, over its
      - None yet.
      - Open: the layout places them with their arrays.
    * - S12
-     - Found after this review: with the drawn capacitor array in place of its schematic, the committed 5 and 10 MHz codes fail ±6% at tt.
+     - Found after this review: with the drawn capacitor array in place of its schematic, the committed 5 and 10 MHz codes fail ±6% at tt; with every drawn part, the 1.5 and 2.5 MHz codes as well.
      - serious
      - None: circuit and code table unchanged.
-     - Open: table_5 and table_10 on pending.
+     - Open: table_1p5, table_2p5, table_5 and table_10 on pending.
 
 The reviewer found sound the 5 um spacing against the kit's n-well rules, the latch-up reach, the bias of the node-B n-wells, the heat, the packing and its arithmetic, the split of the gate-line capacitor, the reach of the MIM row and the static code logic.
 
